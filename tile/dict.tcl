@@ -1,0 +1,180 @@
+namespace eval tile {
+    variable kit ihp-sg13g2
+    variable kinds {quad pair mirror}
+    variable required {name kit kind leaf devices pattern dummies ring ports}
+}
+
+proc tile::refuse {path key message} {
+    error "tile: $path: key $key: $message"
+}
+
+proc tile::number {value} {
+    expr {[string is double -strict $value] && $value > 0}
+}
+
+# returns the checked dict, with a row list of slots added
+proc tile::read_dict {path leaf_folder} {
+    variable kit
+    variable kinds
+    variable required
+
+    if {![file readable $path]} {
+        refuse $path file "cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}] || [dict size $text] == 0} {
+        refuse $path file "cannot be read as a dict"
+    }
+    set cell $text
+
+    foreach key $required {
+        if {![dict exists $cell $key]} {
+            refuse $path $key "missing"
+        }
+    }
+    foreach key [dict keys $cell] {
+        if {$key ni $required} {
+            refuse $path $key "unknown key"
+        }
+    }
+    if {[dict get $cell kit] ne $kit} {
+        refuse $path kit "[dict get $cell kit] is not $kit"
+    }
+    if {[dict get $cell name] ne [file rootname [file tail $path]]} {
+        refuse $path name "[dict get $cell name] differs from the file name"
+    }
+    if {[dict get $cell kind] ni $kinds} {
+        refuse $path kind "[dict get $cell kind] is not one of $kinds"
+    }
+    set leaf [dict get $cell leaf]
+    if {$leaf ni {nfet pfet}} {
+        refuse $path leaf "$leaf is not nfet or pfet"
+    }
+
+    # devices
+    set ports [dict get $cell ports]
+    set devices [dict get $cell devices]
+    if {[catch {dict size $devices}] || [dict size $devices] == 0} {
+        refuse $path devices "cannot be read as a dict"
+    }
+    dict for {letter device} $devices {
+        if {![regexp {^[A-Z]$} $letter]} {
+            refuse $path "devices $letter" "a device letter must be one capital"
+        }
+        if {[catch {dict size $device}]} {
+            refuse $path "devices $letter" "cannot be read as a dict"
+        }
+        foreach key {name fingers W L d g s b} {
+            if {![dict exists $device $key]} {
+                refuse $path "devices $letter $key" "missing"
+            }
+        }
+        set fingers [dict get $device fingers]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            refuse $path "devices $letter fingers" "$fingers is not a positive whole number"
+        }
+        foreach key {W L} {
+            if {![number [dict get $device $key]]} {
+                refuse $path "devices $letter $key" "[dict get $device $key] is not a positive number"
+            }
+        }
+        set finger [leaf::name $leaf [dict get $device W] [dict get $device L]]
+        if {![file exists [file join $leaf_folder $finger.mag]]} {
+            refuse $path "devices $letter W L" "no leaf $finger in $leaf_folder"
+        }
+        if {![file exists [file join $leaf_folder ${finger}_dummy.mag]]} {
+            refuse $path "devices $letter W L" "no leaf ${finger}_dummy in $leaf_folder"
+        }
+        foreach key {d g s b} {
+            if {[dict get $device $key] ni $ports} {
+                refuse $path "devices $letter $key" "net [dict get $device $key] is not a port"
+            }
+        }
+    }
+
+    # pattern
+    set pattern [dict get $cell pattern]
+    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
+        refuse $path pattern "$pattern is not rows of capital letters separated by /"
+    }
+    set slots [dict create]
+    foreach letter [split [string map {/ {}} $pattern] {}] {
+        if {![dict exists $devices $letter]} {
+            refuse $path pattern "letter $letter names no device"
+        }
+        dict incr slots $letter
+    }
+    set sizes {}
+    dict for {letter device} $devices {
+        if {![dict exists $slots $letter]} {
+            refuse $path pattern "device $letter is not placed"
+        }
+        set fingers [dict get $device fingers]
+        set count [dict get $slots $letter]
+        if {$fingers % $count != 0} {
+            refuse $path "devices $letter fingers" "$fingers fingers do not divide into $count slots of the pattern"
+        }
+        lappend sizes [list [dict get $device W] [dict get $device L]]
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        refuse $path devices "every device of one cell must use one finger size"
+    }
+
+    # dummies and ring
+    set dummies [dict get $cell dummies]
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        refuse $path dummies "$dummies: every row must end in at least one dummy"
+    }
+    set ring [dict get $cell ring]
+    if {[llength $ring] != 3} {
+        refuse $path ring "expected tap type, net and spacing"
+    }
+    lassign $ring tap net spacing
+    set expected [expr {$leaf eq "nfet" ? "ptap" : "ntap"}]
+    if {$tap ne $expected} {
+        refuse $path ring "$tap around $leaf fingers, expected $expected"
+    }
+    if {$net ni $ports} {
+        refuse $path ring "net $net is not a port"
+    }
+    if {![number $spacing]} {
+        refuse $path ring "spacing $spacing is not a positive number"
+    }
+
+    # orientation of every slot
+    set rows {}
+    foreach row [split $pattern /] {
+        set placed [orient $devices $slots [split $row {}]]
+        if {[llength $placed] == 0} {
+            refuse $path pattern "row $row cannot share diffusion between neighbours"
+        }
+        lappend rows [lindex $placed 0]
+    }
+    dict set cell rows $rows
+    dict set cell slots $slots
+    return $cell
+}
+
+# one slot is {letter fingers left right}, left and right being d or s
+proc tile::orient {devices slots letters {previous ""}} {
+    if {[llength $letters] == 0} {
+        return [list {}]
+    }
+    set letter [lindex $letters 0]
+    set device [dict get $devices $letter]
+    set fingers [expr {[dict get $device fingers] / [dict get $slots $letter]}]
+    foreach left {d s} {
+        set other [expr {$left eq "d" ? "s" : "d"}]
+        set right [expr {$fingers % 2 ? $other : $left}]
+        if {$previous ne "" && [dict get $device $left] ne $previous} {
+            continue
+        }
+        set rest [orient $devices $slots [lrange $letters 1 end] [dict get $device $right]]
+        if {[llength $rest]} {
+            return [list [linsert [lindex $rest 0] 0 [list $letter $fingers $left $right]]]
+        }
+    }
+    return {}
+}

@@ -1,0 +1,48 @@
+# layout rules of sg13g2 in um, from the kit's layout-rule manual
+namespace eval rules {
+    variable grid 0.005
+
+    # diffusion, poly and contacts
+    variable active_space 0.21
+    variable poly_endcap 0.18
+    variable poly_space 0.18
+    variable contact 0.16
+    variable contact_space 0.18
+    variable active_contact 0.07
+    variable poly_contact 0.07
+    variable contact_gate 0.11
+    variable gate_contact_active 0.14
+    variable metal1_contact_endcap 0.05
+
+    # metals and vias
+    variable metal1_width 0.16
+    variable metal1_space 0.18
+    variable metal_width 0.20
+    variable metal_space 0.21
+    variable via 0.19
+    variable via_space 0.22
+    variable via_drawn 0.20
+
+    # wells and implants
+    variable nwell_active 0.31
+    variable psd_gate 0.30
+
+    # drawn choices of the project
+    variable strap 0.26
+    variable rail 0.30
+    variable rail_space 0.30
+    variable trunk 0.30
+    variable trunk_space 0.30
+    variable tap_width 0.30
+}
+
+proc rules::pitch {length} {
+    variable contact
+    variable contact_gate
+    expr {$length + 2 * $contact_gate + $contact}
+}
+
+proc rules::snap {value} {
+    variable grid
+    expr {round($value / $grid) * $grid}
+}

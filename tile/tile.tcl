@@ -1,0 +1,280 @@
+proc tile::um {value} {
+    format %.3fum [rules::snap $value]
+}
+
+proc tile::paint_box {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc tile::via {layer x y} {
+    set half [expr {$rules::via_drawn / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc tile::place {cellname instance x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cellname child 0 0 parent [um $x] [um $y]
+    identify $instance
+}
+
+proc tile::place_turned {cellname instance orientation x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cellname $orientation
+    identify $instance
+}
+
+# terminal of every diffusion column of one row, and the letters that own it
+proc tile::columns {devices row} {
+    set columns {}
+    set owners {}
+    set gates {}
+    foreach slot $row {
+        lassign $slot letter fingers left right
+        set other [expr {$left eq "d" ? "s" : "d"}]
+        for {set m 0} {$m <= $fingers} {incr m} {
+            set terminal [expr {$m % 2 ? $other : $left}]
+            if {$m == 0 && [llength $columns]} {
+                lset owners end [linsert [lindex $owners end] end [list $letter $terminal]]
+                continue
+            }
+            lappend columns [dict get $devices $letter $terminal]
+            lappend owners [list [list $letter $terminal]]
+        }
+        for {set m 0} {$m < $fingers} {incr m} {
+            lappend gates $letter
+        }
+    }
+    return [list $owners $gates]
+}
+
+proc tile::letters {row} {
+    set letters {}
+    foreach slot $row {
+        set letter [lindex $slot 0]
+        if {$letter ni $letters} {
+            lappend letters $letter
+        }
+    }
+    return $letters
+}
+
+proc tile::build {cell} {
+    set top [dict get $cell name]
+    set devices [dict get $cell devices]
+    set first [lindex [dict values $devices] 0]
+    set width [dict get $first W]
+    set length [dict get $first L]
+    set finger [leaf::name [dict get $cell leaf] $width $length]
+    set dummy ${finger}_dummy
+    set pitch [rules::pitch $length]
+    set dummies [dict get $cell dummies]
+    lassign [dict get $cell ring] tap ring_net spacing
+    set rail $rules::rail
+    set track [expr {$rules::rail + $rules::rail_space}]
+    set edge [expr {$pitch / 2.0 + $rules::contact / 2.0 + $rules::active_contact}]
+
+    # rows, bottom up
+    set layout {}
+    set y 0.0
+    set right 0.0
+    foreach row [dict get $cell rows] {
+        set letters [letters $row]
+        set count [expr {2 * [llength $letters]}]
+        set needed [expr {$count * $track - $rules::rail_space + 0.2}]
+        if {$needed > $width} {
+            error "tile: $top: W = $width um holds no $count rails of source and drain ($needed um needed)"
+        }
+        lassign [columns $devices $row] owners gates
+        set fingers [llength $gates]
+        set base [expr {$y + ($width - $count * $track + $rules::rail_space) / 2.0}]
+        set rails {}
+        set index 0
+        foreach letter $letters {
+            foreach terminal {d s} {
+                dict set rails $letter$terminal [expr {$base + $index * $track + $rail / 2.0}]
+                incr index
+            }
+        }
+        set channel [expr {$y + $width + 0.30}]
+        set index 0
+        foreach letter $letters {
+            dict set rails ${letter}g [expr {$channel + $index * $track + $rail / 2.0}]
+            incr index
+        }
+        set strap_top [expr {$channel + [llength $letters] * $track - $rules::rail_space + 0.05}]
+        lappend layout [dict create y $y owners $owners gates $gates rails $rails strap_top $strap_top]
+        set right [expr {max($right, $fingers * $pitch)}]
+        set y [expr {$strap_top - 0.05 + 0.6}]
+    }
+
+    # extent of diffusion, poly and metal1
+    set content_left [expr {-$pitch - ($dummies - 0.5) * $pitch - $edge}]
+    set content_right [expr {$right + $pitch + ($dummies - 0.5) * $pitch + $edge}]
+    set content_bottom -$rules::poly_endcap
+    set content_top [dict get [lindex $layout end] strap_top]
+
+    # ring of tap strips, its sides whole strips long
+    set tap_pitch [rules::pitch 0.13]
+    set thickness $rules::tap_width
+    set outer_width [expr {$content_right - $content_left + 2 * ($spacing + $thickness)}]
+    set strips_across [expr {int(ceil($outer_width / $tap_pitch - 1e-6))}]
+    set extra [rules::snap [expr {($strips_across * $tap_pitch - $outer_width) / 2.0}]]
+    set outer_left [rules::snap [expr {$content_left - $spacing - $thickness - $extra}]]
+    set outer_right [expr {$outer_left + $strips_across * $tap_pitch}]
+    set inner_height [expr {$content_top - $content_bottom + 2 * $spacing}]
+    set strips_up [expr {int(ceil($inner_height / $tap_pitch - 1e-6))}]
+    set extra [rules::snap [expr {($strips_up * $tap_pitch - $inner_height) / 2.0}]]
+    set inner_bottom [rules::snap [expr {$content_bottom - $spacing - $extra}]]
+    set inner_top [expr {$inner_bottom + $strips_up * $tap_pitch}]
+    set outer_bottom [expr {$inner_bottom - $thickness}]
+    set outer_top [expr {$inner_top + $thickness}]
+    set inner_left [expr {$outer_left + $thickness}]
+    set inner_right [expr {$outer_right - $thickness}]
+
+    # trunks outside the ring, nets alternating left and right
+    set trunk_track [expr {$rules::trunk + $rules::trunk_space}]
+    set trunks {}
+    set sides {0 0}
+    set side 0
+    foreach net [dict get $cell ports] {
+        if {$net eq $ring_net} {
+            continue
+        }
+        set slot [lindex $sides $side]
+        if {$side == 0} {
+            set x [expr {$outer_left - 0.4 - $slot * $trunk_track - $rules::trunk / 2.0}]
+        } else {
+            set x [expr {$outer_right + 0.4 + $slot * $trunk_track + $rules::trunk / 2.0}]
+        }
+        dict set trunks $net [rules::snap $x]
+        lset sides $side [expr {$slot + 1}]
+        set side [expr {1 - $side}]
+    }
+    set xs [dict values $trunks]
+    set rail_left [expr {[tcl::mathfunc::min {*}$xs] - $rules::trunk / 2.0 - 0.1}]
+    set rail_right [expr {[tcl::mathfunc::max {*}$xs] + $rules::trunk / 2.0 + 0.1}]
+
+    # one route cell for each device terminal
+    set routes {}
+    dict for {letter device} $devices {
+        foreach terminal {d s g} {
+            set route ${top}_route_$letter$terminal
+            file delete -force $route.mag
+            load $route
+            box values -1000um -1000um 1000um 1000um
+            erase *
+            foreach placed $layout {
+                set rails [dict get $placed rails]
+                if {![dict exists $rails $letter$terminal]} {
+                    continue
+                }
+                set rail_y [dict get $rails $letter$terminal]
+                paint_box m2 $rail_left [expr {$rail_y - $rail / 2.0}] $rail_right [expr {$rail_y + $rail / 2.0}]
+                if {$terminal eq "g"} {
+                    set k 0
+                    foreach owner [dict get $placed gates] {
+                        if {$owner eq $letter} {
+                            via via1 [expr {($k + 0.5) * $pitch}] $rail_y
+                        }
+                        incr k
+                    }
+                } else {
+                    set k 0
+                    foreach owner [dict get $placed owners] {
+                        if {[list $letter $terminal] in $owner} {
+                            via via1 [expr {$k * $pitch}] $rail_y
+                        }
+                        incr k
+                    }
+                }
+            }
+            save $route
+            lappend routes $route [list $letter $terminal [dict get $device $terminal]]
+        }
+    }
+
+    # top cell
+    file delete -force $top.mag
+    load $top
+    box values -1000um -1000um 1000um 1000um
+    erase *
+
+    set counters {}
+    set dummy_index 0
+    foreach placed $layout {
+        set y [dict get $placed y]
+        set k 0
+        foreach letter [dict get $placed gates] {
+            set x [expr {($k + 0.5) * $pitch}]
+            dict incr counters $letter
+            place $finger ${letter}_[dict get $counters $letter] $x $y
+            paint_box m1 [expr {$x - $rules::strap / 2.0}] [expr {$y + $width + 0.20}] \
+                [expr {$x + $rules::strap / 2.0}] [dict get $placed strap_top]
+            incr k
+        }
+        set fingers $k
+        for {set j 0} {$j < $dummies} {incr j} {
+            place $dummy dummy_[incr dummy_index] [expr {-$pitch - ($j + 0.5) * $pitch}] $y
+            place $dummy dummy_[incr dummy_index] [expr {($fingers + 1) * $pitch + ($j + 0.5) * $pitch}] $y
+        }
+
+        # dummy ties to the ring
+        set tie_bottom [expr {$y + $width / 2.0 - $rules::strap / 2.0}]
+        set tie_top [expr {$tie_bottom + $rules::strap}]
+        set outer_column [expr {-$pitch - $dummies * $pitch}]
+        paint_box m1 [expr {$inner_left - 0.1}] $tie_bottom $outer_column $tie_top
+        set outer_column [expr {($fingers + 1 + $dummies) * $pitch}]
+        paint_box m1 $outer_column $tie_bottom [expr {$inner_right + 0.1}] $tie_top
+    }
+
+    foreach {route terminal} $routes {
+        place $route [string range $route [string length $top]+1 end] 0 0
+    }
+
+    # ring
+    set index 0
+    for {set k 0} {$k < $strips_across} {incr k} {
+        set x [expr {$outer_left + $k * $tap_pitch}]
+        place ${tap}_strip ring_[incr index] $x $outer_bottom
+        place ${tap}_strip ring_[incr index] $x $inner_top
+    }
+    for {set k 0} {$k < $strips_up} {incr k} {
+        set y [expr {$inner_bottom + $k * $tap_pitch}]
+        place_turned ${tap}_strip ring_[incr index] 90 $outer_left $y
+        place_turned ${tap}_strip ring_[incr index] 90 $inner_right $y
+    }
+
+    # trunks, their vias and the pins
+    set port_index 0
+    foreach net [dict get $cell ports] {
+        incr port_index
+        if {$net eq $ring_net} {
+            set x [expr {$outer_left + 0.5}]
+            paint_box m1 $x [expr {$outer_bottom + 0.02}] [expr {$x + 1.0}] [expr {$outer_bottom + $thickness - 0.02}]
+            label $net c m1
+            port make $port_index
+            continue
+        }
+        set x [dict get $trunks $net]
+        set half [expr {$rules::trunk / 2.0}]
+        paint_box m3 [expr {$x - $half}] $outer_bottom [expr {$x + $half}] $outer_top
+        label $net c m3
+        port make $port_index
+        foreach {route terminal} $routes {
+            lassign $terminal letter name rail_net
+            if {$rail_net ne $net} {
+                continue
+            }
+            foreach placed $layout {
+                set rails [dict get $placed rails]
+                if {[dict exists $rails $letter$name]} {
+                    via via2 $x [dict get $rails $letter$name]
+                }
+            }
+        }
+    }
+
+    save $top
+    return $top
+}
