@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+export PDK_ROOT
+
+CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
+SCHEMATICS := $(basename $(notdir $(wildcard mixer/*.sch)))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LEAVES := $(wildcard leaf/*.mag)
+TILER := $(wildcard tile/*.tcl) leaf/device.tcl
+
+.PHONY: all layouts netlists leaves test own-tests signoff clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists
+
+layouts: $(foreach cell,$(CELLS),build/mag/$(cell).mag)
+netlists: $(foreach cell,$(SCHEMATICS),build/spice/$(cell).spice)
+
+build/mag/%.mag build/gds/%.gds build/lef/%.lef build/dict/%.spice &: cells/%.tcl $(LEAVES) $(TILER)
+	mkdir -p build && rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef build/dict/$*.spice
+	CELL=$* $(MAGIC) tile/build.tcl > build/$*.tile.log 2>&1 || { cat build/$*.tile.log >&2; exit 1; }
+
+build/spice/%.spice: mixer/%.sch mixer/netlist.sh
+	mixer/netlist.sh $< $@
+
+# the leaves are committed; this target draws them again
+leaves:
+	mkdir -p build && $(MAGIC) leaf/draw.tcl > build/leaves.log 2>&1 || { cat build/leaves.log >&2; exit 1; }
+
+test: own-tests signoff
+
+own-tests: all
+	tclsh tests/all.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

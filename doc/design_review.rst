@@ -1,0 +1,134 @@
+Design review
+=============
+
+wentile tiles analog and RF layout for the IHP SG13G2 PDK from a few drawn leaf cells and a Tcl dict for each instance. It is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator. Before any design work, the plan (wentile architecture) was reviewed by reviewers who had no part in it, and findings P1 to P3 came from the schematic probes that preceded the plan. Every finding was fixed in the plan, and no limit of the specification was changed.
+
+Findings
+--------
+
+The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
+
+Only the first step of the order of work exists so far. It contains the leaf cells, the tiler with the switch quad and the closed ptap guard ring, and the switch core mixer_core. The quad is tiled as one row ABCDDCBA with 10 fingers of 5 um per switch, which places the centroid of each switch at the centre of the quad. This size is provisional until switch sizing. The LVS reference of mixer_core is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run signoff/mixer.toml`` with drc, lvs, pex (parasitics "rc") and lef on mixer_core, and with the ring_spacing fault, which DRC must fail. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - With W = 30 um, the replica B_LO and C_c = 0.6 pF (10 times 66 fF), 90% of the LO reaches the gates, and IIP3 is -0.20 dBm at mos_tt and -0.10 dBm at mos_ss. At W = 48 um, mos_ss and -20 dBm tones, IIP3 is -0.83 dBm with the gates driven directly and -1.97 dBm at a coupling ratio of 10.
+     - high
+     - The LO is AC-coupled through at least 30 times the extracted gate-net capacitance, or DC-coupled with its common mode taken from the replica. The sizing sweep includes the LO network and the wiring, and picks W and B_LO by the IIP3 margin at the worst corner. The gate bootstrap first named as the next step was dropped after S1.
+     - The sizing record (IIP3 against LO amplitude at the gates and against B_LO), and the iip3 row before and after extraction.
+     - Pending until switch sizing.
+   * - R2
+     - The quad_half_width patch edits the dict, which writes both the layout and the netlist that LVS compares it with. Netgen matches, and nothing catches the fault.
+     - high
+     - The LVS reference of each signed-off cell is its xschem schematic, drawn apart from the dict. The dict netlist goes to build/dict/, and a test compares it with the schematic device by device.
+     - The dict-netlist comparison test, and the lvs entry of the quad_half_width fault.
+     - Partly covered. mixer_core has its own schematic and the comparison test is in place. The fault entry comes with the mixer benches.
+   * - R3
+     - ``magic -dnull -noconsole`` exits 0 on a script that calls ``error`` or reads an odd-length dict. Make then succeeds, and a fault copy is checked on the stale cell.
+     - high
+     - Each script that Magic hosts runs inside ``catch`` and exits 1 on an error. Make deletes each target before it rebuilds it. The layout check takes its cell list from cells/\*.tcl, so a missing .mag fails.
+     - Refusal cases in tests/cases for a garbled dict, a missing leaf, a W or L with no leaf, an undefined pattern letter, a finger count that does not match the pattern, and a kit name other than ihp-sg13g2. Each must exit 1 and write no cell.
+     - Covered. The cell list of the layout check comes with that check.
+   * - R4
+     - An R+C-like quad took 0.9 s per simulated ns, 16 times the schematic. With the windows first planned, the mixer benches and faults alone came to 48 to 145 minutes on 2 cores, and the noise row ran at five corners.
+     - high
+     - lo_only runs for 1 ns plus 10 LO periods, the two tones are 50 MHz apart (40 ns window), and P1dB is bracketed in at most six runs. Switch fingers are about 5 um wide. The noise row runs at mos_tt only and the transistor-level record at one corner for 256 clocks. CI sets OMP_NUM_THREADS=1. The budget is replaced by measured times.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the time recorded in each closing note that changes a bench.
+     - Partly covered. The time is measured for the parts built so far. The rest comes with the mixer benches.
+   * - R5
+     - With the layouts left out, signoff fails every row of a cell that has no layout. Six rows stay pending for good, so no release can be cut, and the drc and lvs faults of that variant cannot fail.
+     - high
+     - ``make prelayout`` runs ``signoff sim signoff/mixer.toml BENCH --schematic`` for each bench with a binding row, and fails unless signoff reports every binding row as met on the schematic. No layout-less variant is kept.
+     - ``make prelayout`` in CI, with a test of its gate on a missed row, a met row and a missing report.
+     - Pending until ``make prelayout``.
+   * - R6
+     - With two letters for four switches, AABB/BBAA keeps both group centroids at 1.5 slots, as ABBA/BAAB does. A single fill from the centre of the cell sees only the ring around it, or leaks out through a gap between blocks.
+     - high
+     - Each switch has a letter of its own (ABCDDCBA/DCBAABCD, with A to D for M1, M2, M4 and M3), and centroids and routes are checked per letter. Each ring component is filled from inside its own bounding box, and a dict that declares a ring with no closed ring fails. The quad_aabb patch re-tiles the quad AABBCCDD.
+     - The quad_aabb and ring_segment fault entries, and layout-check cases just past each limit.
+     - Pending until the layout check, with the pairs and arrays.
+   * - R7
+     - 200 samples at 5 corners on 4 benches, with the first windows, is 686 ns of simulated time per sample and corner. At 0.9 s/ns, ``make yield`` takes about 84 hours on 2 cores.
+     - medium
+     - The windows are short. ``make yield`` states its run count and time before it starts, runs on every core, resumes per corner and bench, and stays out of CI.
+     - One full ``make yield`` run, with its run count, time and yield recorded.
+     - Pending until ``make yield``.
+   * - R8
+     - kT/C of 83 fF at an oversampling ratio of 64 is 56 uV rms in band. With a swing-limited reference of 0.32 V the loop is near 65 dB, while the noiseless model gives about 70 dB.
+     - medium
+     - Sampled kT/C and OTA noise from the extracted OTA, and a reference set from its measured output swing, go into the behavioural loop.
+     - The SNDR row, with the noise terms listed in its report.
+     - Pending until the behavioural delta-sigma loop.
+   * - R9
+     - Over 512 clocks, an OTA gain of 60 dB flips 186 bits from bit 30 on, and a comparator offset of 1e-3 of the reference flips bits from bit 0. Each flip moves the integrator states by a whole DAC step, so a closed-loop model cannot agree.
+     - medium
+     - The record is compared open loop. The behavioural integrators are driven by the record's input and comparator bits, and every integrator sample must agree within a tolerance stated in the bench.
+     - The record bench and its comparison.
+     - Pending until the delta-sigma record.
+   * - R10
+     - With P1dB stepped in 1 dB, a true -10.4 dBm reads -10 dBm and passes.
+     - low
+     - P1dB is bracketed, then interpolated to 0.1 dB.
+     - A test of the post script with a known compression curve.
+     - Pending until the mixer benches.
+   * - P1
+     - One switch at half width moved LO leakage to -46 to -61 dBm and the IF offset to 0.3 to 1.1 mV for W = 25 to 200 um at mos_tt, mos_ss and mos_ff. Both stay inside the limits of -40 dBm and 10 mV.
+     - high
+     - The two spec entries stay, and are listed as misses with their figures unless the real design fails them. The design is not weakened. The lvs entry catches the layout change once R2 is in place.
+     - The three quad_half_width fault entries.
+     - Pending until the mixer benches.
+   * - P2
+     - With only the IF terminal of M3 open, the gain fell by 0.3 to 0.9 dB (to -2.6 dB at mos_tt), inside -6 dB, because the held IF node still carries the signal.
+     - high
+     - The patch leaves out the via that joins the IFP strap of the pair M1 and M3 to the IFP route. IFP then floats and the differential IF amplitude halves (about 6 dB).
+     - The lvs and spec:conversion_gain entries of if_contact_open.
+     - Pending until the mixer benches.
+   * - P3
+     - Referred to the available power of the source, IIP3 was -4.5 to -1.1 dBm and P1dB -15.1 to -12.2 dBm at W = 100 um.
+     - medium
+     - The specification's "in 100 ohm" is read as the RF pin voltage expressed as power in 100 ohm, which is how Table II of the paper states the LO amplitude. The available-power figure is printed beside it and tracked as a goal.
+     - Each linearity bench prints both figures.
+     - Pending until the mixer benches.
+
+Second review
+-------------
+
+A second review of the plan found three more cases by reading the plan and the specification. No simulation was run for them. Each case held for the plan, and the plan was changed as below with no limit eased. S1 follows from the capacitive division at the gate alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - If extraction leaves IIP3 at -0.8 dBm, the bootstrap capacitor Cb from RF to gate cannot recover it. With the LO DC-coupled, the LO source holds the gate and Cb does nothing. With the LO AC-coupled through Cc, the gate receives Cc/(Cc+Cb+Cg) of the LO and Cb/(Cc+Cb+Cg) of the RF, which sum to less than one. Keeping 97% of the LO leaves at most 3% RF tracking (about 0.3 dB), and 9% tracking (about 0.8 dB) cuts the LO to 91%, which costs about 1 dB. M1 and M4 also share a gate net, where their opposite RF phases cancel.
+     - high
+     - The bootstrap step is dropped. Before layout, the sizing study must show by simulation with estimated R+C at all five corners that the chosen W, B_LO and LO coupling, or another topology, meets IIP3 with a margin for extraction that the sizing record states.
+     - The sizing record, then the iip3 row before and after extraction.
+     - Pending until switch sizing.
+   * - S2
+     - The plan set parasitics = "rc" only where Magic's resistance extraction works. If it fails on the top cell mixer, the cell falls back to capacitance alone, and every row can be reported as met and a release cut without the R+C extraction that the binding rows require.
+     - high
+     - mixer and mixer_core take parasitics = "rc" with no fallback. If resistance extraction fails, the binding rows fail, or stay in signoff/pending with a reason that starts with 'tool:'.
+     - The cell entries of signoff/mixer.toml.
+     - Fixed for mixer_core. The mixer cell takes the same setting when its layout is added after switch sizing.
+   * - S3
+     - The centroid and end-dummy invariants were measured from finger instances, and a capacitor array contains cmim units and no fingers. An integrator array tiled with its two sampling units at the left, its four integrating units at the right and no dummy border would pass both.
+     - high
+     - Centroids and row ends are measured on every placed unit instance (fingers, cmim units and rppd units). A letter or row of the dict with no measured instance fails.
+     - A miscentred, borderless capacitor array as a test case of the layout check.
+     - Pending until the layout check, with the pairs and arrays.
