@@ -42,9 +42,6 @@ proc tile::read_dict {path leaf_folder} {
     if {[dict get $cell kit] ne $kit} {
         refuse $path kit "[dict get $cell kit] is not $kit"
     }
-    if {[dict get $cell name] ne [file rootname [file tail $path]]} {
-        refuse $path name "[dict get $cell name] differs from the file name"
-    }
     if {[dict get $cell kind] ni $kinds} {
         refuse $path kind "[dict get $cell kind] is not one of $kinds"
     }

@@ -114,23 +114,19 @@ proc tile::build {cell} {
     set content_bottom -$rules::poly_endcap
     set content_top [dict get [lindex $layout end] strap_top]
 
-    # ring of tap strips, its sides whole strips long
+    # ring exactly at the spacing, tap strips with a filler at the far end of each side
     set tap_pitch [rules::pitch 0.13]
     set thickness $rules::tap_width
-    set outer_width [expr {$content_right - $content_left + 2 * ($spacing + $thickness)}]
-    set strips_across [expr {int(ceil($outer_width / $tap_pitch - 1e-6))}]
-    set extra [rules::snap [expr {($strips_across * $tap_pitch - $outer_width) / 2.0}]]
-    set outer_left [rules::snap [expr {$content_left - $spacing - $thickness - $extra}]]
-    set outer_right [expr {$outer_left + $strips_across * $tap_pitch}]
-    set inner_height [expr {$content_top - $content_bottom + 2 * $spacing}]
-    set strips_up [expr {int(ceil($inner_height / $tap_pitch - 1e-6))}]
-    set extra [rules::snap [expr {($strips_up * $tap_pitch - $inner_height) / 2.0}]]
-    set inner_bottom [rules::snap [expr {$content_bottom - $spacing - $extra}]]
-    set inner_top [expr {$inner_bottom + $strips_up * $tap_pitch}]
+    set inner_left [rules::snap [expr {$content_left - $spacing}]]
+    set inner_right [rules::snap [expr {$content_right + $spacing}]]
+    set inner_bottom [rules::snap [expr {$content_bottom - $spacing}]]
+    set inner_top [rules::snap [expr {$content_top + $spacing}]]
+    set outer_left [expr {$inner_left - $thickness}]
+    set outer_right [expr {$inner_right + $thickness}]
     set outer_bottom [expr {$inner_bottom - $thickness}]
     set outer_top [expr {$inner_top + $thickness}]
-    set inner_left [expr {$outer_left + $thickness}]
-    set inner_right [expr {$outer_right - $thickness}]
+    set strips_across [expr {int(floor(($outer_right - $outer_left) / $tap_pitch + 1e-6))}]
+    set strips_up [expr {int(floor(($inner_top - $inner_bottom) / $tap_pitch + 1e-6))}]
 
     # trunks outside the ring, nets alternating left and right
     set trunk_track [expr {$rules::trunk + $rules::trunk_space}]
@@ -233,16 +229,31 @@ proc tile::build {cell} {
     }
 
     # ring
+    set diffusion [expr {$tap eq "ptap" ? "psd" : "nsd"}]
     set index 0
     for {set k 0} {$k < $strips_across} {incr k} {
         set x [expr {$outer_left + $k * $tap_pitch}]
         place ${tap}_strip ring_[incr index] $x $outer_bottom
         place ${tap}_strip ring_[incr index] $x $inner_top
     }
+    set x [expr {$outer_left + $strips_across * $tap_pitch}]
+    if {$x < $outer_right - 1e-6} {
+        foreach y [list $outer_bottom $inner_top] {
+            paint_box $diffusion $x $y $outer_right [expr {$y + $thickness}]
+            paint_box m1 $x $y $outer_right [expr {$y + $thickness}]
+        }
+    }
     for {set k 0} {$k < $strips_up} {incr k} {
         set y [expr {$inner_bottom + $k * $tap_pitch}]
         place_turned ${tap}_strip ring_[incr index] 90 $outer_left $y
         place_turned ${tap}_strip ring_[incr index] 90 $inner_right $y
+    }
+    set y [expr {$inner_bottom + $strips_up * $tap_pitch}]
+    if {$y < $inner_top - 1e-6} {
+        foreach x [list $outer_left $inner_right] {
+            paint_box $diffusion $x $y [expr {$x + $thickness}] $inner_top
+            paint_box m1 $x $y [expr {$x + $thickness}] $inner_top
+        }
     }
 
     # trunks, their vias and the pins
