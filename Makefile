@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl
 
-.PHONY: all layouts netlists leaves test own-tests signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-parasitics signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -31,8 +31,12 @@ leaves:
 
 test: own-tests signoff
 
-own-tests: all
+own-tests: all check-parasitics
 	tclsh tests/all.tcl
+
+# the switch core is judged only with resistance extracted
+check-parasitics:
+	tclsh check/parasitics.tcl signoff/mixer.toml mixer_core
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -12,3 +12,4 @@ pattern ABCDDCBA
 dummies 1
 ring {ptap VSS 0.6}
 ports {RFP RFN LOP LON IFP IFN VSS}
+trunks {left {IFP LOP IFN} right {RFP LON RFN}}

@@ -2,6 +2,7 @@ namespace eval tile {
     variable kit ihp-sg13g2
     variable kinds {quad pair mirror}
     variable required {name kit kind leaf devices pattern dummies ring ports}
+    variable optional {trunks}
 }
 
 proc tile::refuse {path key message} {
@@ -17,6 +18,7 @@ proc tile::read_dict {path leaf_folder} {
     variable kit
     variable kinds
     variable required
+    variable optional
 
     if {![file readable $path]} {
         refuse $path file "cannot be read"
@@ -35,7 +37,7 @@ proc tile::read_dict {path leaf_folder} {
         }
     }
     foreach key [dict keys $cell] {
-        if {$key ni $required} {
+        if {$key ni $required && $key ni $optional} {
             refuse $path $key "unknown key"
         }
     }
@@ -138,6 +140,27 @@ proc tile::read_dict {path leaf_folder} {
     }
     if {![number $spacing]} {
         refuse $path ring "spacing $spacing is not a positive number"
+    }
+
+    # trunks, alternating sides in port order unless the dict places them
+    set nets [lsearch -all -inline -not -exact $ports $net]
+    if {[dict exists $cell trunks]} {
+        set trunks [dict get $cell trunks]
+        if {[catch {dict size $trunks}] || [lsort [dict keys $trunks]] ne {left right}} {
+            refuse $path trunks "expected left and right lists of nets"
+        }
+        set placed [concat [dict get $trunks left] [dict get $trunks right]]
+        if {[lsort $placed] ne [lsort -unique $nets] || [llength $placed] != [llength $nets]} {
+            refuse $path trunks "must place every port but $net exactly once"
+        }
+    } else {
+        set trunks {left {} right {}}
+        set side left
+        foreach port $nets {
+            dict lappend trunks $side $port
+            set side [expr {$side eq "left" ? "right" : "left"}]
+        }
+        dict set cell trunks $trunks
     }
 
     # orientation of every slot

@@ -128,24 +128,18 @@ proc tile::build {cell} {
     set strips_across [expr {int(floor(($outer_right - $outer_left) / $tap_pitch + 1e-6))}]
     set strips_up [expr {int(floor(($inner_top - $inner_bottom) / $tap_pitch + 1e-6))}]
 
-    # trunks outside the ring, nets alternating left and right
+    # trunks outside the ring, listed from the ring outward
     set trunk_track [expr {$rules::trunk + $rules::trunk_space}]
     set trunks {}
-    set sides {0 0}
-    set side 0
-    foreach net [dict get $cell ports] {
-        if {$net eq $ring_net} {
-            continue
-        }
-        set slot [lindex $sides $side]
-        if {$side == 0} {
-            set x [expr {$outer_left - 0.4 - $slot * $trunk_track - $rules::trunk / 2.0}]
-        } else {
-            set x [expr {$outer_right + 0.4 + $slot * $trunk_track + $rules::trunk / 2.0}]
-        }
-        dict set trunks $net [rules::snap $x]
-        lset sides $side [expr {$slot + 1}]
-        set side [expr {1 - $side}]
+    set slot 0
+    foreach net [dict get $cell trunks left] {
+        dict set trunks $net [rules::snap [expr {$outer_left - 0.4 - $slot * $trunk_track - $rules::trunk / 2.0}]]
+        incr slot
+    }
+    set slot 0
+    foreach net [dict get $cell trunks right] {
+        dict set trunks $net [rules::snap [expr {$outer_right + 0.4 + $slot * $trunk_track + $rules::trunk / 2.0}]]
+        incr slot
     }
     set xs [dict values $trunks]
     set rail_left [expr {[tcl::mathfunc::min {*}$xs] - $rules::trunk / 2.0 - 0.1}]

@@ -1,0 +1,7 @@
+[[cell]]
+name = "mixer"
+parasitics = "c"
+
+[[cell]]
+name = "mixer_core"
+parasitics = "rc"

@@ -1,0 +1,7 @@
+[[cell]]
+name = "mixer_core"
+parasitics = "rc"
+
+[[cell]]
+name = "mixer"
+parasitics = "c"

@@ -1,0 +1,3 @@
+[[cell]]
+name = "mixer_core"
+parasitics "rc"

@@ -28,12 +28,13 @@ Each generated cell has one dict in cells/NAME.tcl.
 | dummies | dummy fingers at each end of every row | 1 |
 | ring | tap type, net and spacing in um from the diffusion, poly and Metal1 inside | ptap VSS 0.6 |
 | ports | port order of the cell | RFP RFN LOP LON IFP IFN VSS |
+| trunks (optional) | nets of the Metal3 trunks on each side, from the ring outward; by default the ports alternate left and right | left {IFP LOP IFN} right {RFP LON RFN} |
 
 The fingers of a device are split evenly over its slots in the pattern, and every slot is oriented so that neighbouring slots share a diffusion column. The tiler refuses a dict that cannot be read, names an unknown key or kit, has a W or L with no drawn leaf, a letter with no device, a finger count that does not divide into the slots, a net that is not a port, no dummies, or a pattern whose neighbours cannot share diffusion. It then names the dict and the key, exits 1 and writes no cell.
 
 ## Layout
 
-Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on), which holds one Metal2 rail per row across the full width of the cell and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Metal3 trunks outside the ring join the rails of one net and carry the pins. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side.
+Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on), which holds one Metal2 rail per row across the full width of the cell and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Metal3 trunks outside the ring join the rails of one net and carry the pins. In mixer_core each LO trunk lies between the two IF or the two RF trunks, so that its coupling to them is common mode. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side.
 
 | leaf | device | size |
 |---|---|---|
