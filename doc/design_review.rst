@@ -124,8 +124,8 @@ A second review of the plan found three more cases by reading the plan and the s
      - The plan set parasitics = "rc" only where Magic's resistance extraction works. If it fails on the top cell mixer, the cell falls back to capacitance alone, and every row can be reported as met and a release cut without the R+C extraction that the binding rows require.
      - high
      - mixer and mixer_core take parasitics = "rc" with no fallback. If resistance extraction fails, the binding rows fail, or stay in signoff/pending with a reason that starts with 'tool:'.
-     - The cell entries of signoff/mixer.toml.
-     - Fixed for mixer_core. The mixer cell takes the same setting when its layout is added after switch sizing.
+     - ``make check-parasitics`` (check/parasitics.tcl), which fails unless each named cell of signoff/mixer.toml has parasitics = "rc", with its own tests and the parasitics_c fault entry, a patch that sets mixer_core to "c".
+     - Fixed for mixer_core. The mixer cell is added to the check when its layout is added after switch sizing.
    * - S3
      - The centroid and end-dummy invariants were measured from finger instances, and a capacitor array contains cmim units and no fingers. An integrator array tiled with its two sampling units at the left, its four integrating units at the right and no dummy border would pass both.
      - high

@@ -34,14 +34,23 @@ if {[catch {
 
     # magic saves new cells in its working folder
     set root [pwd]
+    set build [file normalize $build]
     cd $build/mag
-    addpath [relative . $root/$leaf]
+    addpath [relative . [file normalize [file join $root $leaf]]]
     tile::build $cell
     select clear
-    gds write $root/$build/gds/$name.gds
-    lef write $root/$build/lef/$name.lef
+    gds write $build/gds/$name.gds
+    lef write $build/lef/$name.lef
     cd $root
     tile::write_netlist $cell $source $build/dict/$name.spice
+
+    # magic reports a file it cannot write without raising an error
+    foreach folder {mag gds lef dict} extension {mag gds lef spice} {
+        set path $build/$folder/$name.$extension
+        if {![file exists $path] || [file size $path] == 0} {
+            error "tile: $name: $path was not written"
+        }
+    }
 } message]} {
     puts stderr $message
     exit 1

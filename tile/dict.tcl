@@ -141,6 +141,9 @@ proc tile::read_dict {path leaf_folder} {
     if {![number $spacing]} {
         refuse $path ring "spacing $spacing is not a positive number"
     }
+    if {![file exists [file join $leaf_folder ${tap}_strip.mag]]} {
+        refuse $path ring "no leaf ${tap}_strip in $leaf_folder"
+    }
 
     # trunks, alternating sides in port order unless the dict places them
     set nets [lsearch -all -inline -not -exact $ports $net]

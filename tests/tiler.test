@@ -1,0 +1,290 @@
+package require tcltest 2
+namespace import ::tcltest::*
+if {[file tail $::argv0] eq [file tail [info script]]} {
+    configure {*}$::argv
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases tiler]
+set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $kit_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set scratch_count 0
+set shared_folders {}
+
+# the tiler reads its sources from the repository root
+cd $root
+
+proc case {name} {
+    file join $::cases $name.tcl
+}
+
+proc scratch {} {
+    set base [file normalize [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]]
+    while {[file exists [set folder [file join $base wentile-tiler-[pid]-[incr ::scratch_count]]]]} {}
+    file mkdir $folder
+    return $folder
+}
+
+proc outputs {name} {
+    list mag/$name.mag gds/$name.gds lef/$name.lef dict/$name.spice
+}
+
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# stale outputs to be removed
+proc plant {build name} {
+    foreach output [outputs $name] {
+        set path [file join $build $output]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel stale
+        close $channel
+    }
+}
+
+# settings as NAME=VALUE words
+proc tiler {work cell {settings {}}} {
+    if {![file exists $::magicrc]} {
+        error "no kit magicrc at $::magicrc: set PDK_ROOT"
+    }
+    set build [file join $work build]
+    plant $build $cell
+    set status [catch {
+        exec env -u CELL_FILE -u LEAF_FOLDER CELL=$cell BUILD_FOLDER=$build {*}$settings \
+            magic -dnull -noconsole -rcfile $::magicrc tile/build.tcl \
+            > [file join $work stdout] 2> [file join $work stderr]
+    } message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        set status [lindex $code 2]
+    }
+    return $status
+}
+
+proc left_over {build name} {
+    set found {}
+    foreach output [outputs $name] {
+        if {[file exists [file join $build $output]]} {
+            lappend found $output
+        }
+    }
+    return $found
+}
+
+# status, tile lines, outputs left
+proc refusal {work cell path {settings {}}} {
+    set status [tiler $work $cell [list CELL_FILE=$path {*}$settings]]
+    set lines [lsearch -all -inline -glob [split [contents [file join $work stderr]] \n] "tile: *"]
+    list $status [join $lines \n] [left_over [file join $work build] $cell]
+}
+
+proc copy_leaves {work names} {
+    set folder [file join $work leaves]
+    file mkdir $folder
+    foreach name $names {
+        file copy [file join $::root leaf $name.mag] $folder
+    }
+    return $folder
+}
+
+# finger instances by leaf
+proc fingers {mag} {
+    set placed {}
+    foreach {-> cell instance} [regexp -all -inline -line {^use\s+(nfet_w5_l0p13\S*)\s+(\S+)} [contents $mag]] {
+        dict lappend placed $cell $instance
+    }
+    dict map {cell instances} $placed {
+        lsort -dictionary $instances
+    }
+}
+
+proc small_quad {} {
+    if {![info exists ::small_quad_run]} {
+        set work [scratch]
+        lappend ::shared_folders $work
+        set status [tiler $work small_quad [list CELL_FILE=[case small_quad]]]
+        set ::small_quad_run [list $status [file join $work build]]
+    }
+    return $::small_quad_run
+}
+
+# refusals of the dict
+test tiler-refuse-1 {an odd number of words is no dict} -setup {
+    set work [scratch]
+} -body {
+    refusal $work odd_words [case odd_words]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case odd_words]: key file: cannot be read as a dict" {}]
+
+test tiler-refuse-2 {an unbalanced brace is no dict} -setup {
+    set work [scratch]
+} -body {
+    refusal $work unbalanced_brace [case unbalanced_brace]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case unbalanced_brace]: key file: cannot be read as a dict" {}]
+
+test tiler-refuse-3 {a missing dict file} -setup {
+    set work [scratch]
+} -body {
+    if {[file exists [case missing]]} {
+        error "[case missing] exists, but this case needs it absent"
+    }
+    refusal $work missing [case missing]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case missing]: key file: cannot be read" {}]
+
+test tiler-refuse-4 {a missing required key} -setup {
+    set work [scratch]
+} -body {
+    refusal $work no_ring [case no_ring]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case no_ring]: key ring: missing" {}]
+
+test tiler-refuse-trunks {trunks that leave out a net} -setup {
+    set work [scratch]
+} -body {
+    refusal $work trunks_incomplete [case trunks_incomplete]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case trunks_incomplete]: key trunks: must place every port but VSS exactly once" {}]
+
+test tiler-refuse-5 {a kit that is not the one on this machine} -setup {
+    set work [scratch]
+} -body {
+    refusal $work wrong_kit [case wrong_kit]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case wrong_kit]: key kit: nokit is not ihp-sg13g2" {}]
+
+test tiler-refuse-6 {a width with no leaf} -setup {
+    set work [scratch]
+} -body {
+    refusal $work width_without_leaf [case width_without_leaf]
+} -cleanup {
+    file delete -force $work
+} -match glob -result [list 1 "tile: [case width_without_leaf]: key devices A W L: no leaf nfet_w3_l0p13 in *leaf" {}]
+
+test tiler-refuse-7 {a length with no leaf} -setup {
+    set work [scratch]
+} -body {
+    refusal $work length_without_leaf [case length_without_leaf]
+} -cleanup {
+    file delete -force $work
+} -match glob -result [list 1 "tile: [case length_without_leaf]: key devices A W L: no leaf nfet_w5_l0p15 in *leaf" {}]
+
+test tiler-refuse-8 {a leaf folder without the dummy leaf} -setup {
+    set work [scratch]
+    set leaves [copy_leaves $work {nfet_w5_l0p13 ptap_strip}]
+} -body {
+    refusal $work missing_leaf [case missing_leaf] [list LEAF_FOLDER=$leaves]
+} -cleanup {
+    file delete -force $work
+} -match glob -result [list 1 "tile: [case missing_leaf]: key devices A W L: no leaf nfet_w5_l0p13_dummy in */leaves" {}]
+
+test tiler-refuse-9 {a leaf folder without the ring leaf} -setup {
+    set work [scratch]
+    set leaves [copy_leaves $work {nfet_w5_l0p13 nfet_w5_l0p13_dummy}]
+} -body {
+    refusal $work missing_ring_leaf [case missing_ring_leaf] [list LEAF_FOLDER=$leaves]
+} -cleanup {
+    file delete -force $work
+} -match glob -result [list 1 "tile: [case missing_ring_leaf]: key ring: *ptap_strip*" {}]
+
+test tiler-refuse-10 {a pattern letter that names no device} -setup {
+    set work [scratch]
+} -body {
+    refusal $work unknown_letter [case unknown_letter]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case unknown_letter]: key pattern: letter E names no device" {}]
+
+test tiler-refuse-11 {fingers that do not divide into the slots} -setup {
+    set work [scratch]
+} -body {
+    refusal $work uneven_fingers [case uneven_fingers]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case uneven_fingers]: key devices A fingers: 9 fingers do not divide into 2 slots of the pattern" {}]
+
+test tiler-refuse-12 {a device net that is not a port} -setup {
+    set work [scratch]
+} -body {
+    refusal $work net_not_port [case net_not_port]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case net_not_port]: key devices A d: net IFX is not a port" {}]
+
+test tiler-refuse-13 {no dummies} -setup {
+    set work [scratch]
+} -body {
+    refusal $work no_dummies [case no_dummies]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case no_dummies]: key dummies: 0: every row must end in at least one dummy" {}]
+
+test tiler-refuse-14 {an ntap ring around nfet fingers} -setup {
+    set work [scratch]
+} -body {
+    refusal $work ntap_ring [case ntap_ring]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case ntap_ring]: key ring: ntap around nfet fingers, expected ptap" {}]
+
+# small quad in two rows
+test tiler-accept-1 {the small quad is accepted} -body {
+    lindex [small_quad] 0
+} -result 0
+
+test tiler-accept-2 {the small quad writes all four outputs} -body {
+    set build [lindex [small_quad] 1]
+    set missing {}
+    foreach output [outputs small_quad] {
+        set path [file join $build $output]
+        if {![file exists $path] || [string trim [contents $path]] eq "stale"} {
+            lappend missing $output
+        }
+    }
+    return $missing
+} -result {}
+
+test tiler-accept-3 {the dict netlist holds four devices of two fingers} -body {
+    set netlist [contents [file join [lindex [small_quad] 1] dict small_quad.spice]]
+    set devices {}
+    foreach line [split $netlist \n] {
+        if {[string match X* $line]} {
+            lappend devices [list [lindex $line 0] {*}[lsearch -all -inline -regexp $line {^(w|ng)=}]]
+        }
+    }
+    lsort $devices
+} -result {{XM1 w=10u ng=2} {XM2 w=10u ng=2} {XM3 w=10u ng=2} {XM4 w=10u ng=2}}
+
+test tiler-accept-4 {the small quad places eight fingers and a dummy at each row end} -body {
+    fingers [file join [lindex [small_quad] 1] mag small_quad.mag]
+} -result {nfet_w5_l0p13 {A_1 A_2 B_1 B_2 C_1 C_2 D_1 D_2} nfet_w5_l0p13_dummy {dummy_1 dummy_2 dummy_3 dummy_4}}
+
+# absolute leaf folder
+test tiler-leaves-1 {an absolute LEAF_FOLDER places the leaves} -setup {
+    set work [scratch]
+} -body {
+    set status [tiler $work small_quad [list CELL_FILE=[case small_quad] LEAF_FOLDER=[file join $root leaf]]]
+    list $status [fingers [file join $work build mag small_quad.mag]]
+} -cleanup {
+    file delete -force $work
+} -result {0 {nfet_w5_l0p13 {A_1 A_2 B_1 B_2 C_1 C_2 D_1 D_2} nfet_w5_l0p13_dummy {dummy_1 dummy_2 dummy_3 dummy_4}}}
+
+foreach folder $shared_folders {
+    file delete -force $folder
+}
+cleanupTests
