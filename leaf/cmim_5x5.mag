@@ -1,10 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797711564
+timestamp 1797711989
 << checkpaint >>
-rect -1000 1100 1620 1620
-rect -1100 -1000 1620 1100
-rect -1100 -1100 1100 -1000
+rect -11000 -11000 11000 11000
 << metal5 >>
 rect 0 0 620 620
 << mimcap >>

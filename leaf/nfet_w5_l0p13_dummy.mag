@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797711564
+timestamp 1797711989
 << checkpaint >>
 rect -22000 -22000 22000 22000
 << nmos >>

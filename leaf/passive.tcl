@@ -1,27 +1,12 @@
-namespace eval leaf {}
-
 # origin at the lower left of the metal5 plate
 proc leaf::cmim_unit {folder} {
-    # fresh cell
     set name cmim_5x5
-    load $name -force
-    snap internal
-    select top cell
-    box grow c 1um
-    erase *
-    erase labels
+    start $folder $name
 
-    # bottom plate
-    box values 0um 0um 6.2um 6.2um
-    paint metal5
-
-    # mim dielectric
-    box values 0.6um 0.6um 5.6um 5.6um
-    paint mimcap
-
-    # top plate contact and metal6
-    box values 0.8um 0.8um 5.4um 5.4um
-    paint mimcc
+    # plates, dielectric and top contact
+    rect metal5 0 0 6.2 6.2
+    rect mimcap 0.6 0.6 5.6 5.6
+    rect mimcc 0.8 0.8 5.4 5.4
 
     # pins
     box values 3.1um 3.1um 3.1um 3.1um
@@ -31,40 +16,25 @@ proc leaf::cmim_unit {folder} {
     label bot c metal5
     port make 2
 
-    save $folder/$name
+    save [file join $folder $name]
 }
 
-# origin at the lower left of the left poly head; the body runs along x
+# origin at the lower left of the left poly head, the body along x
 proc leaf::rppd_unit {folder} {
-    # fresh cell
     set name rppd_w0p5_l2
-    load $name -force
-    snap internal
-    select top cell
-    box grow c 1um
-    erase *
-    erase labels
+    start $folder $name
 
     # heads and body
-    box values 0um 0um 0.43um 0.5um
-    paint poly
-    box values 0.43um 0um 2.43um 0.5um
-    paint pres
-    box values 2.43um 0um 2.86um 0.5um
-    paint poly
+    rect poly 0 0 0.43 0.5
+    rect pres 0.43 0 2.43 0.5
+    rect poly 2.43 0 2.86 0.5
 
     # the salicide block ends flush with the body, and Rppd.c holds every
     # contact at exactly 0.2 um from it, so each head takes one square cut
-    box values 0.07um 0.17um 0.23um 0.33um
-    paint pc
-    box values 2.63um 0.17um 2.79um 0.33um
-    paint pc
-
-    # metal1 pads
-    box values 0um 0um 0.3um 0.5um
-    paint metal1
-    box values 2.56um 0um 2.86um 0.5um
-    paint metal1
+    rect pc 0.07 0.17 0.23 0.33
+    rect pc 2.63 0.17 2.79 0.33
+    rect metal1 0 0 0.3 0.5
+    rect metal1 2.56 0 2.86 0.5
 
     # magic's gds leaves out the extblock over an rppd (Rppd.d), so it goes
     # in as a mask hint; given as one quoted word, the hint is not saved
@@ -78,5 +48,5 @@ proc leaf::rppd_unit {folder} {
     label minus c metal1
     port make 2
 
-    save $folder/$name
+    save [file join $folder $name]
 }

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797711564
+timestamp 1797711989
 << checkpaint >>
 rect -11000 -11000 11000 11000
 << nwell >>

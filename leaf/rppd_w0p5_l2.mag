@@ -1,10 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797711564
+timestamp 1797711989
 << checkpaint >>
-rect -1100 1050 1100 1100
-rect -1100 -1000 1286 1050
-rect -1100 -1100 1100 -1000
+rect -11000 -11000 11000 11000
 << poly >>
 rect 0 33 43 50
 rect 0 17 7 33
