@@ -8,7 +8,7 @@ Findings
 
 The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
 
-Only the first step of the order of work exists so far. It contains the leaf cells, the tiler with the switch quad and the closed ptap guard ring, and the switch core mixer_core. The quad is tiled as one row ABCDDCBA with 10 fingers of 5 um per switch, which places the centroid of each switch at the centre of the quad. This size is provisional until switch sizing. The LVS reference of mixer_core is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run signoff/mixer.toml`` with drc, lvs, pex (parasitics "rc") and lef on mixer_core, and with the ring_spacing fault, which DRC must fail. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+Only the first step of the order of work exists so far. It contains the leaf cells, the tiler with the switch quad and the closed ptap guard ring, and the switch core mixer_core. The quad is tiled in two rows, ABCD over DCBA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing. The LVS reference of mixer_core is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run signoff/mixer.toml`` with drc, lvs, pex (parasitics "rc") and lef on mixer_core, and with the ring_spacing fault, which DRC must fail, and the parasitics_c fault, which the parasitics check must fail. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ namespace eval rules {
     variable strap 0.26
     variable rail 0.30
     variable rail_space 0.30
-    variable trunk 0.30
+    variable trunk 2.10
     variable trunk_space 0.30
     variable tap_width 0.30
 }

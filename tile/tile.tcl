@@ -96,16 +96,24 @@ proc tile::build {cell} {
                 incr index
             }
         }
-        set channel [expr {$y + $width + 0.30}]
+        # grounded metal2 shields keep the gate rails off the source and drain rails
+        set clearance [expr {$rules::metal_space + 0.015}]
+        set shield $rules::metal_width
+        set source_top [expr {$base + ($count - 1) * $track + $rail}]
+        set below [expr {$source_top + $clearance + $shield / 2.0}]
+        set channel [expr {max($y + $width + 0.30, $below + $shield / 2.0 + $clearance)}]
         set index 0
         foreach letter $letters {
             dict set rails ${letter}g [expr {$channel + $index * $track + $rail / 2.0}]
             incr index
         }
-        set strap_top [expr {$channel + [llength $letters] * $track - $rules::rail_space + 0.05}]
-        lappend layout [dict create y $y owners $owners gates $gates rails $rails strap_top $strap_top]
+        set gate_top [expr {$channel + [llength $letters] * $track - $rules::rail_space}]
+        set above [expr {$gate_top + $clearance + $shield / 2.0}]
+        set strap_top [expr {$gate_top + 0.05}]
+        lappend layout [dict create y $y owners $owners gates $gates rails $rails strap_top $strap_top \
+            shields [list $below $above]]
         set right [expr {max($right, $fingers * $pitch)}]
-        set y [expr {$strap_top - 0.05 + 0.6}]
+        set y [expr {$gate_top + 0.6}]
     }
 
     # extent of diffusion, poly and metal1
@@ -160,7 +168,18 @@ proc tile::build {cell} {
                     continue
                 }
                 set rail_y [dict get $rails $letter$terminal]
-                paint_box m2 $rail_left [expr {$rail_y - $rail / 2.0}] $rail_right [expr {$rail_y + $rail / 2.0}]
+                set low [expr {$rail_y - $rail / 2.0}]
+                set high [expr {$rail_y + $rail / 2.0}]
+                paint_box m2 $rail_left $low $rail_right $high
+
+                # metal3 doubles the rail inside the ring, joined between the via1 places
+                set fingers [llength [dict get $placed gates]]
+                paint_box m3 -0.2 $low [expr {$fingers * $pitch + 0.2}] $high
+                set start [expr {$terminal eq "g" ? 1 : 0}]
+                for {set k $start} {$k < $fingers} {incr k} {
+                    via via2 [expr {($k + ($terminal eq "g" ? 0 : 0.5)) * $pitch}] $rail_y
+                }
+
                 if {$terminal eq "g"} {
                     set k 0
                     foreach owner [dict get $placed gates] {
@@ -250,7 +269,28 @@ proc tile::build {cell} {
         }
     }
 
-    # trunks, their vias and the pins
+    # shields on metal2 and metal3, tied to the ring on both sides
+    set via_pitch [expr {$rules::via + $rules::via_space}]
+    set half [expr {$thickness / 2.0}]
+    foreach placed $layout {
+        foreach centre [dict get $placed shields] {
+            set low [expr {$centre - $rules::metal_width / 2.0}]
+            paint_box m2 $outer_left $low $outer_right [expr {$low + $rules::metal_width}]
+            paint_box m3 $outer_left $low $outer_right [expr {$low + $rules::metal_width}]
+            via via1 [expr {$outer_left + $half}] $centre
+            via via1 [expr {$outer_right - $half}] $centre
+            via via2 [expr {$outer_left + $half + $via_pitch}] $centre
+            via via2 [expr {$outer_right - $half - $via_pitch}] $centre
+        }
+    }
+
+    # trunks, their vias and the pins; one via2 is about 9 ohm, so every
+    # rail lands on its trunk with as many as the trunk width holds
+    set count [expr {int(floor(($rules::trunk - 0.1 - $rules::via) / $via_pitch + 1e-6)) + 1}]
+    set offsets {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend offsets [rules::snap [expr {($k - ($count - 1) / 2.0) * $via_pitch}]]
+    }
     set port_index 0
     foreach net [dict get $cell ports] {
         incr port_index
@@ -274,7 +314,9 @@ proc tile::build {cell} {
             foreach placed $layout {
                 set rails [dict get $placed rails]
                 if {[dict exists $rails $letter$name]} {
-                    via via2 $x [dict get $rails $letter$name]
+                    foreach offset $offsets {
+                        via via2 [expr {$x + $offset}] [dict get $rails $letter$name]
+                    }
                 }
             }
         }

@@ -24,7 +24,7 @@ Each generated cell has one dict in cells/NAME.tcl.
 | kind | quad, pair or mirror | quad |
 | leaf | nfet or pfet | nfet |
 | devices | capital letter to device: schematic name, fingers, W and L in um, nets d g s b | A {name M1 fingers 10 W 5 L 0.13 d IFP g LOP s RFP b VSS} |
-| pattern | rows of letters, bottom up, separated by / | ABCDDCBA |
+| pattern | rows of letters, bottom up, separated by / | ABCD/DCBA |
 | dummies | dummy fingers at each end of every row | 1 |
 | ring | tap type, net and spacing in um from the diffusion, poly and Metal1 inside | ptap VSS 0.6 |
 | ports | port order of the cell | RFP RFN LOP LON IFP IFN VSS |
@@ -34,7 +34,7 @@ The fingers of a device are split evenly over its slots in the pattern, and ever
 
 ## Layout
 
-Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on), which holds one Metal2 rail per row across the full width of the cell and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Metal3 trunks outside the ring join the rails of one net and carry the pins. In mixer_core each LO trunk lies between the two IF or the two RF trunks, so that its coupling to them is common mode. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side.
+Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on). It holds one Metal2 rail per row across the full width of the cell, doubled by Metal3 inside the ring, and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Source and drain rails run over the diffusion, gate rails above each row, and grounded Metal2 and Metal3 shields lie between the two groups. Metal3 trunks outside the ring join the rails of one net and carry the pins. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. In mixer_core the RF trunks are on one side and the IF trunks on the other, so every diffusion column sees the same length of rail, and each LO trunk lies between the two RF or the two IF trunks, so that its coupling to them is common mode. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side.
 
 | leaf | device | size |
 |---|---|---|
@@ -55,5 +55,5 @@ Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with 
 | cells/ | one dict per generated cell |
 | mixer/ | schematics and their netlisting script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review |
+| doc/ | design review and the mixer_core report |
 | tests/ | tests, cases/ (written here), fixtures/ (taken from elsewhere) and faults/ |
