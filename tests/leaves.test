@@ -5,7 +5,7 @@ if {[file tail $::argv0] eq [file tail [info script]]} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
 set magicrc [file join $kit_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set scratch_count 0
 set shared_folders {}

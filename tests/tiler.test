@@ -6,7 +6,7 @@ if {[file tail $::argv0] eq [file tail [info script]]} {
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases tiler]
-set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
 set magicrc [file join $kit_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set scratch_count 0
 set shared_folders {}
@@ -241,6 +241,23 @@ test tiler-refuse-14 {an ntap ring around nfet fingers} -setup {
 } -cleanup {
     file delete -force $work
 } -result [list 1 "tile: [case ntap_ring]: key ring: ntap around nfet fingers, expected ptap" {}]
+
+test tiler-refuse-rails {two letters need more rails than W = 2 um holds} -setup {
+    set work [scratch]
+} -body {
+    refusal $work narrow_pair [case narrow_pair]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case narrow_pair]: key devices W: W = 2 um holds no 4 rails of source and drain (2.30 um needed)" {}]
+
+test tiler-accept-rails {one letter fits its two rails in W = 2 um} -setup {
+    set work [scratch]
+} -body {
+    set status [tiler $work narrow_single [list CELL_FILE=[case narrow_single]]]
+    list $status [file exists [file join $work build mag narrow_single.mag]]
+} -cleanup {
+    file delete -force $work
+} -result {0 1}
 
 # small quad in two rows
 test tiler-accept-1 {the small quad is accepted} -body {

@@ -175,6 +175,15 @@ proc tile::read_dict {path leaf_folder} {
         }
         lappend rows [lindex $placed 0]
     }
+    # source and drain rails run over the diffusion, two for each letter of a row
+    set width [dict get [lindex [dict values $devices] 0] W]
+    foreach row [split $pattern /] {
+        set count [expr {2 * [llength [lsort -unique [split $row {}]]]}]
+        set needed [expr {$count * ($rules::rail + $rules::rail_space) - $rules::rail_space + 0.2}]
+        if {$needed > $width + 1e-9} {
+            refuse $path "devices W" "W = $width um holds no $count rails of source and drain ([format %.2f $needed] um needed)"
+        }
+    }
     dict set cell rows $rows
     dict set cell slots $slots
     return $cell

@@ -81,10 +81,6 @@ proc tile::build {cell} {
     foreach row [dict get $cell rows] {
         set letters [letters $row]
         set count [expr {2 * [llength $letters]}]
-        set needed [expr {$count * $track - $rules::rail_space + 0.2}]
-        if {$needed > $width} {
-            error "tile: $top: W = $width um holds no $count rails of source and drain ($needed um needed)"
-        }
         lassign [columns $devices $row] owners gates
         set fingers [llength $gates]
         set base [expr {$y + ($width - $count * $track + $rules::rail_space) / 2.0}]

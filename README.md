@@ -9,7 +9,7 @@ This release holds the leaf cells, the tiler with the switch quad and the guard 
     make          # every layout and netlist, from source, into build/
     make test     # the project's own tests, then signoff run on every configuration
 
-`make test` needs these tools on PATH: make, tclsh (8.6), magic (8.3), netgen, klayout, xschem, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. The kit is read from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk). `make leaves` draws the committed leaf cells again from leaf/draw.tcl.
+`make test` needs these tools on PATH: make, tclsh (8.6), magic (8.3), netgen, klayout, xschem, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. The kit is read from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make leaves` draws the committed leaf cells again from leaf/draw.tcl.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending.
 
