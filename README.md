@@ -21,7 +21,7 @@ Each generated cell has one dict in cells/NAME.tcl.
 |---|---|---|
 | name | cell name, equal to the file name | mixer_core |
 | kit | must be ihp-sg13g2 | ihp-sg13g2 |
-| kind | quad, pair or mirror | quad |
+| kind | quad, pair or mirror (all three are tiled as rows of fingers in this release) | quad |
 | leaf | nfet or pfet | nfet |
 | devices | capital letter to device: schematic name, fingers, W and L in um, nets d g s b | A {name M1 fingers 10 W 5 L 0.13 d IFP g LOP s RFP b VSS} |
 | pattern | rows of letters, bottom up, separated by / | ABCD/DCBA |
