@@ -92,7 +92,8 @@ proc tile::build {cell} {
                 incr index
             }
         }
-        # grounded metal2 shields keep the gate rails off the source and drain rails
+
+        # grounded shields keep the gate rails off the source and drain rails
         set clearance [expr {$rules::metal_space + 0.015}]
         set shield $rules::metal_width
         set source_top [expr {$base + ($count - 1) * $track + $rail}]
