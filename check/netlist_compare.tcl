@@ -208,21 +208,21 @@ proc same_names {first second} {
     string equal -nocase [join $first] [join $second]
 }
 
+# a line for the key when the two name lists differ
+proc name_difference {label reference other key} {
+    set first [dict get $reference $key]
+    set second [dict get $other $key]
+    if {[same_names $first $second]} {
+        return {}
+    }
+    list "$label: reference [join $first], other [join $second]"
+}
+
 proc compare_devices {reference other} {
-    set differences {}
     set name [dict get $reference name]
-
-    set first [dict get $reference nets]
-    set second [dict get $other nets]
-    if {![same_names $first $second]} {
-        lappend differences "$name nets: reference [join $first], other [join $second]"
-    }
-
-    set first [dict get $reference model]
-    set second [dict get $other model]
-    if {![same_names $first $second]} {
-        lappend differences "$name model: reference $first, other $second"
-    }
+    set differences [concat \
+        [name_difference "$name nets" $reference $other nets] \
+        [name_difference "$name model" $reference $other model]]
 
     foreach key $::compared_keys {
         set first [parameter_value $reference $key]
@@ -243,16 +243,8 @@ set other [read_netlist [lindex $argv 1]]
 set differences {}
 
 # subcircuit
-set first [dict get $reference name]
-set second [dict get $other name]
-if {![same_names $first $second]} {
-    lappend differences "subckt name: reference $first, other $second"
-}
-set first [dict get $reference ports]
-set second [dict get $other ports]
-if {![same_names $first $second]} {
-    lappend differences "subckt ports: reference [join $first], other [join $second]"
-}
+lappend differences {*}[name_difference "subckt name" $reference $other name]
+lappend differences {*}[name_difference "subckt ports" $reference $other ports]
 
 # devices
 set reference_devices [dict get $reference devices]
