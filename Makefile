@@ -6,13 +6,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
-SCHEMATICS := $(basename $(notdir $(wildcard mixer/*.sch)))
+SCHEMATICS := $(basename $(notdir $(wildcard mixer/*.sch dsm/*.sch)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(wildcard leaf/*.mag)
-TILER := $(wildcard tile/*.tcl) leaf/device.tcl
+TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 
-.PHONY: all layouts netlists leaves test own-tests check-parasitics signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -27,14 +27,20 @@ build/mag/%.mag build/gds/%.gds build/lef/%.lef build/dict/%.spice &: cells/%.tc
 build/spice/%.spice: mixer/%.sch mixer/netlist.sh
 	mixer/netlist.sh $< $@
 
+build/spice/%.spice: dsm/%.sch mixer/netlist.sh
+	mixer/netlist.sh $< $@
+
 # the leaves are committed; this target draws them again
 leaves:
 	mkdir -p build && $(MAGIC) leaf/draw.tcl > build/leaves.log 2>&1 || { cat build/leaves.log >&2; exit 1; }
 
 test: own-tests signoff
 
-own-tests: all check-parasitics
+own-tests: all check-layout check-parasitics
 	tclsh tests/all.tcl
+
+check-layout: layouts
+	tclsh check/layout.tcl
 
 # the switch core is judged only with resistance extracted
 check-parasitics:

@@ -25,10 +25,10 @@ proc case {name} {
     file join $::cases $name.spice
 }
 
-proc built_netlist {folder} {
-    set path [file join $::root build $folder mixer_core.spice]
+proc built_netlist {folder {cell mixer_core}} {
+    set path [file join $::root build $folder $cell.spice]
     if {![file exists $path]} {
-        error "[file join build $folder mixer_core.spice] is missing: run make first"
+        error "[file join build $folder $cell.spice] is missing: run make first"
     }
     return $path
 }
@@ -104,6 +104,17 @@ test netlist_compare-input-5 {a device line without a model} -body {
 test netlist_compare-built-1 {the schematic and dict netlists match} -body {
     run_compare [built_netlist spice] [built_netlist dict]
 } -result {0 {match: 4 devices}}
+
+# every other generated cell, with the device count of its schematic
+foreach {cell count} {mixer_bias 17 mixer_lo_caps 2 dsm_input_pair 2 dsm_comparator_pair 2 dsm_load_mirror 3} {
+    test netlist_compare-built-$cell "the schematic and dict netlists of $cell match" -body {
+        run_compare [built_netlist spice $cell] [built_netlist dict $cell]
+    } -result [list 0 "match: $count devices"]
+}
+
+test netlist_compare-built-cells {every dict in cells/ has its test above} -body {
+    lsort [lmap path [glob -directory [file join $root cells] *.tcl] {file rootname [file tail $path]}]
+} -result {dsm_comparator_pair dsm_input_pair dsm_load_mirror mixer_bias mixer_core mixer_lo_caps}
 
 test netlist_compare-built-2 {a changed copy of the dict netlist fails} -setup {
     set copy ""

@@ -259,6 +259,175 @@ test tiler-accept-rails {one letter fits its two rails in W = 2 um} -setup {
     file delete -force $work
 } -result {0 1}
 
+# refusals of the mirror, resistor and array keys
+test tiler-refuse-kind-1 {a quad with three devices} -setup {
+    set work [scratch]
+} -body {
+    refusal $work quad_three_devices [case quad_three_devices]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case quad_three_devices]: key devices: a quad has 4 devices, not 3" {}]
+
+test tiler-refuse-kind-2 {a mirror in two rows} -setup {
+    set work [scratch]
+} -body {
+    refusal $work mirror_two_rows [case mirror_two_rows]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case mirror_two_rows]: key pattern: a mirror has one row" {}]
+
+test tiler-refuse-resistor-1 {a resistor row in a pair} -setup {
+    set work [scratch]
+} -body {
+    refusal $work resistors_in_pair [case resistors_in_pair]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case resistors_in_pair]: key resistors: only a mirror takes a resistor row" {}]
+
+test tiler-refuse-resistor-2 {a resistor letter that a device holds} -setup {
+    set work [scratch]
+} -body {
+    refusal $work resistor_letter_taken [case resistor_letter_taken]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case resistor_letter_taken]: key resistors A: a resistor letter must be one capital that no device uses" {}]
+
+test tiler-refuse-resistor-3 {a chain end on a net that is no port} -setup {
+    set work [scratch]
+} -body {
+    refusal $work resistor_net [case resistor_net]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case resistor_net]: key resistors R plus: net VDDA is not a port" {}]
+
+test tiler-refuse-resistor-4 {a chain of no units} -setup {
+    set work [scratch]
+} -body {
+    refusal $work resistor_units [case resistor_units]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case resistor_units]: key resistors R units: 0 is not a positive whole number" {}]
+
+test tiler-refuse-caparray-1 {two letters in one row of an array} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_mixed_row [case caparray_mixed_row]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case caparray_mixed_row]: key pattern: AB/BA is not rows of one capital letter separated by /" {}]
+
+test tiler-refuse-caparray-2 {units that do not divide into the rows} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_uneven [case caparray_uneven]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case caparray_uneven]: key devices A units: 5 units do not divide into 2 rows" {}]
+
+test tiler-refuse-caparray-3 {rows of unequal length} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_rows_unequal [case caparray_rows_unequal]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case caparray_rows_unequal]: key pattern: every row must hold the same number of units" {}]
+
+test tiler-refuse-caparray-4 {an ntap ring around an array} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_ntap [case caparray_ntap]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case caparray_ntap]: key ring: ntap around a caparray, expected ptap" {}]
+
+test tiler-refuse-caparray-5 {a border of two dummies} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_two_dummies [case caparray_two_dummies]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case caparray_two_dummies]: key dummies: 2: a caparray has a border of one dummy unit" {}]
+
+test tiler-refuse-caparray-6 {a unit size with no leaf} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_no_leaf [case caparray_no_leaf]
+} -cleanup {
+    file delete -force $work
+} -match glob -result [list 1 "tile: [case caparray_no_leaf]: key devices A W L: no leaf cmim_7x7 in *leaf" {}]
+
+test tiler-refuse-caparray-7 {three capacitors} -setup {
+    set work [scratch]
+} -body {
+    refusal $work caparray_three [case caparray_three]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case caparray_three]: key devices: a caparray has two capacitors" {}]
+
+# a bias mirror with its resistor row, and a small capacitor array
+proc build_case {name} {
+    if {![info exists ::built($name)]} {
+        set work [scratch]
+        lappend ::shared_folders $work
+        set status [tiler $work $name [list CELL_FILE=[case $name]]]
+        file mkdir [file join $work cells]
+        file copy [case $name] [file join $work cells]
+        set ::built($name) [list $status $work]
+    }
+    return $::built($name)
+}
+
+proc instances {mag pattern} {
+    set found {}
+    foreach {-> cell instance} [regexp -all -inline -line {^use\s+(\S+)\s+(\S+)} [contents $mag]] {
+        if {[string match $pattern $cell]} {
+            dict lappend found $cell $instance
+        }
+    }
+    dict map {cell names} $found {
+        lsort -dictionary $names
+    }
+}
+
+proc layout_check {work} {
+    set status [catch {
+        exec tclsh [file join $::root check layout.tcl] -cells [file join $work cells] \
+            -mag [file join $work build mag] -leaf [file join $::root leaf] 2>@1
+    } output]
+    list $status $output
+}
+
+test tiler-bias-1 {the bias mirror places its chain with a dummy at each end} -body {
+    lassign [build_case small_bias] status work
+    list $status [instances [file join $work build mag small_bias.mag] rppd*]
+} -result {0 {rppd_w0p5_l2_dummy {dummy_3 dummy_4} rppd_w0p5_l2 {R_1 R_2 R_3}}}
+
+test tiler-bias-2 {the dict netlist holds the chain in series} -body {
+    lassign [build_case small_bias] status work
+    lsearch -all -inline [split [contents [file join $work build dict small_bias.spice]] \n] XR*
+} -result {{XR1[1] VDD R1_chain[1] VSS rppd w=0.5u l=2u m=1 b=0} {XR1[2] R1_chain[1] R1_chain[2] VSS rppd w=0.5u l=2u m=1 b=0} {XR1[3] R1_chain[2] BIAS VSS rppd w=0.5u l=2u m=1 b=0}}
+
+test tiler-bias-3 {the bias mirror passes the layout check} -body {
+    lassign [build_case small_bias] status work
+    layout_check $work
+} -result {0 {check/layout: 1 cells pass}}
+
+test tiler-caparray-1 {the array places its units inside a dummy border} -body {
+    lassign [build_case small_caparray] status work
+    set placed [instances [file join $work build mag small_caparray.mag] cmim*]
+    list $status [dict get $placed cmim_5x5] [llength [dict get $placed cmim_5x5_dummy]]
+} -result {0 {A_1 A_2 A_3 A_4 B_1 B_2 B_3 B_4} 16}
+
+test tiler-caparray-2 {the dict netlist holds each capacitor as its units} -body {
+    lassign [build_case small_caparray] status work
+    lsearch -all -inline [split [contents [file join $work build dict small_caparray.spice]] \n] X*
+} -result {{XC1 TA BA cap_cmim w=5u l=5u m=4} {XC2 TB BB cap_cmim w=5u l=5u m=4}}
+
+test tiler-caparray-3 {the array passes the layout check} -body {
+    lassign [build_case small_caparray] status work
+    layout_check $work
+} -result {0 {check/layout: 1 cells pass}}
+
 # small quad in two rows
 test tiler-accept-1 {the small quad is accepted} -body {
     lindex [small_quad] 0

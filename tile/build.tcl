@@ -17,6 +17,8 @@ if {[catch {
     source tile/dict.tcl
     source tile/netlist.tcl
     source tile/tile.tcl
+    source tile/caparray.tcl
+    source leaf/passive.tcl
 
     set name $env(CELL)
     set source [expr {[info exists env(CELL_FILE)] ? $env(CELL_FILE) : "cells/$name.tcl"}]
@@ -37,7 +39,11 @@ if {[catch {
     set build [file normalize $build]
     cd $build/mag
     addpath [relative . [file normalize [file join $root $leaf]]]
-    tile::build $cell
+    if {[dict get $cell kind] eq "caparray"} {
+        tile::build_caparray $cell
+    } else {
+        tile::build $cell
+    }
     select clear
     gds write $build/gds/$name.gds
     lef write $build/lef/$name.lef

@@ -1,8 +1,8 @@
 namespace eval tile {
     variable kit ihp-sg13g2
-    variable kinds {quad pair mirror}
+    variable kinds {quad pair mirror caparray}
     variable required {name kit kind leaf devices pattern dummies ring ports}
-    variable optional {trunks}
+    variable optional {trunks resistors}
 }
 
 proc tile::refuse {path key message} {
@@ -48,6 +48,9 @@ proc tile::read_dict {path leaf_folder} {
         refuse $path kind "[dict get $cell kind] is not one of $kinds"
     }
     set leaf [dict get $cell leaf]
+    if {[dict get $cell kind] eq "caparray"} {
+        return [read_caparray $path $cell $leaf_folder]
+    }
     if {$leaf ni {nfet pfet}} {
         refuse $path leaf "$leaf is not nfet or pfet"
     }
@@ -93,6 +96,16 @@ proc tile::read_dict {path leaf_folder} {
         }
     }
 
+    set count [dict size $devices]
+    switch [dict get $cell kind] {
+        quad {set expected 4}
+        pair {set expected 2}
+        default {set expected $count}
+    }
+    if {$count != $expected} {
+        refuse $path devices "a [dict get $cell kind] has $expected devices, not $count"
+    }
+
     # pattern
     set pattern [dict get $cell pattern]
     if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
@@ -119,6 +132,15 @@ proc tile::read_dict {path leaf_folder} {
     }
     if {[llength [lsort -unique $sizes]] != 1} {
         refuse $path devices "every device of one cell must use one finger size"
+    }
+    if {[dict get $cell kind] eq "mirror" && [string first / $pattern] >= 0} {
+        refuse $path pattern "a mirror has one row"
+    }
+    if {[dict exists $cell resistors]} {
+        if {[dict get $cell kind] ne "mirror"} {
+            refuse $path resistors "only a mirror takes a resistor row"
+        }
+        read_resistors $path [dict get $cell resistors] $devices $ports $leaf_folder
     }
 
     # dummies and ring
@@ -209,4 +231,43 @@ proc tile::orient {devices slots letters {previous ""}} {
         }
     }
     return {}
+}
+
+# one series chain of rppd units in a row above the devices, plus to minus
+proc tile::read_resistors {path resistors devices ports leaf_folder} {
+    if {[catch {dict size $resistors}] || [dict size $resistors] != 1} {
+        refuse $path resistors "expected one letter with its chain"
+    }
+    dict for {letter chain} $resistors {
+        if {![regexp {^[A-Z]$} $letter] || [dict exists $devices $letter]} {
+            refuse $path "resistors $letter" "a resistor letter must be one capital that no device uses"
+        }
+        if {[catch {dict size $chain}]} {
+            refuse $path "resistors $letter" "cannot be read as a dict"
+        }
+        foreach key {name units plus minus} {
+            if {![dict exists $chain $key]} {
+                refuse $path "resistors $letter $key" "missing"
+            }
+        }
+        foreach key [dict keys $chain] {
+            if {$key ni {name units plus minus}} {
+                refuse $path "resistors $letter $key" "unknown key"
+            }
+        }
+        set units [dict get $chain units]
+        if {![string is integer -strict $units] || $units < 1} {
+            refuse $path "resistors $letter units" "$units is not a positive whole number"
+        }
+        foreach key {plus minus} {
+            if {[dict get $chain $key] ni $ports} {
+                refuse $path "resistors $letter $key" "net [dict get $chain $key] is not a port"
+            }
+        }
+        foreach name {rppd_w0p5_l2 rppd_w0p5_l2_dummy} {
+            if {![file exists [file join $leaf_folder $name.mag]]} {
+                refuse $path "resistors $letter" "no leaf $name in $leaf_folder"
+            }
+        }
+    }
 }

@@ -34,6 +34,22 @@ namespace eval rules {
     variable trunk 2.10
     variable trunk_space 0.30
     variable tap_width 0.30
+    variable nwell_tap 0.24
+
+    # rppd units standing in a row
+    variable resistor_width 0.50
+    variable resistor_length 2.86
+    variable resistor_head 0.30
+    variable resistor_pitch 1.20
+    variable resistor_space 0.60
+
+    # cmim arrays; metal5 plates wider than 10 um need 0.6 um apart
+    variable cmim_space 0.60
+    variable cmim_tab 1.25
+    variable cmim_bus 1.00
+    variable cmim_bus_gap 0.80
+    variable topmetal_bus 2.00
+    variable topmetal_mim 0.05
 }
 
 proc rules::pitch {length} {

@@ -119,19 +119,23 @@ proc tile::build {cell} {
     set content_bottom -$rules::poly_endcap
     set content_top [dict get [lindex $layout end] strap_top]
 
-    # ring exactly at the spacing, tap strips with a filler at the far end of each side
-    set tap_pitch [rules::pitch 0.13]
+    # resistor row above the devices, centred on them
+    set resistor {}
+    if {[dict exists $cell resistors]} {
+        dict for {letter chain} [dict get $cell resistors] {}
+        set count [expr {[dict get $chain units] + 2 * $dummies}]
+        set resistor_left [rules::snap [expr {$right / 2.0 - $count * $rules::resistor_pitch / 2.0}]]
+        set resistor_y [rules::snap [expr {$content_top + $rules::resistor_space}]]
+        set resistor [dict create letter $letter chain $chain left $resistor_left y $resistor_y count $count]
+        set content_left [expr {min($content_left, $resistor_left)}]
+        set content_right [expr {max($content_right, $resistor_left + $count * $rules::resistor_pitch)}]
+        set content_top [expr {$resistor_y + $rules::resistor_length}]
+    }
+
+    # ring exactly at the spacing
     set thickness $rules::tap_width
-    set inner_left [rules::snap [expr {$content_left - $spacing}]]
-    set inner_right [rules::snap [expr {$content_right + $spacing}]]
-    set inner_bottom [rules::snap [expr {$content_bottom - $spacing}]]
-    set inner_top [rules::snap [expr {$content_top + $spacing}]]
-    set outer_left [expr {$inner_left - $thickness}]
-    set outer_right [expr {$inner_right + $thickness}]
-    set outer_bottom [expr {$inner_bottom - $thickness}]
-    set outer_top [expr {$inner_top + $thickness}]
-    set strips_across [expr {int(floor(($outer_right - $outer_left) / $tap_pitch + 1e-6))}]
-    set strips_up [expr {int(floor(($inner_top - $inner_bottom) / $tap_pitch + 1e-6))}]
+    set ring [ring_frame $content_left $content_bottom $content_right $content_top $spacing]
+    dict with ring {}
 
     # trunks outside the ring, listed from the ring outward
     set trunk_track [expr {$rules::trunk + $rules::trunk_space}]
@@ -237,32 +241,21 @@ proc tile::build {cell} {
     foreach {route terminal} $routes {
         place $route [string range $route [string length $top]+1 end] 0 0
     }
+    if {[llength $resistor]} {
+        resistor_row $resistor $dummies $inner_left $inner_right dummy_index
+    }
 
-    # ring
-    set diffusion [expr {$tap eq "ptap" ? "psd" : "nsd"}]
-    set index 0
-    for {set k 0} {$k < $strips_across} {incr k} {
-        set x [expr {$outer_left + $k * $tap_pitch}]
-        place ${tap}_strip ring_[incr index] $x $outer_bottom
-        place ${tap}_strip ring_[incr index] $x $inner_top
-    }
-    set x [expr {$outer_left + $strips_across * $tap_pitch}]
-    if {$x < $outer_right - 1e-6} {
-        foreach y [list $outer_bottom $inner_top] {
-            paint_box $diffusion $x $y $outer_right [expr {$y + $thickness}]
-            paint_box m1 $x $y $outer_right [expr {$y + $thickness}]
-        }
-    }
-    for {set k 0} {$k < $strips_up} {incr k} {
-        set y [expr {$inner_bottom + $k * $tap_pitch}]
-        place_turned ${tap}_strip ring_[incr index] 90 $outer_left $y
-        place_turned ${tap}_strip ring_[incr index] 90 $inner_right $y
-    }
-    set y [expr {$inner_bottom + $strips_up * $tap_pitch}]
-    if {$y < $inner_top - 1e-6} {
-        foreach x [list $outer_left $inner_right] {
-            paint_box $diffusion $x $y [expr {$x + $thickness}] $inner_top
-            paint_box m1 $x $y [expr {$x + $thickness}] $inner_top
+    draw_ring $tap $ring
+
+    # rails of the ring net land on the ring where they cross it
+    foreach placed $layout {
+        dict for {key rail_y} [dict get $placed rails] {
+            set letter [string index $key 0]
+            set terminal [string index $key 1]
+            if {[dict get $devices $letter $terminal] eq $ring_net} {
+                via via1 [expr {$outer_left + $thickness / 2.0}] $rail_y
+                via via1 [expr {$outer_right - $thickness / 2.0}] $rail_y
+            }
         }
     }
 
@@ -303,6 +296,22 @@ proc tile::build {cell} {
         paint_box m3 [expr {$x - $half}] $outer_bottom [expr {$x + $half}] $outer_top
         label $net c m3
         port make $port_index
+        if {[llength $resistor]} {
+            foreach end {plus minus} {
+                if {[dict get $resistor chain $end] ne $net} {
+                    continue
+                }
+                lassign [resistor_end $resistor $end] end_x end_y
+                set reach [expr {$x < $end_x ? $x - 0.1 - $rules::trunk / 2.0 : $x + 0.1 + $rules::trunk / 2.0}]
+                set cap [expr {$x < $end_x ? 0.15 : -0.15}]
+                paint_box m2 [expr {min($end_x + $cap, $reach)}] [expr {$end_y - $rail / 2.0}] \
+                    [expr {max($end_x + $cap, $reach)}] [expr {$end_y + $rail / 2.0}]
+                via via1 $end_x $end_y
+                foreach offset $offsets {
+                    via via2 [expr {$x + $offset}] $end_y
+                }
+            }
+        }
         foreach {route terminal} $routes {
             lassign $terminal letter name rail_net
             if {$rail_net ne $net} {
@@ -321,4 +330,118 @@ proc tile::build {cell} {
 
     save $top
     return $top
+}
+
+# centre of the free head at one end of the chain
+proc tile::resistor_end {resistor end} {
+    set pitch $rules::resistor_pitch
+    set left [dict get $resistor left]
+    set y [dict get $resistor y]
+    set units [dict get $resistor chain units]
+    set first [expr {([dict get $resistor count] - $units) / 2}]
+    set head [expr {$rules::resistor_head / 2.0}]
+    if {$end eq "plus"} {
+        return [list [expr {$left + ($first + 0.5) * $pitch}] [expr {$y + $head}]]
+    }
+    set last [expr {$first + $units - 1}]
+    set top [expr {($units - 1) % 2 == 0}]
+    set end_y [expr {$top ? $y + $rules::resistor_length - $head : $y + $head}]
+    return [list [expr {$left + ($last + 0.5) * $pitch}] $end_y]
+}
+
+# rppd units standing upright, joined head to head in a meander, dummies at both ends tied to the ring
+proc tile::resistor_row {resistor dummies inner_left inner_right counter} {
+    upvar 1 $counter dummy_index
+    set pitch $rules::resistor_pitch
+    set width $rules::resistor_width
+    set length $rules::resistor_length
+    set head $rules::resistor_head
+    set letter [dict get $resistor letter]
+    set left [dict get $resistor left]
+    set y [dict get $resistor y]
+    set units [dict get $resistor chain units]
+    set count [dict get $resistor count]
+    set inset [expr {($pitch - $width) / 2.0}]
+
+    set index 0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$left + $k * $pitch + $inset}]
+        if {$k < $dummies || $k >= $count - $dummies} {
+            place_turned rppd_w0p5_l2_dummy dummy_[incr dummy_index] 90 $x $y
+        } else {
+            place_turned rppd_w0p5_l2 ${letter}_[incr index] 90 $x $y
+        }
+    }
+
+    # meander, the first pair joined at the top
+    set first $dummies
+    for {set k 0} {$k < $units - 1} {incr k} {
+        set x [expr {$left + ($first + $k) * $pitch + $inset}]
+        if {$k % 2 == 0} {
+            paint_box m1 $x [expr {$y + $length - $head}] [expr {$x + $pitch + $width}] [expr {$y + $length}]
+        } else {
+            paint_box m1 $x $y [expr {$x + $pitch + $width}] [expr {$y + $head}]
+        }
+    }
+
+    # dummy ties
+    set tie_bottom [expr {$y + $length / 2.0 - $rules::strap / 2.0}]
+    set tie_top [expr {$tie_bottom + $rules::strap}]
+    paint_box m1 [expr {$inner_left - 0.1}] $tie_bottom [expr {$left + ($dummies - 1) * $pitch + $inset + $width}] $tie_top
+    paint_box m1 [expr {$left + ($count - $dummies) * $pitch + $inset}] $tie_bottom [expr {$inner_right + 0.1}] $tie_top
+}
+
+proc tile::ring_frame {left bottom right top spacing} {
+    set thickness $rules::tap_width
+    set inner_left [rules::snap [expr {$left - $spacing}]]
+    set inner_right [rules::snap [expr {$right + $spacing}]]
+    set inner_bottom [rules::snap [expr {$bottom - $spacing}]]
+    set inner_top [rules::snap [expr {$top + $spacing}]]
+    dict create inner_left $inner_left inner_right $inner_right \
+        inner_bottom $inner_bottom inner_top $inner_top \
+        outer_left [expr {$inner_left - $thickness}] outer_right [expr {$inner_right + $thickness}] \
+        outer_bottom [expr {$inner_bottom - $thickness}] outer_top [expr {$inner_top + $thickness}]
+}
+
+# tap strips with a filler at the far end of each side, and the well of an ntap ring
+proc tile::draw_ring {tap ring} {
+    dict with ring {}
+    set tap_pitch [rules::pitch 0.13]
+    set thickness $rules::tap_width
+    set strips_across [expr {int(floor(($outer_right - $outer_left) / $tap_pitch + 1e-6))}]
+    set strips_up [expr {int(floor(($inner_top - $inner_bottom) / $tap_pitch + 1e-6))}]
+    set diffusion [expr {$tap eq "ptap" ? "psd" : "nsd"}]
+    set index 0
+    for {set k 0} {$k < $strips_across} {incr k} {
+        set x [expr {$outer_left + $k * $tap_pitch}]
+        place ${tap}_strip ring_[incr index] $x $outer_bottom
+        place ${tap}_strip ring_[incr index] $x $inner_top
+    }
+    set x [expr {$outer_left + $strips_across * $tap_pitch}]
+    if {$x < $outer_right - 1e-6} {
+        foreach y [list $outer_bottom $inner_top] {
+            paint_box $diffusion $x $y $outer_right [expr {$y + $thickness}]
+            paint_box m1 $x $y $outer_right [expr {$y + $thickness}]
+        }
+    }
+
+    # a turned cell is placed by its bounding box, which for ntap includes the well
+    set margin [expr {$tap eq "ntap" ? $rules::nwell_tap : 0.0}]
+    for {set k 0} {$k < $strips_up} {incr k} {
+        set y [expr {$inner_bottom + $k * $tap_pitch - $margin}]
+        place_turned ${tap}_strip ring_[incr index] 90 [expr {$outer_left - $margin}] $y
+        place_turned ${tap}_strip ring_[incr index] 90 [expr {$inner_right - $margin}] $y
+    }
+    set y [expr {$inner_bottom + $strips_up * $tap_pitch}]
+    if {$y < $inner_top - 1e-6} {
+        foreach x [list $outer_left $inner_right] {
+            paint_box $diffusion $x $y [expr {$x + $thickness}] $inner_top
+            paint_box m1 $x $y [expr {$x + $thickness}] $inner_top
+        }
+    }
+
+    if {$tap eq "ntap"} {
+        paint_box nwell [expr {$outer_left - $margin}] [expr {$outer_bottom - $margin}] \
+            [expr {$outer_right + $margin}] [expr {$outer_top + $margin}]
+    }
 }

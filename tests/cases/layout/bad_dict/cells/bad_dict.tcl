@@ -1,0 +1,3 @@
+name bad_dict
+kind pair
+pattern

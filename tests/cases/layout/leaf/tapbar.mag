@@ -1,0 +1,7 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797711989
+<< psubdiff >>
+rect 0 0 40 320
+<< end >>

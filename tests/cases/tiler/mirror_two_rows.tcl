@@ -1,0 +1,13 @@
+name mirror_two_rows
+kit ihp-sg13g2
+kind mirror
+leaf nfet
+devices {
+    A {name M1 fingers 2 W 5 L 0.13 d BIAS g BIAS s VSS b VSS}
+}
+pattern A/A
+dummies 1
+ring {ptap VSS 0.6}
+ports {VDD BIAS VSS}
+trunks {left {VDD} right {BIAS}}
+resistors {R {name R1 units 3 plus VDD minus BIAS}}

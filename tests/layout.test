@@ -1,0 +1,208 @@
+package require tcltest 2
+namespace import ::tcltest::*
+if {[file tail $::argv0] eq [file tail [info script]]} {
+    configure {*}$::argv
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root check layout.tcl]
+set cases [file join $root tests cases layout]
+
+# status and output of the check, run from inside the case folder
+proc run {case args} {
+    set folder [file join $::cases $case]
+    if {![file isdirectory $folder]} {
+        error "no case folder $folder"
+    }
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec [info nameofexecutable] $::script -cells cells -mag mag -leaf ../leaf {*}$args 2>@1
+    } output options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
+proc lines {case args} {
+    join [lmap line $args {string cat "check/layout: $case: " $line}] \n
+}
+
+proc scratch {} {
+    set base [file normalize [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]]
+    set folder [file join $base wentile-layout-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+set no_ring "no closed ring of ptap, which the dict's ring {ptap VSS 0.6} asks for"
+
+# passing cells
+test layout-pass-1 {two letters in one row with end dummies, a closed ring and equal routes} -body {
+    run small_quad
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-pass-2 {a ring of arrayed tap tiles, two sides turned} -body {
+    run arrayed_ring
+} -result {0 {check/layout: 1 cells pass}}
+
+# centroids
+test layout-centroid-1 {letters 5 nm off in x pass} -body {
+    run centroid_x_one_step
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-centroid-2 {letters 10 nm off in x fail} -body {
+    run centroid_x_two_steps
+} -result [list 1 [lines centroid_x_two_steps \
+    "centroid of letter A is dx = 10 nm, dy = 0 nm from the centroid of group fin" \
+    "centroid of letter B is dx = -10 nm, dy = 0 nm from the centroid of group fin"]]
+
+test layout-centroid-3 {a top row 20 nm high leaves letters 5 nm off in y and passes} -body {
+    run centroid_y_one_step
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-centroid-4 {a top row 40 nm high leaves letters 10 nm off in y and fails} -body {
+    run centroid_y_two_steps
+} -result [list 1 [lines centroid_y_two_steps \
+    "centroid of letter A is dx = 0 nm, dy = 10 nm from the centroid of group fin" \
+    "centroid of letter B is dx = 0 nm, dy = -10 nm from the centroid of group fin"]]
+
+test layout-centroid-5 {a letter with no instance fails} -body {
+    run missing_letter
+} -result [list 1 [lines missing_letter "centroid of letter C cannot be taken: no instance C_N is placed"]]
+
+# routes
+test layout-routes-1 {routes one grid step apart pass} -body {
+    run routes_one_step
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-routes-2 {routes two steps apart fail, the longer on the first letter} -body {
+    run routes_two_steps_first
+} -result [list 1 [lines routes_two_steps_first \
+    "routes of terminal d differ by 10 nm: A is 7110 nm, B is 7100 nm"]]
+
+test layout-routes-3 {routes two steps apart fail, the longer on the second letter} -body {
+    run routes_two_steps_second
+} -result [list 1 [lines routes_two_steps_second \
+    "routes of terminal d differ by 10 nm: B is 7110 nm, A is 7100 nm"]]
+
+test layout-routes-4 {a letter with no gate route fails} -body {
+    run route_missing
+} -result [list 1 [lines route_missing \
+    "routes of terminal g: letter B has no route cell route_missing_route_Bg"]]
+
+# rings
+test layout-ring-1 {a ring with no left side} -body {
+    run open_left
+} -result [list 1 [lines open_left "ring over x -0.5..3.4 um, y -0.5..1.5 um is open" $no_ring]]
+
+test layout-ring-2 {a ring with no right side} -body {
+    run open_right
+} -result [list 1 [lines open_right "ring over x -0.5..3.4 um, y -0.5..1.5 um is open" $no_ring]]
+
+test layout-ring-3 {a ring with no bottom side} -body {
+    run open_bottom
+} -result [list 1 [lines open_bottom "ring over x -0.5..3.4 um, y -0.3..1.5 um is open" $no_ring]]
+
+test layout-ring-4 {a ring with no top side} -body {
+    run open_top
+} -result [list 1 [lines open_top "ring over x -0.5..3.4 um, y -0.5..1.3 um is open" $no_ring]]
+
+test layout-ring-5 {a closed ring inside an open one names the open one} -body {
+    run two_rings
+} -result [list 1 [lines two_rings "ring over x -1..3.9 um, y -1..1.8 um is open"]]
+
+test layout-ring-6 {a dict with a ring and no tap paint} -body {
+    run no_tap
+} -result [list 1 [lines no_tap $no_ring]]
+
+# rows and pattern
+test layout-row-1 {a row that starts with a letter} -body {
+    run first_not_dummy
+} -result [list 1 [lines first_not_dummy "row at y=0um does not end in dummies: first is A_1 (fin)"]]
+
+test layout-row-2 {a row that ends with a letter} -body {
+    run last_not_dummy
+} -result [list 1 [lines last_not_dummy "row at y=0um does not end in dummies: last is A_2 (fin)"]]
+
+test layout-row-3 {dummy and letter instances that place the wrong cell} -body {
+    run dummy_names
+} -result [list 1 [lines dummy_names \
+    "instance dummy_1 places fin, which is no dummy cell" \
+    "instance A_1 places fin_dummy, a dummy cell"]]
+
+test layout-row-4 {a pattern row with no layout row} -body {
+    run missing_pattern_row
+} -result [list 1 [lines missing_pattern_row "pattern row 2 (BAAB) has no layout row"]]
+
+test layout-row-5 {a layout row that reads differently from its pattern row} -body {
+    run pattern_misread
+} -result [list 1 [lines pattern_misread "pattern row 1 (BAAB) reads ABA in the layout row at y=0um"]]
+
+test layout-row-6 {devices letters in two leaf groups cannot be matched to the pattern} -body {
+    run two_leaves
+} -result [list 1 [lines two_leaves "pattern rows cannot be matched: devices letters sit in fin, fin_long"]]
+
+test layout-caparray {a miscentred borderless capacitor array fails centroids and dummies} -body {
+    run caparray
+} -result [list 1 [lines caparray \
+    "centroid of letter A is dx = -1200 nm, dy = 0 nm from the centroid of group cap" \
+    "centroid of letter B is dx = 600 nm, dy = 0 nm from the centroid of group cap" \
+    "row at y=0um does not end in dummies: first is A_1, last is B_2 (cap)" \
+    "row at y=1.2um does not end in dummies: first is A_2, last is B_4 (cap)"]]
+
+# files that cannot be read
+test layout-read-1 {a rect with three numbers} -body {
+    run garbled
+} -result [list 1 [lines garbled "mag/garbled.mag:10: rect takes four whole numbers"]]
+
+test layout-read-2 {a subcell found nowhere} -body {
+    run missing_subcell
+} -result [list 1 [lines missing_subcell \
+    "cannot read subcell fin_wide, used at mag/missing_subcell.mag:31: no fin_wide.mag in mag, ../leaf"]]
+
+test layout-read-3 {a garbled line in a subcell names the subcell} -body {
+    run garbled_child
+} -result [list 1 [lines garbled_child "mag/strap.mag:6: rect takes four whole numbers"]]
+
+test layout-read-4 {a cell that places itself} -body {
+    run self_use
+} -result [list 1 [lines self_use "mag/self_use.mag:39: self_use holds itself"]]
+
+test layout-read-5 {a cell with no paint and no subcell} -body {
+    run empty
+} -result [list 1 [lines empty "mag/empty.mag:5: cell holds no paint and no subcell"]]
+
+test layout-read-6 {a dict whose layout is missing} -body {
+    if {[file exists [file join $cases missing_top mag missing_top.mag]]} {
+        error "missing_top.mag exists, but this case needs it absent"
+    }
+    run missing_top
+} -result [list 1 [lines missing_top "cannot read mag/missing_top.mag: no such file"]]
+
+test layout-read-7 {a dict file with an odd number of words} -body {
+    run bad_dict
+} -result [list 1 [lines bad_dict "cannot read cells/bad_dict.tcl as a dict"]]
+
+test layout-read-8 {a cells folder with no dicts} -setup {
+    set folder [scratch]
+} -body {
+    set status [catch {exec [info nameofexecutable] $script -cells $folder 2>@1} output]
+    list $status [string map [list $folder FOLDER] $output]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {check/layout: no cell dicts in FOLDER*}}
+
+test layout-read-9 {an unknown option} -body {
+    run small_quad -cell cells
+} -result {1 {check/layout: usage: tclsh check/layout.tcl ?-cells DIR? ?-mag DIR? ?-leaf DIR?}}
+
+cleanupTests
