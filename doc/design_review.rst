@@ -8,7 +8,7 @@ Findings
 
 The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
 
-Only the first step of the order of work exists so far. It contains the leaf cells, the tiler with the switch quad and the closed ptap guard ring, and the switch core mixer_core. The quad is tiled in two rows, ABCD over DCBA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing. The LVS reference of mixer_core is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run signoff/mixer.toml`` with drc, lvs, pex (parasitics "rc") and lef on mixer_core, and with the ring_spacing fault, which DRC must fail, and the parasitics_c fault, which the parasitics check must fail. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+The first two steps of the order of work exist so far. They contain the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, and six cells. The switch core mixer_core is tiled in two rows, ABCD over DCBA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing, as are the sizes of the LO bias replica mixer_bias, the LO coupling array mixer_lo_caps and the modulator's input pair, comparator input pair and load mirror. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc") and lef on every cell, and with seven faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), and lo_caps_plates, bias_units and input_pair_gates (LVS). Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Only the first step of the order of work exists so far. It contains the leaf cel
      - high
      - Each script that Magic hosts runs inside ``catch`` and exits 1 on an error. Make deletes each target before it rebuilds it. The layout check takes its cell list from cells/\*.tcl, so a missing .mag fails.
      - Refusal cases in tests/cases for a garbled dict, a missing leaf, a W or L with no leaf, an undefined pattern letter, a finger count that does not match the pattern, and a kit name other than ihp-sg13g2. Each must exit 1 and write no cell.
-     - Covered. The cell list of the layout check comes with that check.
+     - Covered. The layout check takes its cell list from cells/\*.tcl and fails a missing .mag.
    * - R4
      - An R+C-like quad took 0.9 s per simulated ns, 16 times the schematic. With the windows first planned, the mixer benches and faults alone came to 48 to 145 minutes on 2 cores, and the noise row ran at five corners.
      - high
@@ -55,7 +55,7 @@ Only the first step of the order of work exists so far. It contains the leaf cel
      - high
      - Each switch has a letter of its own (ABCDDCBA/DCBAABCD, with A to D for M1, M2, M4 and M3), and centroids and routes are checked per letter. Each ring component is filled from inside its own bounding box, and a dict that declares a ring with no closed ring fails. The quad_aabb patch re-tiles the quad AABBCCDD.
      - The quad_aabb and ring_segment fault entries, and layout-check cases just past each limit.
-     - Pending until the layout check, with the pairs and arrays.
+     - Covered. Both faults are caught by check/layout.tcl in ``signoff run signoff/mixer.toml``, and tests/layout.test holds the cases just inside and just past each limit, including a cell with one closed and one open ring. The four route lengths are measured on the route cells, which hold the rails only; routes measured up to the pins come with the route repair that follows.
    * - R7
      - 200 samples at 5 corners on 4 benches, with the first windows, is 686 ns of simulated time per sample and corner. At 0.9 s/ns, ``make yield`` takes about 84 hours on 2 cores.
      - medium
@@ -131,4 +131,4 @@ A second review of the plan found three more cases by reading the plan and the s
      - high
      - Centroids and row ends are measured on every placed unit instance (fingers, cmim units and rppd units). A letter or row of the dict with no measured instance fails.
      - A miscentred, borderless capacitor array as a test case of the layout check.
-     - Pending until the layout check, with the pairs and arrays.
+     - Covered. The layout check measures every instance named by a letter or as a dummy, grouped by leaf, and the caparray case of tests/layout.test fails on both centroid and end dummies.

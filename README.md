@@ -2,7 +2,7 @@
 
 wentile tiles analog and RF layout for the IHP SG13G2 PDK. A few leaf cells are drawn by Tcl in Magic, and each generated cell is described by a Tcl dict that gives its devices, finger pattern, dummies and guard ring. Magic 8.3 runs the tiler in batch mode and writes the tiled layout, its netlist, GDS and LEF. The library is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and, in a later part, on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator.
 
-This release holds the leaf cells, the tiler with the switch quad and the guard ring, and the switch core mixer_core. Everything else in the requirements is listed in signoff/pending, with its reason.
+This release holds the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, and six signed-off cells: the switch core mixer_core, the LO bias replica mixer_bias and the LO coupling array mixer_lo_caps of the mixer, and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
 
 ## Set-up
 
@@ -21,29 +21,58 @@ Each generated cell has one dict in cells/NAME.tcl.
 |---|---|---|
 | name | cell name, equal to the file name | mixer_core |
 | kit | must be ihp-sg13g2 | ihp-sg13g2 |
-| kind | quad, pair or mirror (all three are tiled as rows of fingers in this release) | quad |
-| leaf | nfet or pfet | nfet |
+| kind | quad (four devices), pair (two), mirror (one row) or caparray | quad |
+| leaf | nfet or pfet, or cmim for a caparray | nfet |
 | devices | capital letter to device: schematic name, fingers, W and L in um, nets d g s b | A {name M1 fingers 10 W 5 L 0.13 d IFP g LOP s RFP b VSS} |
 | pattern | rows of letters, bottom up, separated by / | ABCD/DCBA |
 | dummies | dummy fingers at each end of every row | 1 |
 | ring | tap type, net and spacing in um from the diffusion, poly and Metal1 inside | ptap VSS 0.6 |
 | ports | port order of the cell | RFP RFN LOP LON IFP IFN VSS |
 | trunks (optional) | nets of the Metal3 trunks on each side, from the ring outward; by default the ports alternate left and right | left {IFP LOP IFN} right {RFP LON RFN} |
+| resistors (mirror only, optional) | one letter to a series chain of rppd units: schematic name, units, nets plus and minus | R {name R1 units 16 plus VDD minus BIAS} |
 
-The fingers of a device are split evenly over its slots in the pattern, and every slot is oriented so that neighbouring slots share a diffusion column. The tiler refuses a dict that cannot be read, names an unknown key or kit, has a W or L with no drawn leaf, a letter with no device, a finger count that does not divide into the slots, a net that is not a port, no dummies, or a pattern whose neighbours cannot share diffusion. It then names the dict and the key, exits 1 and writes no cell.
+The fingers of a device are split evenly over its slots in the pattern, and every slot is oriented so that neighbouring slots share a diffusion column. A pfet cell takes an ntap ring and an nfet cell a ptap ring. The tiler refuses a dict that cannot be read, names an unknown key or kit, has a W or L with no drawn leaf, a letter with no device, the wrong number of devices for its kind, a finger count that does not divide into the slots, a net that is not a port, no dummies, or a pattern whose neighbours cannot share diffusion. It then names the dict and the key, exits 1 and writes no cell.
+
+A caparray dict holds two capacitors, each `{name units W L top bot}` with W and L of one drawn cmim unit, and a pattern of rows that each hold one letter (A/A/B/B/B/B/A/A in mixer_lo_caps). The units of a capacitor are split evenly over its rows, and every row must come out equally long. The border is one dummy unit wide and the ring is ptap.
 
 ## Layout
 
-Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on). It holds one Metal2 rail per row across the full width of the cell, doubled by Metal3 inside the ring, and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Source and drain rails run over the diffusion, gate rails above each row, and grounded Metal2 and Metal3 shields lie between the two groups. Metal3 trunks outside the ring join the rails of one net and carry the pins. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. In mixer_core the RF trunks are on one side and the IF trunks on the other, so every diffusion column sees the same length of rail, and each LO trunk lies between the two RF or the two IF trunks, so that its coupling to them is common mode. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side.
+Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on). It holds one Metal2 rail per row across the full width of the cell, doubled by Metal3 inside the ring, and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Source and drain rails run over the diffusion, gate rails above each row, and grounded Metal2 and Metal3 shields lie between the two groups. A rail on the ring net lands on the ring through a Via1 where it crosses it. Metal3 trunks outside the ring join the rails of one net and carry the pins. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. In mixer_core the RF trunks are on one side and the IF trunks on the other, so every diffusion column sees the same length of rail, and each LO trunk lies between the two RF or the two IF trunks, so that its coupling to them is common mode. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side. An ntap ring sits in one NWell that also covers every pfet finger inside it.
+
+Source and drain rails run over the diffusion, two for each letter of a row, so a row of n letters needs W of at least 1.2 n - 0.1 um. This is why the load mirror uses a 4 um pfet leaf, and why the 2 um pfet leaf holds only one letter a row.
+
+The resistor row of a mirror stands above the fingers, centred on them. Its rppd units stand upright at a pitch of 1.2 um, joined head to head on Metal1 in a meander, with one dummy unit at each end tied to the ring. The two free heads reach the trunks of their nets on Metal2.
+
+In a caparray every row holds one letter. The first letter's rows take their bottom plates out to the left on Metal5 and their top plates out to the right on TopMetal1, and the second letter's rows the other way round, so that the four buses beside the array cross each other only on different layers. Bottom plates along a row are joined on Metal5, and top plates on one TopMetal1 strap that covers every MIM of the row whole (MIM.e). The dummy at the end where a row leaves joins that row's net through a TopVia1 on its tab, so every row carries one shorted dummy on its top net and one on its bottom net. The top and bottom rows are dummies, joined to the ring through a staircase of Via1 to Via4. Units are 0.6 um apart, the spacing that the kit asks of Metal5 wider than 10 um.
 
 | leaf | device | size |
 |---|---|---|
 | nfet_w5_l0p13 | sg13_lv_nmos finger, W = 5 um, L = 0.13 um, pitch 0.51 um | 0.81 x 5.74 um |
-| nfet_w5_l0p13_dummy | the same finger with all terminals joined on Metal1 | 0.81 x 5.74 um |
-| pfet_w2_l0p5 (and _dummy) | sg13_lv_pmos finger in NWell, W = 2 um, L = 0.5 um | |
-| ptap_strip, ntap_strip | substrate or well tie, one pitch of 0.51 um | 0.51 x 0.30 um |
-| cmim_5x5 | cap_cmim, 5 um x 5 um, top plate on TopMetal1 | 6.2 x 6.2 um |
-| rppd_w0p5_l2 | rppd, W = 0.5 um, L = 2 um, heads on Metal1 | 2.86 x 0.5 um |
+| nfet_w4_l0p25 | sg13_lv_nmos finger, W = 4 um, L = 0.25 um, pitch 0.63 um | 0.93 x 4.74 um |
+| pfet_w4_l0p5 | sg13_lv_pmos finger in NWell, W = 4 um, L = 0.5 um, pitch 0.88 um | 1.80 x 4.87 um |
+| pfet_w2_l0p5 | sg13_lv_pmos finger in NWell, W = 2 um, L = 0.5 um (used by the tiler's tests only) | 1.80 x 2.87 um |
+| each finger's _dummy | the same finger with all terminals joined on Metal1 | as its finger |
+| ptap_strip, ntap_strip | substrate or well tie, one pitch of 0.51 um (ntap with its NWell) | 0.51 x 0.30 um |
+| cmim_5x5, cmim_10x10 | cap_cmim unit, top plate on TopMetal1, bottom plate on Metal5 | 6.2 x 6.2 um, 11.2 x 11.2 um |
+| each cmim's _dummy | the unit with a Metal5 tab on its right, joined to TopMetal1 by one TopVia1 | 7.45 x 6.2 um, 12.45 x 11.2 um |
+| rppd_w0p5_l2 | rppd, W = 0.5 um, L = 2 um, heads on Metal1 | 2.86 x 0.50 um |
+| rppd_w0p5_l2_dummy | the same resistor with both heads joined on Metal1 | 2.86 x 0.50 um |
+
+LVS drops a dummy whose terminals all sit on one net, so the schematics do not list them.
+
+## Layout check
+
+`make check-layout` runs check/layout.tcl in plain tclsh on every cell that cells/*.tcl names, and `make test` calls it. It reads the .mag files, flattens the `use` records with their transforms, and fails with a message that names the cell on any of these:
+
+| check | measured from | limit |
+|---|---|---|
+| centroid | unit instances (LETTER_N) and dummies (dummy_N), grouped by leaf with the dummy leaf in its group | every letter's centroid within 5 nm of its group's in x and y; a letter of the dict with no instance fails |
+| end dummies | the instances of one leaf group on one row, ordered by x | the first and the last are dummy leaves |
+| pattern | rows holding letter instances, bottom up, with runs of one letter merged | equal to the dict's pattern rows |
+| ring | each connected region of tap diffusion and its contacts, filled from inside its own bounding box | every region encloses a hole; a dict with a ring needs a closed ring of its tap type |
+| routes (quad only) | each route cell's metal, with its vias counted on both faces and rebuilt into bands, each band counting its longer side | routes of one terminal (d, s, g) equal within 5 nm |
+
+A missing file, an unknown record, an empty cell, a garbled line or a cell that holds itself fails as well.
 
 ## Folders
 
@@ -51,9 +80,10 @@ Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with 
 |---|---|
 | leaf/ | leaf cells (.mag, generated by leaf/draw.tcl) |
 | tile/ | tiler, layout rules and dict netlist writer |
-| check/ | the netlist comparison |
+| check/ | the layout check, the netlist comparison and the parasitics check |
 | cells/ | one dict per generated cell |
-| mixer/ | schematics and their netlisting script |
+| mixer/ | mixer schematics, their netlisting script and benches |
+| dsm/ | modulator schematics |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review and the mixer_core report |
+| doc/ | design review and the cell reports |
 | tests/ | tests, cases/ (written here), fixtures/ (taken from elsewhere) and faults/ |
