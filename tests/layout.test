@@ -120,6 +120,10 @@ test layout-ring-5 {a closed ring inside an open one names the open one} -body {
     run two_rings
 } -result [list 1 [lines two_rings "ring over x -1..3.9 um, y -1..1.8 um is open"]]
 
+test layout-ring-5b {two rings of one tap, the open one listed first, fail on the open one only} -body {
+    run two_rings_open_first
+} -result [list 1 [lines two_rings_open_first "ring over x -0.5..3.4 um, y -0.5..1.5 um is open"]]
+
 test layout-ring-6 {a dict with a ring and no tap paint} -body {
     run no_tap
 } -result [list 1 [lines no_tap $no_ring]]

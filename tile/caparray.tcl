@@ -17,23 +17,7 @@ proc tile::read_caparray {path cell leaf_folder} {
         if {![regexp {^[A-Z]$} $letter]} {
             refuse $path "devices $letter" "a device letter must be one capital"
         }
-        if {[catch {dict size $device}]} {
-            refuse $path "devices $letter" "cannot be read as a dict"
-        }
-        foreach key {name units W L top bot} {
-            if {![dict exists $device $key]} {
-                refuse $path "devices $letter $key" "missing"
-            }
-        }
-        set units [dict get $device units]
-        if {![string is integer -strict $units] || $units < 1} {
-            refuse $path "devices $letter units" "$units is not a positive whole number"
-        }
-        foreach key {W L} {
-            if {![number [dict get $device $key]]} {
-                refuse $path "devices $letter $key" "[dict get $device $key] is not a positive number"
-            }
-        }
+        check_device $path $letter $device units {top bot}
         set unit [leaf::cmim_name [dict get $device W] [dict get $device L]]
         foreach name [list $unit ${unit}_dummy] {
             if {![file exists [file join $leaf_folder $name.mag]]} {
@@ -128,10 +112,7 @@ proc tile::build_caparray {cell} {
     set right_edge [expr {($columns - 1) * $pitch_x + $plate_x}]
     set last_row [expr {[llength $rows] - 1}]
 
-    file delete -force $top.mag
-    load $top
-    box values -1000um -1000um 1000um 1000um
-    erase *
+    new_cell $top
 
     # units, the dummies of each half facing outward
     set counters {}
@@ -235,9 +216,7 @@ proc tile::build_caparray {cell} {
     foreach net [dict get $cell ports] {
         incr port_index
         if {$net eq $ring_net} {
-            set x [expr {$outer_left + 0.5}]
-            paint_box m1 $x [expr {$outer_bottom + 0.02}] [expr {$x + 1.0}] [expr {$outer_bottom + $thickness - 0.02}]
-            label $net c m1
+            ring_pin $net $ring
         } else {
             lassign [dict get $buses $net] layer x1 x2
             box values [um $x1] [um $low] [um $x2] [um $high]

@@ -13,6 +13,27 @@ proc tile::number {value} {
     expr {[string is double -strict $value] && $value > 0}
 }
 
+# keys, count and size of one device; nets are checked by the caller
+proc tile::check_device {path letter device count nets} {
+    if {[catch {dict size $device}]} {
+        refuse $path "devices $letter" "cannot be read as a dict"
+    }
+    foreach key [list name $count W L {*}$nets] {
+        if {![dict exists $device $key]} {
+            refuse $path "devices $letter $key" "missing"
+        }
+    }
+    set value [dict get $device $count]
+    if {![string is integer -strict $value] || $value < 1} {
+        refuse $path "devices $letter $count" "$value is not a positive whole number"
+    }
+    foreach key {W L} {
+        if {![number [dict get $device $key]]} {
+            refuse $path "devices $letter $key" "[dict get $device $key] is not a positive number"
+        }
+    }
+}
+
 # returns the checked dict, with a row list of slots added
 proc tile::read_dict {path leaf_folder} {
     variable kit
@@ -65,23 +86,7 @@ proc tile::read_dict {path leaf_folder} {
         if {![regexp {^[A-Z]$} $letter]} {
             refuse $path "devices $letter" "a device letter must be one capital"
         }
-        if {[catch {dict size $device}]} {
-            refuse $path "devices $letter" "cannot be read as a dict"
-        }
-        foreach key {name fingers W L d g s b} {
-            if {![dict exists $device $key]} {
-                refuse $path "devices $letter $key" "missing"
-            }
-        }
-        set fingers [dict get $device fingers]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            refuse $path "devices $letter fingers" "$fingers is not a positive whole number"
-        }
-        foreach key {W L} {
-            if {![number [dict get $device $key]]} {
-                refuse $path "devices $letter $key" "[dict get $device $key] is not a positive number"
-            }
-        }
+        check_device $path $letter $device fingers {d g s b}
         set finger [leaf::name $leaf [dict get $device W] [dict get $device L]]
         if {![file exists [file join $leaf_folder $finger.mag]]} {
             refuse $path "devices $letter W L" "no leaf $finger in $leaf_folder"

@@ -12,6 +12,14 @@ proc tile::via {layer x y} {
     paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# an empty cell of that name, loaded for editing
+proc tile::new_cell {name} {
+    file delete -force $name.mag
+    load $name
+    box values -1000um -1000um 1000um 1000um
+    erase *
+}
+
 proc tile::place {cellname instance x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cellname child 0 0 parent [um $x] [um $y]
@@ -159,10 +167,7 @@ proc tile::build {cell} {
     dict for {letter device} $devices {
         foreach terminal {d s g} {
             set route ${top}_route_$letter$terminal
-            file delete -force $route.mag
-            load $route
-            box values -1000um -1000um 1000um 1000um
-            erase *
+            new_cell $route
             foreach placed $layout {
                 set rails [dict get $placed rails]
                 if {![dict exists $rails $letter$terminal]} {
@@ -205,10 +210,7 @@ proc tile::build {cell} {
     }
 
     # top cell
-    file delete -force $top.mag
-    load $top
-    box values -1000um -1000um 1000um 1000um
-    erase *
+    new_cell $top
 
     set counters {}
     set dummy_index 0
@@ -285,9 +287,7 @@ proc tile::build {cell} {
     foreach net [dict get $cell ports] {
         incr port_index
         if {$net eq $ring_net} {
-            set x [expr {$outer_left + 0.5}]
-            paint_box m1 $x [expr {$outer_bottom + 0.02}] [expr {$x + 1.0}] [expr {$outer_bottom + $thickness - 0.02}]
-            label $net c m1
+            ring_pin $net $ring
             port make $port_index
             continue
         }
@@ -401,6 +401,14 @@ proc tile::ring_frame {left bottom right top spacing} {
         inner_bottom $inner_bottom inner_top $inner_top \
         outer_left [expr {$inner_left - $thickness}] outer_right [expr {$inner_right + $thickness}] \
         outer_bottom [expr {$inner_bottom - $thickness}] outer_top [expr {$inner_top + $thickness}]
+}
+
+# the ring net's pin, on metal1 paint of the top cell over the bottom side
+proc tile::ring_pin {net ring} {
+    set x [expr {[dict get $ring outer_left] + 0.5}]
+    set y [dict get $ring outer_bottom]
+    paint_box m1 $x [expr {$y + 0.02}] [expr {$x + 1.0}] [expr {$y + $rules::tap_width - 0.02}]
+    label $net c m1
 }
 
 # tap strips with a filler at the far end of each side, and the well of an ntap ring
