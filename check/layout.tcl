@@ -680,7 +680,7 @@ proc check_ring {cell ring path} {
     }
 }
 
-# Magic cuts a wire into pieces around every via, so each metal layer is
+# magic cuts a wire into pieces around every via, so each metal layer is
 # taken together with the vias on both its faces, rebuilt into bands of
 # equal extent, and every band counts its longer side
 proc route_length {shapes} {

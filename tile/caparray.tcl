@@ -89,12 +89,10 @@ proc tile::read_caparray {path cell leaf_folder} {
     return $cell
 }
 
-# Every row holds one letter. The first letter's rows take their bottom
-# plates out on the left on metal5 and their top plates out on the right on
-# topmetal1, the second letter's the other way round, so that the four buses
-# cross only on different layers. The dummy at the end where a row leaves
-# joins that row's net, so every row carries one dummy on its top net and
-# one on its bottom net.
+# rows of the first letter take their bottom plates out to the left on metal5
+# and their top plates out to the right on topmetal1, the second letter's the
+# other way round, so the four buses cross only on different layers; the
+# dummy at the end where a row leaves is shorted onto that row's net
 proc tile::build_caparray {cell} {
     set top [dict get $cell name]
     set devices [dict get $cell devices]
