@@ -95,25 +95,29 @@ proc copy_leaves {work names} {
     return $folder
 }
 
-# finger instances by leaf
-proc fingers {mag} {
-    set placed {}
-    foreach {-> cell instance} [regexp -all -inline -line {^use\s+(nfet_w5_l0p13\S*)\s+(\S+)} [contents $mag]] {
-        dict lappend placed $cell $instance
-    }
-    dict map {cell instances} $placed {
-        lsort -dictionary $instances
-    }
-}
-
-proc small_quad {} {
-    if {![info exists ::small_quad_run]} {
+# one build of a case, shared by the tests that read it
+proc build_case {name} {
+    if {![info exists ::built($name)]} {
         set work [scratch]
         lappend ::shared_folders $work
-        set status [tiler $work small_quad [list CELL_FILE=[case small_quad]]]
-        set ::small_quad_run [list $status [file join $work build]]
+        set status [tiler $work $name [list CELL_FILE=[case $name]]]
+        file mkdir [file join $work cells]
+        file copy [case $name] [file join $work cells]
+        set ::built($name) [list $status $work]
     }
-    return $::small_quad_run
+    return $::built($name)
+}
+
+proc instances {mag pattern} {
+    set found {}
+    foreach {-> cell instance} [regexp -all -inline -line {^use\s+(\S+)\s+(\S+)} [contents $mag]] {
+        if {[string match $pattern $cell]} {
+            dict lappend found $cell $instance
+        }
+    }
+    dict map {cell names} $found {
+        lsort -dictionary $names
+    }
 }
 
 # refusals of the dict
@@ -365,30 +369,6 @@ test tiler-refuse-caparray-7 {three capacitors} -setup {
 } -result [list 1 "tile: [case caparray_three]: key devices: a caparray has two capacitors" {}]
 
 # a bias mirror with its resistor row, and a small capacitor array
-proc build_case {name} {
-    if {![info exists ::built($name)]} {
-        set work [scratch]
-        lappend ::shared_folders $work
-        set status [tiler $work $name [list CELL_FILE=[case $name]]]
-        file mkdir [file join $work cells]
-        file copy [case $name] [file join $work cells]
-        set ::built($name) [list $status $work]
-    }
-    return $::built($name)
-}
-
-proc instances {mag pattern} {
-    set found {}
-    foreach {-> cell instance} [regexp -all -inline -line {^use\s+(\S+)\s+(\S+)} [contents $mag]] {
-        if {[string match $pattern $cell]} {
-            dict lappend found $cell $instance
-        }
-    }
-    dict map {cell names} $found {
-        lsort -dictionary $names
-    }
-}
-
 proc layout_check {work} {
     set status [catch {
         exec tclsh [file join $::root check layout.tcl] -cells [file join $work cells] \
@@ -430,11 +410,11 @@ test tiler-caparray-3 {the array passes the layout check} -body {
 
 # small quad in two rows
 test tiler-accept-1 {the small quad is accepted} -body {
-    lindex [small_quad] 0
+    lindex [build_case small_quad] 0
 } -result 0
 
 test tiler-accept-2 {the small quad writes all four outputs} -body {
-    set build [lindex [small_quad] 1]
+    set build [file join [lindex [build_case small_quad] 1] build]
     set missing {}
     foreach output [outputs small_quad] {
         set path [file join $build $output]
@@ -446,7 +426,7 @@ test tiler-accept-2 {the small quad writes all four outputs} -body {
 } -result {}
 
 test tiler-accept-3 {the dict netlist holds four devices of two fingers} -body {
-    set netlist [contents [file join [lindex [small_quad] 1] dict small_quad.spice]]
+    set netlist [contents [file join [lindex [build_case small_quad] 1] build dict small_quad.spice]]
     set devices {}
     foreach line [split $netlist \n] {
         if {[string match X* $line]} {
@@ -457,7 +437,7 @@ test tiler-accept-3 {the dict netlist holds four devices of two fingers} -body {
 } -result {{XM1 w=10u ng=2} {XM2 w=10u ng=2} {XM3 w=10u ng=2} {XM4 w=10u ng=2}}
 
 test tiler-accept-4 {the small quad places eight fingers and a dummy at each row end} -body {
-    fingers [file join [lindex [small_quad] 1] mag small_quad.mag]
+    instances [file join [lindex [build_case small_quad] 1] build mag small_quad.mag] nfet_w5_l0p13*
 } -result {nfet_w5_l0p13 {A_1 A_2 B_1 B_2 C_1 C_2 D_1 D_2} nfet_w5_l0p13_dummy {dummy_1 dummy_2 dummy_3 dummy_4}}
 
 # absolute leaf folder
@@ -465,7 +445,7 @@ test tiler-leaves-1 {an absolute LEAF_FOLDER places the leaves} -setup {
     set work [scratch]
 } -body {
     set status [tiler $work small_quad [list CELL_FILE=[case small_quad] LEAF_FOLDER=[file join $root leaf]]]
-    list $status [fingers [file join $work build mag small_quad.mag]]
+    list $status [instances [file join $work build mag small_quad.mag] nfet_w5_l0p13*]
 } -cleanup {
     file delete -force $work
 } -result {0 {nfet_w5_l0p13 {A_1 A_2 B_1 B_2 C_1 C_2 D_1 D_2} nfet_w5_l0p13_dummy {dummy_1 dummy_2 dummy_3 dummy_4}}}

@@ -125,7 +125,7 @@ proc tile::build_caparray {cell} {
                 dict incr counters $letter
                 place $unit ${letter}_[dict get $counters $letter] $x $y
             } elseif {2 * $column < $columns} {
-                place_turned ${unit}_dummy dummy_[incr dummy_index] h [expr {$x - $rules::cmim_tab}] $y
+                place ${unit}_dummy dummy_[incr dummy_index] [expr {$x + $plate_x}] $y h
             } else {
                 place ${unit}_dummy dummy_[incr dummy_index] $x $y
             }

@@ -20,15 +20,10 @@ proc tile::new_cell {name} {
     erase *
 }
 
-proc tile::place {cellname instance x y} {
+# the child's origin lands at x y, after the turn or flip if one is given
+proc tile::place {cellname instance x y {orientation ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cellname child 0 0 parent [um $x] [um $y]
-    identify $instance
-}
-
-proc tile::place_turned {cellname instance orientation x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cellname $orientation
+    getcell $cellname {*}$orientation child 0 0 parent [um $x] [um $y]
     identify $instance
 }
 
@@ -367,9 +362,9 @@ proc tile::resistor_row {resistor dummies inner_left inner_right counter} {
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$left + $k * $pitch + $inset}]
         if {$k < $dummies || $k >= $count - $dummies} {
-            place_turned rppd_w0p5_l2_dummy dummy_[incr dummy_index] 90 $x $y
+            place rppd_w0p5_l2_dummy dummy_[incr dummy_index] $x [expr {$y + $length}] 90
         } else {
-            place_turned rppd_w0p5_l2 ${letter}_[incr index] 90 $x $y
+            place rppd_w0p5_l2 ${letter}_[incr index] $x [expr {$y + $length}] 90
         }
     }
 
@@ -433,12 +428,11 @@ proc tile::draw_ring {tap ring} {
         }
     }
 
-    # a turned cell is placed by its bounding box, which for ntap includes the well
-    set margin [expr {$tap eq "ntap" ? $rules::nwell_tap : 0.0}]
+    # a quarter turn puts the strip's origin at its top left corner
     for {set k 0} {$k < $strips_up} {incr k} {
-        set y [expr {$inner_bottom + $k * $tap_pitch - $margin}]
-        place_turned ${tap}_strip ring_[incr index] 90 [expr {$outer_left - $margin}] $y
-        place_turned ${tap}_strip ring_[incr index] 90 [expr {$inner_right - $margin}] $y
+        set y [expr {$inner_bottom + ($k + 1) * $tap_pitch}]
+        place ${tap}_strip ring_[incr index] $outer_left $y 90
+        place ${tap}_strip ring_[incr index] $inner_right $y 90
     }
     set y [expr {$inner_bottom + $strips_up * $tap_pitch}]
     if {$y < $inner_top - 1e-6} {
@@ -449,6 +443,7 @@ proc tile::draw_ring {tap ring} {
     }
 
     if {$tap eq "ntap"} {
+        set margin $rules::nwell_tap
         paint_box nwell [expr {$outer_left - $margin}] [expr {$outer_bottom - $margin}] \
             [expr {$outer_right + $margin}] [expr {$outer_top + $margin}]
     }
