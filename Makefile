@@ -3,6 +3,7 @@ $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
 endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
@@ -12,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics analysis signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -38,6 +39,7 @@ test: own-tests signoff
 
 own-tests: all check-layout check-parasitics
 	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
 
 check-layout: layouts
 	tclsh check/layout.tcl
@@ -45,6 +47,10 @@ check-layout: layouts
 # the switch core is judged only with resistance extracted
 check-parasitics:
 	tclsh check/parasitics.tcl signoff/mixer.toml mixer_core
+
+# tables and plots of doc/mixer_analysis.rst
+analysis: netlists
+	$(PYTHON) -m mixer.analysis.report doc/analysis
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

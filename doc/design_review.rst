@@ -8,7 +8,7 @@ Findings
 
 The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
 
-The first two steps of the order of work exist so far. They contain the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, and six cells. The switch core mixer_core is tiled in two rows, ABCD over DCBA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing, as are the sizes of the LO bias replica mixer_bias, the LO coupling array mixer_lo_caps and the modulator's input pair, comparator input pair and load mirror. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc") and lef on every cell, and with seven faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), and lo_caps_plates, bias_units and input_pair_gates (LVS). Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+The first three steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, and six cells. The switch core mixer_core is tiled in two rows, ABCD over DCBA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing, as are the sizes of the LO bias replica mixer_bias, the LO coupling array mixer_lo_caps and the modulator's input pair, comparator input pair and load mirror. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc") and lef on every cell, and with seven faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), and lo_caps_plates, bias_units and input_pair_gates (LVS). Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The first two steps of the order of work exist so far. They contain the leaf cel
      - low
      - P1dB is bracketed, then interpolated to 0.1 dB.
      - A test of the post script with a known compression curve.
-     - Pending until the mixer benches.
+     - tests/test_tones.py: p1db_dbm of mixer/analysis/tones.py on a third-order curve whose true point (-10.4 dBm) lies between two 1 dB steps reads it within 0.01 dB, and a tanh curve in 2 dB steps within 0.1 dB. The compression bench that calls it comes with the mixer benches.
    * - P1
      - One switch at half width moved LO leakage to -46 to -61 dBm and the IF offset to 0.3 to 1.1 mV for W = 25 to 200 um at mos_tt, mos_ss and mos_ff. Both stay inside the limits of -40 dBm and 10 mV.
      - high

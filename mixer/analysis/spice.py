@@ -1,0 +1,78 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT = "ihp-sg13g2"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+ERROR_LINE = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*aborted)",
+                        re.IGNORECASE)
+PRINT_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds the ihp-sg13g2 kit")
+    path = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SpiceError(f"no ngspice set-up of {KIT} under PDK_ROOT={root}")
+    return path
+
+
+def model_lines(corner):
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    models = kit_dir() / "models"
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{corner}",
+            f".lib {models / 'cornerRES.lib'} res_typ",
+            f".lib {models / 'cornerCAP.lib'} cap_typ"]
+
+
+def prepare(run_dir, models):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lines = ["set ngbehavior=hsa", "set num_threads=1"]
+    if models:
+        osdi = kit_dir() / "osdi"
+        lines += [f"osdi '{osdi / name}'" for name in OSDI]
+    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return run_dir
+
+
+def run(deck, run_dir, models=False):
+    """Run one ngspice deck in batch mode inside run_dir and return what it printed."""
+    run_dir = prepare(run_dir, models)
+    deck = Path(deck).resolve()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run_dir / "ngspice.log").write_text(output)
+    bad = [line for line in output.splitlines() if ERROR_LINE.match(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0].strip() if bad else f"exit status {result.returncode}"
+        raise SpiceError(f"ngspice failed on {deck.name} in {run_dir}: {detail}")
+    return output
+
+
+def printed(output, names):
+    """Values printed as 'name = number'; every name asked for must be there exactly once."""
+    values = {}
+    for line in output.splitlines():
+        match = PRINT_LINE.match(line)
+        if match:
+            name = match.group(1).lower()
+            if name in values:
+                raise SpiceError(f"{name} is printed twice")
+            values[name] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
