@@ -45,7 +45,7 @@ Table I
 Eq. (17)
 --------
 
-For a ratio of eq. (25) far below one, eq. (14) reduces the quad to the gain A |M'(f_LO)| followed by a single-pole low-pass of g_T/C_L. A |M'(f_LO)| is taken numerically as the fundamental of g_T(t) m(t) over the mean of g_T, from eqs. (12) to (14), and compared with eq. (17) and its linear approximation. The numerical value matches eq. (17) within 1e-9. The linear approximation reads at most 0.040 dB low (at r = 0.5). At r = 0 the sinusoidal drive gives π/4, which is π²/8 above the square wave's 2/π, as Section III states.
+For a ratio of eq. (25) far below one, eq. (14) reduces the quad to the gain A |M'(f_LO)| followed by a single-pole low-pass of g_T/C_L. A |M'(f_LO)| is taken numerically as the fundamental of g_T(t) m(t) over the mean of g_T, from eqs. (12) to (14), and compared with eq. (17) and its linear approximation. The numerical value matches eq. (17) within 1e-9. The linear approximation reads at most 0.040 dB low (at r = 0.4 and 0.5). At r = 0 the sinusoidal drive gives π/4, which is π²/8 above the square wave's 2/π, as Section III states.
 
 .. include:: analysis/eq17.rst
 
@@ -84,7 +84,7 @@ mixer/ideal.sp drives four behavioural current sources, I = gsw(v_gate) v_ds, in
 
 .. include:: analysis/ideal.rst
 
-The testbench agrees with eq. (21) within 0.014 dB at all 66 points and within 0.0006 dB for the drawn switches. At a ratio of 0.005 it agrees with the low-pass result within 0.003 dB, and at a ratio of 1000 with Table I within 0.006 dB for every drive except break-before-make with r above zero, where the IF is held as described above. Those nine cases are listed misses of tests/test_ideal.py.
+The testbench agrees with eq. (21) within 0.014 dB at all 66 points and within 0.0006 dB for the drawn switches. At a ratio of 0.005 it agrees with the low-pass result within 0.003 dB, and at a ratio of 1000 with Table I within 0.007 dB for every drive except break-before-make with r above zero, where the IF is held as described above. Those nine cases are listed misses of tests/test_ideal.py.
 
 Tone fit
 --------
