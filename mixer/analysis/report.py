@@ -39,17 +39,9 @@ def db(value):
     return 20 * math.log10(value)
 
 
-def drive_rows():
-    yield "square", 0.0
-    yield "sine", 0.0
-    for drive in ("bbm", "mbb"):
-        for r in ideal.R_VALUES:
-            yield drive, r
-
-
 def table1_rows():
     rows = []
-    for drive, r in drive_rows():
+    for drive, r in ideal.cases():
         closed = switching.table1_closed(drive, r)
         numeric = switching.table1_numeric(drive, r)
         rows.append([switching.DRIVE_NAMES[drive], f"{r:.1f}", f"{closed:.5f}", f"{numeric:.5f}",
@@ -70,7 +62,7 @@ def eq17_rows():
 
 def regime_rows():
     rows = []
-    for drive, r in drive_rows():
+    for drive, r in ideal.cases():
         if drive == "square":
             continue
         below, above = switching.regime_bounds(*switching.linear_switch(drive, r, 1 << 14),
@@ -122,7 +114,7 @@ def drawn_rows(sweeps, drawn):
 def ideal_rows(points):
     by_name = {point.name: point for point in points}
     rows = []
-    for drive, r in drive_rows():
+    for drive, r in ideal.cases():
         small, middle, large = (by_name[f"{drive}_r{r:.1f}_{regime}"] for regime in ideal.REGIMES)
         worst = max(abs(ideal.difference_db(point.bench, point.exact))
                     for point in (small, middle, large))
