@@ -150,9 +150,7 @@ def run_all(run_root, workers=2):
 
 
 def difference_db(measured, reference):
-    if not (measured > 0 and reference > 0) or math.isinf(measured) or math.isinf(reference):
-        raise ValueError(f"gains must be positive and finite, not {measured} and {reference}")
-    return 20 * math.log10(measured / reference)
+    return tones.gain_db(measured, reference)
 
 
 def agrees(measured, reference, tolerance_db=TOLERANCE_DB):
