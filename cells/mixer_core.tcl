@@ -8,8 +8,8 @@ devices {
     C {name M4 fingers 10 W 5 L 0.13 d IFN g LOP s RFN b VSS}
     D {name M3 fingers 10 W 5 L 0.13 d IFP g LON s RFN b VSS}
 }
-pattern ABCD/DCBA
+pattern AB--CD/DC--BA
 dummies 1
 ring {ptap VSS 0.6}
 ports {RFP RFN LOP LON IFP IFN VSS}
-trunks {left {IFP LOP IFN} right {RFP LON RFN}}
+trunks {left {{IFP IFN} LOP} right {{RFP RFN} LON}}

@@ -125,9 +125,10 @@ proc read_mag {path} {
     set where [shown $path]
     set errors {}
     set paint {}
+    set labels {}
     set uses {}
     if {[catch {open $path r} channel]} {
-        set ::mags($path) [dict create errors [list "cannot read $where: $channel"] paint {} uses {}]
+        set ::mags($path) [dict create errors [list "cannot read $where: $channel"] paint {} labels {} uses {}]
         return $::mags($path)
     }
     set text [read $channel]
@@ -222,6 +223,9 @@ proc read_mag {path} {
             }
             if {[llength $rest] < $wanted || ![all_whole $numbers]} {
                 set problem "$record fields cannot be read"
+            } else {
+                set text [join [lrange $rest [expr {$wanted - 1}] end]]
+                lappend labels [list [lindex $fields 1] {*}[lmap value [lrange $numbers 0 3] {expr {$value * $unit}}] $text]
             }
             set geometry 1
         } elseif {$record eq "port"} {
@@ -294,7 +298,7 @@ proc read_mag {path} {
             lappend resolved $use
         }
     }
-    set ::mags($path) [dict create errors $errors paint $paint uses $resolved]
+    set ::mags($path) [dict create errors $errors paint $paint labels $labels uses $resolved]
     return $::mags($path)
 }
 
@@ -376,8 +380,8 @@ proc read_cell {file} {
     if {[dict get $text kind] ni $::kinds} {
         lappend problems "kind [dict get $text kind] is not one of [join $::kinds {, }]"
     }
-    if {![regexp {^[A-Z]+(/[A-Z]+)*$} [dict get $text pattern]]} {
-        lappend problems "pattern '[dict get $text pattern]' is not rows of capital letters separated by /"
+    if {![regexp {^[A-Z]+(-+[A-Z]+)*(/[A-Z]+(-+[A-Z]+)*)*$} [dict get $text pattern]]} {
+        lappend problems "pattern '[dict get $text pattern]' is not rows of capital letters separated by /, with dummies (-) only between letters"
     }
     set ring [dict get $text ring]
     if {$ring ne "none" && ([catch {llength $ring} size] || $size != 3 || [lindex $ring 0] ni {ptap ntap})} {
@@ -406,8 +410,16 @@ proc read_cell {file} {
         }
         return {}
     }
+    set nets {}
+    dict for {letter device} [dict get $text devices] {
+        foreach terminal $::terminals {
+            if {![catch {dict get $device $terminal} net]} {
+                dict set nets $letter $terminal $net
+            }
+        }
+    }
     dict create name $name kind [dict get $text kind] pattern [dict get $text pattern] ring $ring \
-        devices [dict keys [dict get $text devices]] letters [lsort -unique $letters]
+        devices [dict keys [dict get $text devices]] letters [lsort -unique $letters] nets $nets
 }
 
 # unit instances placed in the top cell
@@ -496,7 +508,7 @@ proc merged {letters} {
 }
 
 # invariant 2: rows end in dummies, device rows follow the pattern
-proc check_rows {cell devices pattern placed} {
+proc check_rows {cell kind devices pattern placed} {
     set rows {}
     set readings {}
     foreach unit $placed {
@@ -516,7 +528,29 @@ proc check_rows {cell devices pattern placed} {
         if {[llength $ends]} {
             flag $cell "row at y=[microns $y]um does not end in dummies: [join $ends {, }] ($group)"
         }
-        set letters [join [lmap unit $members {dict get $unit letter}] ""]
+
+        # dummies continue a row of fingers at its own pitch; capacitor units
+        # are left out, because their boxes hold a tab on one side
+        set steps {}
+        for {set k 1} {$kind ne "caparray" && $k < [llength $members]} {incr k} {
+            set left [lindex $members $k-1]
+            set right [lindex $members $k]
+            lappend steps [list [expr {([dict get $right twice_x] - [dict get $left twice_x]) / 2.0}] \
+                [dict get $left instance] [dict get $right instance]]
+        }
+        if {[llength $steps] > 1} {
+            set steps [lsort -real -index 0 $steps]
+            lassign [lindex $steps 0] short
+            lassign [lindex $steps end] long first second
+            if {$long - $short > $::tolerance} {
+                flag $cell "row at y=[microns $y]um is not evenly pitched: $first and $second\
+                    are [nanometres $long] nm apart, other neighbours [nanometres $short] nm ($group)"
+            }
+        }
+        set letters [join [lmap unit $members {
+            expr {[dict get $unit letter] eq "" ? "-" : [dict get $unit letter]}
+        }] ""]
+        set letters [string trim $letters -]
         if {$letters ne ""} {
             dict lappend readings $group [list $y [merged $letters]]
         }
@@ -681,8 +715,9 @@ proc check_ring {cell ring path} {
 }
 
 # magic cuts a wire into pieces around every via, so each metal layer is
-# taken together with the vias on both its faces, rebuilt into bands of
-# equal extent, and every band counts its longer side
+# taken together with the vias on both its faces and rebuilt into bands of
+# equal extent; every band counts its width plus its height, which keeps the
+# sum alike however a trunk is split where rails land on it
 proc route_length {shapes} {
     set layers {}
     foreach shape $shapes {
@@ -699,7 +734,7 @@ proc route_length {shapes} {
     dict for {level rects} $layers {
         foreach rect [bands $rects] {
             lassign $rect x1 y1 x2 y2
-            incr length [expr {max($x2 - $x1, $y2 - $y1)}]
+            incr length [expr {($x2 - $x1) + ($y2 - $y1)}]
         }
     }
     return $length
@@ -753,8 +788,35 @@ proc bands {rects} {
     return $result
 }
 
-# invariant 4: routes of one terminal are equally long
-proc check_routes {cell devices mag} {
+# true when two rectangles overlap or touch
+proc touching {first second} {
+    lassign $first a1 b1 a2 b2
+    lassign $second c1 d1 c2 d2
+    expr {$a1 <= $c2 && $c1 <= $a2 && $b1 <= $d2 && $d1 <= $b2}
+}
+
+# a route must reach the pin of its net, a label of the top cell
+proc reaches_pin {mag use net} {
+    set pins [lsearch -all -inline -index 5 -exact [dict get $mag labels] $net]
+    if {![llength $pins]} {
+        return "its net $net has no pin label in the top cell"
+    }
+    foreach transform [elements $use] {
+        foreach shape [flatten [dict get $use file] {metal* via*}] {
+            set rect [map_rect $transform [lrange $shape 1 end]]
+            foreach pin $pins {
+                if {[lindex $shape 0] eq [lindex $pin 0] && [touching $rect [lrange $pin 1 4]]} {
+                    return ""
+                }
+            }
+        }
+    }
+    return "it does not reach the pin $net"
+}
+
+# invariant 4: routes of one terminal are equally long, each from its device
+# terminals up to the pin of its net
+proc check_routes {cell devices nets ring mag} {
     set lengths {}
     foreach use [dict get $mag uses] {
         if {![regexp "^${cell}_route_(\[A-Z\])(\[dsg\])\$" [dict get $use cell] -> letter terminal]} {
@@ -765,6 +827,18 @@ proc check_routes {cell devices mag} {
             continue
         }
         dict set lengths $terminal $letter [route_length [flatten [dict get $use file] {metal* via*}]]
+        if {![dict exists $nets $letter $terminal]} {
+            flag $cell "routes of terminal $terminal: the dict gives letter $letter no net for $terminal"
+            continue
+        }
+        set net [dict get $nets $letter $terminal]
+        if {$ring ne "none" && $net eq [lindex $ring 1]} {
+            continue
+        }
+        set problem [reaches_pin $mag $use $net]
+        if {$problem ne ""} {
+            flag $cell "route [dict get $use cell]: $problem"
+        }
     }
     foreach terminal $::terminals {
         set found {}
@@ -806,10 +880,10 @@ proc check_cell {dict} {
     set mag [read_mag $top]
     set placed [units $cell $mag]
     check_centroids $cell [dict get $dict letters] $placed
-    check_rows $cell [dict get $dict devices] [dict get $dict pattern] $placed
+    check_rows $cell [dict get $dict kind] [dict get $dict devices] [dict get $dict pattern] $placed
     check_ring $cell [dict get $dict ring] $top
     if {[dict get $dict kind] eq "quad"} {
-        check_routes $cell [dict get $dict devices] $mag
+        check_routes $cell [dict get $dict devices] [dict get $dict nets] [dict get $dict ring] $mag
     }
 }
 

@@ -8,7 +8,7 @@ Findings
 
 The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
 
-The first three steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, and six cells. The switch core mixer_core is tiled in two rows, ABCD over DCBA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing, as are the sizes of the LO bias replica mixer_bias, the LO coupling array mixer_lo_caps and the modulator's input pair, comparator input pair and load mirror. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc") and lef on every cell, and with seven faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), and lo_caps_plates, bias_units and input_pair_gates (LVS). Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+The first three steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, and six cells. The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing, as are the sizes of the LO bias replica mixer_bias, the LO coupling array mixer_lo_caps and the modulator's input pair, comparator input pair and load mirror. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc") and lef on every cell, and with seven faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), and lo_caps_plates, bias_units and input_pair_gates (LVS). Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The first three steps of the order of work exist so far. They contain the mixer 
      - high
      - Each switch has a letter of its own (ABCDDCBA/DCBAABCD, with A to D for M1, M2, M4 and M3), and centroids and routes are checked per letter. Each ring component is filled from inside its own bounding box, and a dict that declares a ring with no closed ring fails. The quad_aabb patch re-tiles the quad AABBCCDD.
      - The quad_aabb and ring_segment fault entries, and layout-check cases just past each limit.
-     - Covered. Both faults are caught by check/layout.tcl in ``signoff run signoff/mixer.toml``, and tests/layout.test holds the cases just inside and just past each limit, including a cell with one closed and one open ring. The four route lengths are measured on the route cells, which hold the rails only; routes measured up to the pins come with the route repair that follows.
+     - Covered. Both faults are caught by check/layout.tcl in ``signoff run signoff/mixer.toml``, and tests/layout.test holds the cases just inside and just past each limit, including a cell with one closed and one open ring. Each route cell holds the whole route of one switch terminal, from its device columns or gates up to the pin of its net, and the check measures it there and fails a route that does not reach its pin. tests/tiler.test builds mixer_core with two other trunk orders (right {LON RFP RFN}, and left {LOP IFP IFN} with right {RFN LON RFP}), and the check fails both.
    * - R7
      - 200 samples at 5 corners on 4 benches, with the first windows, is 686 ns of simulated time per sample and corner. At 0.9 s/ns, ``make yield`` takes about 84 hours on 2 cores.
      - medium
@@ -71,8 +71,8 @@ The first three steps of the order of work exist so far. They contain the mixer 
    * - R9
      - Over 512 clocks, an OTA gain of 60 dB flips 186 bits from bit 30 on, and a comparator offset of 1e-3 of the reference flips bits from bit 0. Each flip moves the integrator states by a whole DAC step, so a closed-loop model cannot agree.
      - medium
-     - The record is compared open loop. The behavioural integrators are driven by the record's input and comparator bits, and every integrator sample must agree within a tolerance stated in the bench.
-     - The record bench and its comparison.
+     - The record is compared one clock at a time. At each clock the behavioural integrators are loaded with the recorded states and advanced one clock with the recorded input and comparator bit, and they must then agree with the next recorded sample within a tolerance set from the allowed settling and ratio error. A free-running open-loop copy is not used, for the reason given in S4.
+     - The record bench and its one-clock comparison.
      - Pending until the delta-sigma record.
    * - R10
      - With P1dB stepped in 1 dB, a true -10.4 dBm reads -10 dBm and passes.
@@ -102,7 +102,7 @@ The first three steps of the order of work exist so far. They contain the mixer 
 Second review
 -------------
 
-A second review of the plan found three more cases by reading the plan and the specification. No simulation was run for them. Each case held for the plan, and the plan was changed as below with no limit eased. S1 follows from the capacitive division at the gate alone.
+A second review of the plan found four more cases by reading the plan and the specification. No simulation was run for them. Each case held for the plan, and the plan was changed as below with no limit eased. S1 follows from the capacitive division at the gate alone, and the figures of S4 were calculated in the same review.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,9 @@ A second review of the plan found three more cases by reading the plan and the s
      - Centroids and row ends are measured on every placed unit instance (fingers, cmim units and rppd units). A letter or row of the dict with no measured instance fails.
      - A miscentred, borderless capacitor array as a test case of the layout check.
      - Covered. The layout check measures every instance named by a letter or as a dummy, grouped by leaf, and the caparray case of tests/layout.test fails on both centroid and end dummies.
+   * - S4
+     - A free-running behavioural copy, driven open loop by the recorded input and bits, integrates any small constant error that the loop of the circuit corrects. A constant input-referred error of 0.1 mV grows over 256 clocks to about 13 mV in the first integrator and 0.8 V in the second. Even with an OTA gain of 100 the second integrator reaches 0.37 V.
+     - medium
+     - The record is compared one clock at a time, as described for R9. Each comparison starts from the recorded states, and no error is carried from one clock to the next.
+     - The record bench and its one-clock comparison.
+     - Pending until the delta-sigma record.

@@ -34,3 +34,15 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MD_TAIL
+l=0.25u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}

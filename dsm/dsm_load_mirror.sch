@@ -44,3 +44,15 @@ C {lab_pin.sym} 420 30 0 1 {name=l9 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 420 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MD_VDD
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VDD}

@@ -64,13 +64,12 @@ proc leaf::finger {folder type width length} {
     return $name
 }
 
-# gate, source and drain joined on metal1, so the tiler ties one strap to the ring
+# the finger itself under its own name, so the layout check can tell dummies
+# apart; the tiler ties its gate off and its diffusions to the shared column
 proc leaf::dummy {folder type width length} {
     set name [name $type $width $length]_dummy
     start $folder $name
-    set column [transistor $type $width $length]
-    set strip [expr {$column + 0.13}]
-    rect m1 -$strip [expr {$width - 0.02}] $strip [expr {$width + 0.56}]
+    transistor $type $width $length
     save [file join $folder $name]
     return $name
 }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797714117
+timestamp 1797717507
 << checkpaint >>
 rect -22000 -22000 22000 22000
 << nmos >>
@@ -28,10 +28,10 @@ rect -25 -36 25 0
 << polycont >>
 rect -16 850 16 882
 << metal1 >>
-rect -89 882 89 912
-rect -89 850 -16 882
-rect 16 850 89 882
-rect -89 796 89 850
+rect -26 882 26 912
+rect -26 850 -16 882
+rect 16 850 26 882
+rect -26 840 26 850
 rect -89 786 -37 796
 rect -89 14 -79 786
 rect -47 14 -37 786

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797711989
+timestamp 1797717507
 << checkpaint >>
 rect -22000 -22000 22000 22000
 << nmos >>
@@ -28,10 +28,10 @@ rect -13 -36 13 0
 << polycont >>
 rect -16 1050 16 1082
 << metal1 >>
-rect -77 1082 77 1112
-rect -77 1050 -16 1082
-rect 16 1050 77 1082
-rect -77 996 77 1050
+rect -26 1082 26 1112
+rect -26 1050 -16 1082
+rect 16 1050 26 1082
+rect -26 1040 26 1050
 rect -77 986 -25 996
 rect -77 14 -67 986
 rect -35 14 -25 986

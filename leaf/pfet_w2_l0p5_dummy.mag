@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797711989
+timestamp 1797717507
 << checkpaint >>
 rect -11000 -11000 11000 11000
 << nwell >>
@@ -29,10 +29,10 @@ rect -25 -18 25 0
 << polycont >>
 rect -8 225 8 241
 << metal1 >>
-rect -57 241 57 256
-rect -57 225 -8 241
-rect 8 225 57 241
-rect -57 198 57 225
+rect -13 241 13 256
+rect -13 225 -8 241
+rect 8 225 13 241
+rect -13 220 13 225
 rect -57 193 -31 198
 rect -57 7 -52 193
 rect -36 7 -31 193

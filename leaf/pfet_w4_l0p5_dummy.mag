@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797714117
+timestamp 1797717507
 << checkpaint >>
 rect -11000 -11000 11000 11000
 << nwell >>
@@ -29,10 +29,10 @@ rect -25 -18 25 0
 << polycont >>
 rect -8 425 8 441
 << metal1 >>
-rect -57 441 57 456
-rect -57 425 -8 441
-rect 8 425 57 441
-rect -57 398 57 425
+rect -13 441 13 456
+rect -13 425 -8 441
+rect 8 425 13 441
+rect -13 420 13 425
 rect -57 393 -31 398
 rect -57 7 -52 393
 rect -36 7 -31 393

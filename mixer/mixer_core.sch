@@ -78,3 +78,27 @@ C {lab_pin.sym} 960 -120 0 1 {name=p16 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 440 -80 0 0 {name=p17 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} -40 80 0 0 {name=p18 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 960 80 0 1 {name=p19 sig_type=std_logic lab=RFN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MD_IFP
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 210 0 1 {name=p20 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} -20 240 0 0 {name=p21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 270 0 1 {name=p22 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 20 240 0 1 {name=p23 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 240 0 0 {name=MD_IFN
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 210 0 1 {name=p24 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 260 240 0 0 {name=p25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 270 0 1 {name=p26 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 300 240 0 1 {name=p27 sig_type=std_logic lab=VSS}

@@ -31,6 +31,12 @@ proc run {case args} {
     return [list $status $output]
 }
 
+# status and the lines that name one rule, for cases built to test that rule alone
+proc run_rule {case rule} {
+    lassign [run $case] status output
+    list $status [join [lsearch -all -inline [split $output \n] "*: $rule *"] \n]
+}
+
 proc lines {case args} {
     join [lmap line $args {string cat "check/layout: $case: " $line}] \n
 }
@@ -55,12 +61,13 @@ test layout-pass-2 {a ring of arrayed tap tiles, two sides turned} -body {
 } -result {0 {check/layout: 1 cells pass}}
 
 # centroids
+# moving fingers in x also unevens their pitch, which these two cases leave aside
 test layout-centroid-1 {letters 5 nm off in x pass} -body {
-    run centroid_x_one_step
-} -result {0 {check/layout: 1 cells pass}}
+    run_rule centroid_x_one_step centroid
+} -result {1 {}}
 
 test layout-centroid-2 {letters 10 nm off in x fail} -body {
-    run centroid_x_two_steps
+    run_rule centroid_x_two_steps centroid
 } -result [list 1 [lines centroid_x_two_steps \
     "centroid of letter A is dx = 10 nm, dy = 0 nm from the centroid of group fin" \
     "centroid of letter B is dx = -10 nm, dy = 0 nm from the centroid of group fin"]]
@@ -87,17 +94,25 @@ test layout-routes-1 {routes one grid step apart pass} -body {
 test layout-routes-2 {routes two steps apart fail, the longer on the first letter} -body {
     run routes_two_steps_first
 } -result [list 1 [lines routes_two_steps_first \
-    "routes of terminal d differ by 10 nm: A is 7110 nm, B is 7100 nm"]]
+    "routes of terminal d differ by 10 nm: A is 7410 nm, B is 7400 nm"]]
 
 test layout-routes-3 {routes two steps apart fail, the longer on the second letter} -body {
     run routes_two_steps_second
 } -result [list 1 [lines routes_two_steps_second \
-    "routes of terminal d differ by 10 nm: B is 7110 nm, A is 7100 nm"]]
+    "routes of terminal d differ by 10 nm: B is 7410 nm, A is 7400 nm"]]
 
 test layout-routes-4 {a letter with no gate route fails} -body {
     run route_missing
 } -result [list 1 [lines route_missing \
     "routes of terminal g: letter B has no route cell route_missing_route_Bg"]]
+
+test layout-routes-5 {a route that stops short of its pin fails} -body {
+    run route_off_pin
+} -result [list 1 [lines route_off_pin "route route_off_pin_route_Ad: it does not reach the pin OUTP"]]
+
+test layout-routes-6 {a net with no pin label fails its routes} -body {
+    run pin_missing
+} -result [list 1 [lines pin_missing "route pin_missing_route_Bg: its net INN has no pin label in the top cell"]]
 
 # rings
 test layout-ring-1 {a ring with no left side} -body {
@@ -150,6 +165,14 @@ test layout-row-4 {a pattern row with no layout row} -body {
 test layout-row-5 {a layout row that reads differently from its pattern row} -body {
     run pattern_misread
 } -result [list 1 [lines pattern_misread "pattern row 1 (BAAB) reads ABA in the layout row at y=0um"]]
+
+test layout-row-7 {a pattern row with a dummy between letters, read where the layout has none} -body {
+    run middle_dummy_missing
+} -result [list 1 [lines middle_dummy_missing "pattern row 1 (AB-BA) reads ABA in the layout row at y=0um"]]
+
+test layout-row-8 {an end dummy on its own island, 200 nm beyond the row's pitch} -body {
+    run_rule dummy_island row
+} -result [list 1 [lines dummy_island "row at y=0um is not evenly pitched: A_2 and dummy_2 are 700 nm apart, other neighbours 500 nm (fin)"]]
 
 test layout-row-6 {devices letters in two leaf groups cannot be matched to the pattern} -body {
     run two_leaves

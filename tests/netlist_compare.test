@@ -103,10 +103,10 @@ test netlist_compare-input-5 {a device line without a model} -body {
 # built netlists
 test netlist_compare-built-1 {the schematic and dict netlists match} -body {
     run_compare [built_netlist spice] [built_netlist dict]
-} -result {0 {match: 4 devices}}
+} -result {0 {match: 6 devices}}
 
 # every other generated cell, with the device count of its schematic
-foreach {cell count} {mixer_bias 17 mixer_lo_caps 2 dsm_input_pair 2 dsm_comparator_pair 2 dsm_load_mirror 3} {
+foreach {cell count} {mixer_bias 19 mixer_lo_caps 2 dsm_input_pair 3 dsm_comparator_pair 3 dsm_load_mirror 4} {
     test netlist_compare-built-$cell "the schematic and dict netlists of $cell match" -body {
         run_compare [built_netlist spice $cell] [built_netlist dict $cell]
     } -result [list 0 "match: $count devices"]

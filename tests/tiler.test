@@ -164,6 +164,22 @@ test tiler-refuse-trunks {trunks that leave out a net} -setup {
     file delete -force $work
 } -result [list 1 "tile: [case trunks_incomplete]: key trunks: must place every port but VSS exactly once" {}]
 
+test tiler-refuse-trunks-2 {three nets in braces, where only a pair can cross} -setup {
+    set work [scratch]
+} -body {
+    refusal $work trunks_triple [case trunks_triple]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case trunks_triple]: key trunks: RFP LOP IFP is neither a net nor a pair of nets that cross" {}]
+
+test tiler-refuse-trunks-3 {a crossed pair in a cell of one row} -setup {
+    set work [scratch]
+} -body {
+    refusal $work crossed_one_row [case crossed_one_row]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case crossed_one_row]: key trunks: a crossed pair needs an even number of rows, so it crosses between the two middle ones" {}]
+
 test tiler-refuse-5 {a kit that is not the one on this machine} -setup {
     set work [scratch]
 } -body {
@@ -374,6 +390,7 @@ proc layout_check {work} {
         exec tclsh [file join $::root check layout.tcl] -cells [file join $work cells] \
             -mag [file join $work build mag] -leaf [file join $::root leaf] 2>@1
     } output]
+    regsub {\n?child process exited abnormally$} $output "" output
     list $status $output
 }
 
@@ -425,7 +442,7 @@ test tiler-accept-2 {the small quad writes all four outputs} -body {
     return $missing
 } -result {}
 
-test tiler-accept-3 {the dict netlist holds four devices of two fingers} -body {
+test tiler-accept-3 {the dict netlist holds four devices of two fingers and the end dummies} -body {
     set netlist [contents [file join [lindex [build_case small_quad] 1] build dict small_quad.spice]]
     set devices {}
     foreach line [split $netlist \n] {
@@ -434,11 +451,49 @@ test tiler-accept-3 {the dict netlist holds four devices of two fingers} -body {
         }
     }
     lsort $devices
-} -result {{XM1 w=10u ng=2} {XM2 w=10u ng=2} {XM3 w=10u ng=2} {XM4 w=10u ng=2}}
+} -result {{XM1 w=10u ng=2} {XM2 w=10u ng=2} {XM3 w=10u ng=2} {XM4 w=10u ng=2} {XMD_IFP w=20u ng=4}}
 
 test tiler-accept-4 {the small quad places eight fingers and a dummy at each row end} -body {
     instances [file join [lindex [build_case small_quad] 1] build mag small_quad.mag] nfet_w5_l0p13*
 } -result {nfet_w5_l0p13 {A_1 A_2 B_1 B_2 C_1 C_2 D_1 D_2} nfet_w5_l0p13_dummy {dummy_1 dummy_2 dummy_3 dummy_4}}
+
+# dummies between letters
+test tiler-refuse-dummy {a dummy at the end of a pattern row} -setup {
+    set work [scratch]
+} -body {
+    refusal $work dummy_at_end [case dummy_at_end]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 "tile: [case dummy_at_end]: key pattern: AB- is not rows of capital letters separated by /, with dummies (-) only between letters" {}]
+
+test tiler-middle-1 {a quad with a dummy between its pairs places it on the row} -body {
+    lassign [build_case middle_quad] status work
+    list $status [instances [file join $work build mag middle_quad.mag] nfet_w5_l0p13*]
+} -result {0 {nfet_w5_l0p13 {A_1 A_2 B_1 B_2 C_1 C_2 D_1 D_2} nfet_w5_l0p13_dummy {dummy_1 dummy_2 dummy_3 dummy_4 dummy_5 dummy_6}}}
+
+test tiler-middle-2 {the dict netlist lists the dummies by the net they sit on} -body {
+    lassign [build_case middle_quad] status work
+    lsearch -all -inline [split [contents [file join $work build dict middle_quad.spice]] \n] XMD*
+} -result {{XMD_IFP IFP VSS IFP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1} {XMD_IFN IFN VSS IFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1}}
+
+test tiler-middle-3 {the quad with a dummy between its pairs passes the layout check} -body {
+    lassign [build_case middle_quad] status work
+    layout_check $work
+} -result {0 {check/layout: 1 cells pass}}
+
+# trunk orders that leave the switch routes unequal
+test tiler-trunks-1 {RF trunks side by side, not crossed, and LON next to the ring} -body {
+    lassign [build_case trunks_lo_inside] status work
+    list $status {*}[layout_check $work]
+} -result {0 1 {check/layout: trunks_lo_inside: routes of terminal s differ by 4800 nm: D is 83130 nm, A is 78330 nm
+check/layout: trunks_lo_inside: routes of terminal g differ by 9600 nm: C is 106830 nm, B is 97230 nm}}
+
+test tiler-trunks-2 {no crossed pair, LOP next to the ring and RFP outermost} -body {
+    lassign [build_case trunks_reordered] status work
+    list $status {*}[layout_check $work]
+} -result {0 1 {check/layout: trunks_reordered: routes of terminal d differ by 4800 nm: C is 80960 nm, A is 76160 nm
+check/layout: trunks_reordered: routes of terminal s differ by 9600 nm: B is 80960 nm, C is 71360 nm
+check/layout: trunks_reordered: routes of terminal g differ by 4800 nm: D is 99860 nm, A is 95060 nm}}
 
 # absolute leaf folder
 test tiler-leaves-1 {an absolute LEAF_FOLDER places the leaves} -setup {

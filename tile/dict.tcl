@@ -113,11 +113,11 @@ proc tile::read_dict {path leaf_folder} {
 
     # pattern
     set pattern [dict get $cell pattern]
-    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
-        refuse $path pattern "$pattern is not rows of capital letters separated by /"
+    if {![regexp {^[A-Z]+(-+[A-Z]+)*(/[A-Z]+(-+[A-Z]+)*)*$} $pattern]} {
+        refuse $path pattern "$pattern is not rows of capital letters separated by /, with dummies (-) only between letters"
     }
     set slots [dict create]
-    foreach letter [split [string map {/ {}} $pattern] {}] {
+    foreach letter [split [string map {/ {} - {}} $pattern] {}] {
         if {![dict exists $devices $letter]} {
             refuse $path pattern "letter $letter names no device"
         }
@@ -179,9 +179,22 @@ proc tile::read_dict {path leaf_folder} {
         if {[catch {dict size $trunks}] || [lsort [dict keys $trunks]] ne {left right}} {
             refuse $path trunks "expected left and right lists of nets"
         }
-        set placed [concat [dict get $trunks left] [dict get $trunks right]]
+        # a pair of nets in braces crosses over between the two middle rows
+        set placed {}
+        set crossed 0
+        foreach item [concat [dict get $trunks left] [dict get $trunks right]] {
+            if {[llength $item] == 2} {
+                set crossed 1
+            } elseif {[llength $item] != 1} {
+                refuse $path trunks "$item is neither a net nor a pair of nets that cross"
+            }
+            lappend placed {*}$item
+        }
         if {[lsort $placed] ne [lsort -unique $nets] || [llength $placed] != [llength $nets]} {
             refuse $path trunks "must place every port but $net exactly once"
+        }
+        if {$crossed && [llength [split $pattern /]] % 2} {
+            refuse $path trunks "a crossed pair needs an even number of rows, so it crosses between the two middle ones"
         }
     } else {
         set trunks {left {} right {}}
@@ -204,7 +217,7 @@ proc tile::read_dict {path leaf_folder} {
     }
     # source and drain rails run over the diffusion, two for each letter of a row
     set width [dict get [lindex [dict values $devices] 0] W]
-    foreach row [split $pattern /] {
+    foreach row [split [string map {- {}} $pattern] /] {
         set count [expr {2 * [llength [lsort -unique [split $row {}]]]}]
         set needed [expr {$count * ($rules::rail + $rules::rail_space) - $rules::rail_space + 0.2}]
         if {$needed > $width + 1e-9} {
@@ -216,12 +229,20 @@ proc tile::read_dict {path leaf_folder} {
     return $cell
 }
 
-# one slot is {letter fingers left right}, left and right being d or s
+# one slot is {letter fingers left right}, left and right being d or s; a
+# dummy finger between two slots is {- 1 {} {}} and passes the net through
 proc tile::orient {devices slots letters {previous ""}} {
     if {[llength $letters] == 0} {
         return [list {}]
     }
     set letter [lindex $letters 0]
+    if {$letter eq "-"} {
+        set rest [orient $devices $slots [lrange $letters 1 end] $previous]
+        if {[llength $rest]} {
+            return [list [linsert [lindex $rest 0] 0 {- 1 {} {}}]]
+        }
+        return {}
+    }
     set device [dict get $devices $letter]
     set fingers [expr {[dict get $device fingers] / [dict get $slots $letter]}]
     foreach left {d s} {

@@ -2,6 +2,22 @@ proc tile::model {leaf} {
     expr {$leaf eq "nfet" ? "sg13_lv_nmos" : "sg13_lv_pmos"}
 }
 
+# dummy fingers of every row, counted by the net of their diffusion
+proc tile::dummy_nets {cell} {
+    set counts {}
+    foreach row [dict get $cell rows] {
+        set placed [columns [dict get $cell devices] $row [dict get $cell dummies]]
+        set k 0
+        foreach letter [dict get $placed gates] {
+            if {$letter eq ""} {
+                dict incr counts [lindex [dict get $placed nets] $k]
+            }
+            incr k
+        }
+    }
+    return $counts
+}
+
 proc tile::write_netlist {cell source path} {
     set top [dict get $cell name]
     set lines [list "* $top, written by tile/netlist.tcl from $source" \
@@ -18,6 +34,13 @@ proc tile::write_netlist {cell source path} {
                 set width [format %g [expr {$W * $fingers}]]
                 lappend lines "X$name $d $g $s $b [model [dict get $cell leaf]] w=${width}u l=${L}u ng=$fingers m=1"
             }
+        }
+
+        # dummies, one device for each net they sit on, gate and body on the ring net
+        set ring_net [lindex [dict get $cell ring] 1]
+        dict for {net count} [dummy_nets $cell] {
+            set width [format %g [expr {$W * $count}]]
+            lappend lines "XMD_$net $net $ring_net $net $ring_net [model [dict get $cell leaf]] w=${width}u l=${L}u ng=$count m=1"
         }
     }
     if {[dict exists $cell resistors]} {

@@ -19,6 +19,7 @@ namespace eval rules {
     variable metal1_space 0.18
     variable metal_width 0.20
     variable metal_space 0.21
+    variable metal_wide_space 0.24
     variable via 0.19
     variable via_space 0.22
     variable via_drawn 0.20
@@ -33,6 +34,8 @@ namespace eval rules {
     variable rail_space 0.30
     variable trunk 2.10
     variable trunk_space 0.30
+    variable crossing_gap 0.15
+    variable crossing_rows 3
     variable tap_width 0.30
     variable nwell_tap 0.24
 
@@ -61,4 +64,14 @@ proc rules::pitch {length} {
 proc rules::snap {value} {
     variable grid
     expr {round($value / $grid) * $grid}
+}
+
+# reach of a crossed trunk's hop beyond the pin height, its via rows included
+proc rules::crossing_arm {} {
+    variable crossing_gap
+    variable crossing_rows
+    variable via
+    variable via_space
+    variable via_drawn
+    expr {$crossing_gap + 0.1 + ($crossing_rows - 1) * ($via + $via_space) + $via_drawn}
 }

@@ -27,35 +27,65 @@ proc tile::place {cellname instance x y {orientation ""}} {
     identify $instance
 }
 
-# terminal of every diffusion column of one row, and the letters that own it
-proc tile::columns {devices row} {
-    set columns {}
-    set owners {}
+# gate owner of every finger ("" for a dummy) and the net, owners and tie of
+# every diffusion column of one row, end dummies included
+proc tile::columns {devices row dummies} {
     set gates {}
+    set nets {}
+    set owners {}
     foreach slot $row {
         lassign $slot letter fingers left right
+        if {$letter eq "-"} {
+            lappend gates ""
+            lappend nets [lindex $nets end]
+            lappend owners {}
+            continue
+        }
         set other [expr {$left eq "d" ? "s" : "d"}]
         for {set m 0} {$m <= $fingers} {incr m} {
             set terminal [expr {$m % 2 ? $other : $left}]
-            if {$m == 0 && [llength $columns]} {
-                lset owners end [linsert [lindex $owners end] end [list $letter $terminal]]
+            set owner [list $letter $terminal]
+            if {$m == 0 && [llength $nets]} {
+                lset owners end [linsert [lindex $owners end] end $owner]
                 continue
             }
-            lappend columns [dict get $devices $letter $terminal]
-            lappend owners [list [list $letter $terminal]]
+            lappend nets [dict get $devices $letter $terminal]
+            lappend owners [list $owner]
         }
         for {set m 0} {$m < $fingers} {incr m} {
             lappend gates $letter
         }
     }
-    return [list $owners $gates]
+    for {set j 0} {$j < $dummies} {incr j} {
+        set gates [list "" {*}$gates ""]
+        set nets [list [lindex $nets 0] {*}$nets [lindex $nets end]]
+        set owners [list {} {*}$owners {}]
+    }
+
+    # a column that no device owns is tied to the rail of its nearest owned neighbour
+    set ties {}
+    set count [llength $nets]
+    for {set k 0} {$k < $count} {incr k} {
+        set tie {}
+        if {![llength [lindex $owners $k]]} {
+            for {set j $k} {$j >= 0 && ![llength $tie]} {incr j -1} {
+                set tie [lindex $owners $j 0]
+            }
+            for {set j $k} {$j < $count && ![llength $tie]} {incr j} {
+                set tie [lindex $owners $j 0]
+            }
+        }
+        lappend ties $tie
+    }
+    dict create gates $gates nets $nets owners $owners ties $ties
 }
 
-proc tile::letters {row} {
+# letters of one row in the order of the devices, so every row stacks its rails alike
+proc tile::row_letters {devices row} {
+    set present [lmap slot $row {lindex $slot 0}]
     set letters {}
-    foreach slot $row {
-        set letter [lindex $slot 0]
-        if {$letter ni $letters} {
+    foreach letter [dict keys $devices] {
+        if {$letter in $present} {
             lappend letters $letter
         }
     }
@@ -63,42 +93,62 @@ proc tile::letters {row} {
 }
 
 proc tile::build {cell} {
-    set top [dict get $cell name]
+    set plan [plan_rows $cell]
+    set plan [plan_trunks $cell $plan]
+    set routes [draw_routes $cell $plan]
+    new_cell [dict get $cell name]
+    draw_rows $cell $plan $routes
+    draw_guard $cell $plan
+    draw_trunks $cell $plan
+    save [dict get $cell name]
+    return [dict get $cell name]
+}
+
+# rows, bottom up: fingers, rails, shields and the resistor row above them
+proc tile::plan_rows {cell} {
     set devices [dict get $cell devices]
     set first [lindex [dict values $devices] 0]
     set width [dict get $first W]
     set length [dict get $first L]
-    set finger [leaf::name [dict get $cell leaf] $width $length]
-    set dummy ${finger}_dummy
     set pitch [rules::pitch $length]
-    set dummies [dict get $cell dummies]
-    lassign [dict get $cell ring] tap ring_net spacing
     set rail $rules::rail
     set track [expr {$rules::rail + $rules::rail_space}]
     set edge [expr {$pitch / 2.0 + $rules::contact / 2.0 + $rules::active_contact}]
 
-    # rows, bottom up
+    # a crossed pair of trunks needs a band clear of rails between the rows
+    set row_gap 0.6
+    foreach item [concat [dict get $cell trunks left] [dict get $cell trunks right]] {
+        if {[llength $item] == 2} {
+            set most [tcl::mathfunc::max {*}[lmap row [dict get $cell rows] {llength [row_letters $devices $row]}]]
+            set offset [expr {($width - 2 * $most * $track + $rules::rail_space) / 2.0}]
+            set row_gap [expr {max($row_gap, 2 * ([rules::crossing_arm] + $rules::metal_wide_space) - $offset)}]
+        }
+    }
+
     set layout {}
     set y 0.0
     set right 0.0
     foreach row [dict get $cell rows] {
-        set letters [letters $row]
+        set letters [row_letters $devices $row]
         set count [expr {2 * [llength $letters]}]
-        lassign [columns $devices $row] owners gates
-        set fingers [llength $gates]
+        set placed [columns $devices $row [dict get $cell dummies]]
         set base [expr {$y + ($width - $count * $track + $rules::rail_space) / 2.0}]
+        # neighbouring letters meet on the same terminal, so in a quad every RF
+        # rail lies beside one IF rail of each sign and the stack ends on RFP and RFN
         set rails {}
         set index 0
         foreach letter $letters {
-            foreach terminal {d s} {
+            foreach terminal [expr {$index % 4 ? {d s} : {s d}}] {
                 dict set rails $letter$terminal [expr {$base + $index * $track + $rail / 2.0}]
                 incr index
             }
         }
 
-        # grounded shields keep the gate rails off the source and drain rails
+        # grounded shields at both ends of the stack keep the gate rails off
+        # the source and drain rails and give the two end rails equal load
         set clearance [expr {$rules::metal_space + 0.015}]
         set shield $rules::metal_width
+        set bottom [expr {$base - $clearance - $shield / 2.0}]
         set source_top [expr {$base + ($count - 1) * $track + $rail}]
         set below [expr {$source_top + $clearance + $shield / 2.0}]
         set channel [expr {max($y + $width + 0.30, $below + $shield / 2.0 + $clearance)}]
@@ -109,58 +159,108 @@ proc tile::build {cell} {
         }
         set gate_top [expr {$channel + [llength $letters] * $track - $rules::rail_space}]
         set above [expr {$gate_top + $clearance + $shield / 2.0}]
-        set strap_top [expr {$gate_top + 0.05}]
-        lappend layout [dict create y $y owners $owners gates $gates rails $rails strap_top $strap_top \
-            shields [list $below $above]]
+        set fingers [llength [dict get $placed gates]]
+        lappend layout [dict merge $placed [dict create y $y rails $rails \
+            strap_top [expr {$gate_top + 0.05}] shields [list $bottom $below $above] width [expr {$fingers * $pitch}]]]
         set right [expr {max($right, $fingers * $pitch)}]
-        set y [expr {$gate_top + 0.6}]
+        set y [rules::snap [expr {$gate_top + $row_gap}]]
     }
 
-    # extent of diffusion, poly and metal1
-    set content_left [expr {-$pitch - ($dummies - 0.5) * $pitch - $edge}]
-    set content_right [expr {$right + $pitch + ($dummies - 0.5) * $pitch + $edge}]
-    set content_bottom -$rules::poly_endcap
-    set content_top [dict get [lindex $layout end] strap_top]
+    set content [dict create left [expr {$pitch / 2.0 - $edge}] bottom -$rules::poly_endcap \
+        right [expr {$right - $pitch / 2.0 + $edge}] top [dict get [lindex $layout end] strap_top]]
 
     # resistor row above the devices, centred on them
     set resistor {}
     if {[dict exists $cell resistors]} {
         dict for {letter chain} [dict get $cell resistors] {}
-        set count [expr {[dict get $chain units] + 2 * $dummies}]
+        set count [expr {[dict get $chain units] + 2 * [dict get $cell dummies]}]
         set resistor_left [rules::snap [expr {$right / 2.0 - $count * $rules::resistor_pitch / 2.0}]]
-        set resistor_y [rules::snap [expr {$content_top + $rules::resistor_space}]]
+        set resistor_y [rules::snap [expr {[dict get $content top] + $rules::resistor_space}]]
         set resistor [dict create letter $letter chain $chain left $resistor_left y $resistor_y count $count]
-        set content_left [expr {min($content_left, $resistor_left)}]
-        set content_right [expr {max($content_right, $resistor_left + $count * $rules::resistor_pitch)}]
-        set content_top [expr {$resistor_y + $rules::resistor_length}]
+        dict set content left [expr {min([dict get $content left], $resistor_left)}]
+        dict set content right [expr {max([dict get $content right], $resistor_left + $count * $rules::resistor_pitch)}]
+        dict set content top [expr {$resistor_y + $rules::resistor_length}]
     }
 
-    # ring exactly at the spacing
-    set thickness $rules::tap_width
-    set ring [ring_frame $content_left $content_bottom $content_right $content_top $spacing]
-    dict with ring {}
+    dict create finger [leaf::name [dict get $cell leaf] $width $length] width $width pitch $pitch \
+        layout $layout content $content resistor $resistor
+}
 
-    # trunks outside the ring, listed from the ring outward
+# ring exactly at the spacing, trunks outside it listed from the ring outward,
+# and the height at which every pin sits on its trunk
+proc tile::plan_trunks {cell plan} {
+    lassign [dict get $cell ring] tap ring_net spacing
+    dict with plan {}
+    set ring [ring_frame [dict get $content left] [dict get $content bottom] \
+        [dict get $content right] [dict get $content top] $spacing]
+
+    # a crossed pair: the first net takes the inner slot below the pins and
+    # the outer one above them, the second net the other way round
     set trunk_track [expr {$rules::trunk + $rules::trunk_space}]
     set trunks {}
-    set slot 0
-    foreach net [dict get $cell trunks left] {
-        dict set trunks $net [rules::snap [expr {$outer_left - 0.4 - $slot * $trunk_track - $rules::trunk / 2.0}]]
-        incr slot
+    foreach side {left right} sign {-1 1} edge [list [dict get $ring outer_left] [dict get $ring outer_right]] {
+        set slot 0
+        foreach item [dict get $cell trunks $side] {
+            set xs {}
+            foreach net $item {
+                lappend xs [rules::snap [expr {$edge + $sign * (0.4 + $slot * $trunk_track + $rules::trunk / 2.0)}]]
+                incr slot
+            }
+            if {[llength $item] == 1} {
+                dict set trunks $item [dict create side $side sign $sign low $xs high $xs role ""]
+            } else {
+                lassign $item first second
+                lassign $xs inner outer
+                dict set trunks $first [dict create side $side sign $sign low $inner high $outer role first]
+                dict set trunks $second [dict create side $side sign $sign low $outer high $inner role second]
+            }
+        }
     }
-    set slot 0
-    foreach net [dict get $cell trunks right] {
-        dict set trunks $net [rules::snap [expr {$outer_right + 0.4 + $slot * $trunk_track + $rules::trunk / 2.0}]]
-        incr slot
-    }
-    set xs [dict values $trunks]
-    set rail_left [expr {[tcl::mathfunc::min {*}$xs] - $rules::trunk / 2.0 - 0.1}]
-    set rail_right [expr {[tcl::mathfunc::max {*}$xs] + $rules::trunk / 2.0 + 0.1}]
 
-    # one route cell for each device terminal
-    set routes {}
-    dict for {letter device} $devices {
+    set heights {}
+    dict for {letter device} [dict get $cell devices] {
         foreach terminal {d s g} {
+            if {[dict get $device $terminal] eq $ring_net} {
+                continue
+            }
+            foreach placed $layout {
+                if {[dict exists $placed rails $letter$terminal]} {
+                    lappend heights [dict get $placed rails $letter$terminal]
+                }
+            }
+        }
+    }
+    set heights [lsort -real $heights]
+    set pin_y [rules::snap [expr {([lindex $heights 0] + [lindex $heights end]) / 2.0}]]
+    dict merge $plan [dict create ring $ring trunks $trunks pin_y $pin_y]
+}
+
+# where a trunk runs at one height: below the pins on its low slot, above on its high one
+proc tile::trunk_x {trunk y pin_y} {
+    dict get $trunk [expr {$y <= $pin_y ? "low" : "high"}]
+}
+
+# via2 across the trunk width; one via2 is about 9 ohm, so every rail lands
+# on its trunk with as many as the width holds
+proc tile::trunk_vias {x y {layer via2}} {
+    set via_pitch [expr {$rules::via + $rules::via_space}]
+    set count [expr {int(floor(($rules::trunk - 0.1 - $rules::via) / $via_pitch + 1e-6)) + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        via $layer [expr {$x + [rules::snap [expr {($k - ($count - 1) / 2.0) * $via_pitch}]]}] $y
+    }
+}
+
+# one route cell for each device terminal: rails, straps and vias, and the
+# trunk from each rail to the pin
+proc tile::draw_routes {cell plan} {
+    set top [dict get $cell name]
+    set ring_net [lindex [dict get $cell ring] 1]
+    dict with plan {}
+    set rail $rules::rail
+    set routes {}
+    dict for {letter device} [dict get $cell devices] {
+        foreach terminal {d s g} {
+            set net [dict get $device $terminal]
             set route ${top}_route_$letter$terminal
             new_cell $route
             foreach placed $layout {
@@ -171,11 +271,22 @@ proc tile::build {cell} {
                 set rail_y [dict get $rails $letter$terminal]
                 set low [expr {$rail_y - $rail / 2.0}]
                 set high [expr {$rail_y + $rail / 2.0}]
-                paint_box m2 $rail_left $low $rail_right $high
+                set row_width [dict get $placed width]
+                if {$net eq $ring_net} {
+                    set from [dict get $ring outer_left]
+                    set to [dict get $ring outer_right]
+                } else {
+                    set trunk [dict get $trunks $net]
+                    set x [trunk_x $trunk $rail_y $pin_y]
+                    set end [expr {$x + [dict get $trunk sign] * $rules::trunk / 2.0}]
+                    set from [expr {min($end, -0.2)}]
+                    set to [expr {max($end, $row_width + 0.2)}]
+                }
+                paint_box m2 $from $low $to $high
 
-                # metal3 doubles the rail inside the ring, joined between the via1 places
+                # metal3 doubles the rail over the row, joined between the via1 places
+                paint_box m3 -0.2 $low [expr {$row_width + 0.2}] $high
                 set fingers [llength [dict get $placed gates]]
-                paint_box m3 -0.2 $low [expr {$fingers * $pitch + 0.2}] $high
                 set start [expr {$terminal eq "g" ? 1 : 0}]
                 for {set k $start} {$k < $fingers} {incr k} {
                     via via2 [expr {($k + ($terminal eq "g" ? 0 : 0.5)) * $pitch}] $rail_y
@@ -185,7 +296,10 @@ proc tile::build {cell} {
                     set k 0
                     foreach owner [dict get $placed gates] {
                         if {$owner eq $letter} {
-                            via via1 [expr {($k + 0.5) * $pitch}] $rail_y
+                            set gate_x [expr {($k + 0.5) * $pitch}]
+                            paint_box m1 [expr {$gate_x - $rules::strap / 2.0}] [expr {[dict get $placed y] + $width + 0.20}] \
+                                [expr {$gate_x + $rules::strap / 2.0}] [dict get $placed strap_top]
+                            via via1 $gate_x $rail_y
                         }
                         incr k
                     }
@@ -198,67 +312,125 @@ proc tile::build {cell} {
                         incr k
                     }
                 }
+
+                if {$net ne $ring_net} {
+                    trunk_vias $x $rail_y
+                    set half [expr {$rules::trunk / 2.0}]
+                    set stop $pin_y
+                    if {[dict get $trunk role] ne ""} {
+                        set stop [expr {$rail_y <= $pin_y ? $pin_y - $rules::crossing_gap : $pin_y + $rules::crossing_gap}]
+                    }
+                    paint_box m3 [expr {$x - $half}] [expr {min($stop, $low)}] \
+                        [expr {$x + $half}] [expr {max($stop, $high)}]
+                }
+            }
+            if {$net ne $ring_net && [dict get $trunks $net role] ne ""} {
+                crossing [dict get $trunks $net] $pin_y
             }
             save $route
-            lappend routes $route [list $letter $terminal [dict get $device $terminal]]
+            lappend routes $route [list $letter $terminal $net]
         }
     }
+    return $routes
+}
 
-    # top cell
-    new_cell $top
+# the hop of a crossed trunk from its low slot to its high one: metal4 for the
+# first net and metal2 for the second, mirror images about the pin height
+proc tile::crossing {trunk pin_y} {
+    if {[dict get $trunk role] eq "first"} {
+        lassign {m4 via3} layer cut
+    } else {
+        lassign {m2 via2} layer cut
+    }
+    set half [expr {$rules::trunk / 2.0}]
+    set gap $rules::crossing_gap
+    set arm [rules::crossing_arm]
+    set low [dict get $trunk low]
+    set high [dict get $trunk high]
+    paint_box $layer [expr {$low - $half}] [expr {$pin_y - $arm}] [expr {$low + $half}] [expr {$pin_y + $gap}]
+    paint_box $layer [expr {$high - $half}] [expr {$pin_y - $gap}] [expr {$high + $half}] [expr {$pin_y + $arm}]
+    paint_box $layer [expr {min($low, $high)}] [expr {$pin_y - $gap}] [expr {max($low, $high)}] [expr {$pin_y + $gap}]
 
+    # each via is about 9 ohm and every half of the trunk passes one group
+    set via_pitch [expr {$rules::via + $rules::via_space}]
+    for {set row 0} {$row < $rules::crossing_rows} {incr row} {
+        set offset [expr {$gap + 0.05 + $rules::via_drawn / 2.0 + $row * $via_pitch}]
+        trunk_vias $low [expr {$pin_y - $offset}] $cut
+        trunk_vias $high [expr {$pin_y + $offset}] $cut
+    }
+}
+
+# fingers and dummies of every row, the dummy ties, the route cells and the resistor row
+proc tile::draw_rows {cell plan routes} {
+    set top [dict get $cell name]
+    set dummies [dict get $cell dummies]
+    dict with plan {}
     set counters {}
     set dummy_index 0
     foreach placed $layout {
         set y [dict get $placed y]
+        set rails [dict get $placed rails]
+        set above [lindex [dict get $placed shields] end]
         set k 0
         foreach letter [dict get $placed gates] {
             set x [expr {($k + 0.5) * $pitch}]
-            dict incr counters $letter
-            place $finger ${letter}_[dict get $counters $letter] $x $y
-            paint_box m1 [expr {$x - $rules::strap / 2.0}] [expr {$y + $width + 0.20}] \
-                [expr {$x + $rules::strap / 2.0}] [dict get $placed strap_top]
             incr k
-        }
-        set fingers $k
-        for {set j 0} {$j < $dummies} {incr j} {
-            place $dummy dummy_[incr dummy_index] [expr {-$pitch - ($j + 0.5) * $pitch}] $y
-            place $dummy dummy_[incr dummy_index] [expr {($fingers + 1) * $pitch + ($j + 0.5) * $pitch}] $y
+            if {$letter ne ""} {
+                dict incr counters $letter
+                place $finger ${letter}_[dict get $counters $letter] $x $y
+                continue
+            }
+
+            # a dummy's gate is strapped up to the grounded shield above the gate rails
+            place ${finger}_dummy dummy_[incr dummy_index] $x $y
+            set pad [expr {$rules::via_drawn / 2.0 + 0.01}]
+            paint_box m1 [expr {$x - $rules::strap / 2.0}] [expr {$y + $width + 0.20}] \
+                [expr {$x + $rules::strap / 2.0}] [expr {$above + $pad}]
+            paint_box m1 [expr {$x - 0.15}] [expr {$above - $pad}] [expr {$x + 0.15}] [expr {$above + $pad}]
+            via via1 $x $above
         }
 
-        # dummy ties to the ring
-        set tie_bottom [expr {$y + $width / 2.0 - $rules::strap / 2.0}]
-        set tie_top [expr {$tie_bottom + $rules::strap}]
-        set outer_column [expr {-$pitch - $dummies * $pitch}]
-        paint_box m1 [expr {$inner_left - 0.1}] $tie_bottom $outer_column $tie_top
-        set outer_column [expr {($fingers + 1 + $dummies) * $pitch}]
-        paint_box m1 $outer_column $tie_bottom [expr {$inner_right + 0.1}] $tie_top
+        # dummy diffusion on the rail of the column that it shares
+        set k 0
+        foreach tie [dict get $placed ties] {
+            if {[llength $tie]} {
+                via via1 [expr {$k * $pitch}] [dict get $rails [join $tie ""]]
+            }
+            incr k
+        }
     }
 
     foreach {route terminal} $routes {
         place $route [string range $route [string length $top]+1 end] 0 0
     }
     if {[llength $resistor]} {
-        resistor_row $resistor $dummies $inner_left $inner_right dummy_index
+        resistor_row $resistor $dummies [dict get $ring inner_left] [dict get $ring inner_right] dummy_index
     }
+}
 
+# guard ring, ring-net rails landed on it, and the shields tied to it
+proc tile::draw_guard {cell plan} {
+    set tap [lindex [dict get $cell ring] 0]
+    set ring_net [lindex [dict get $cell ring] 1]
+    dict with plan {}
     draw_ring $tap $ring
+    set thickness $rules::tap_width
+    set half [expr {$thickness / 2.0}]
+    set outer_left [dict get $ring outer_left]
+    set outer_right [dict get $ring outer_right]
 
-    # rails of the ring net land on the ring where they cross it
     foreach placed $layout {
         dict for {key rail_y} [dict get $placed rails] {
             set letter [string index $key 0]
             set terminal [string index $key 1]
-            if {[dict get $devices $letter $terminal] eq $ring_net} {
-                via via1 [expr {$outer_left + $thickness / 2.0}] $rail_y
-                via via1 [expr {$outer_right - $thickness / 2.0}] $rail_y
+            if {[dict get $cell devices $letter $terminal] eq $ring_net} {
+                via via1 [expr {$outer_left + $half}] $rail_y
+                via via1 [expr {$outer_right - $half}] $rail_y
             }
         }
     }
 
-    # shields on metal2 and metal3, tied to the ring on both sides
     set via_pitch [expr {$rules::via + $rules::via_space}]
-    set half [expr {$thickness / 2.0}]
     foreach placed $layout {
         foreach centre [dict get $placed shields] {
             set low [expr {$centre - $rules::metal_width / 2.0}]
@@ -270,14 +442,14 @@ proc tile::build {cell} {
             via via2 [expr {$outer_right - $half - $via_pitch}] $centre
         }
     }
+}
 
-    # trunks, their vias and the pins; one via2 is about 9 ohm, so every
-    # rail lands on its trunk with as many as the trunk width holds
-    set count [expr {int(floor(($rules::trunk - 0.1 - $rules::via) / $via_pitch + 1e-6)) + 1}]
-    set offsets {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend offsets [rules::snap [expr {($k - ($count - 1) / 2.0) * $via_pitch}]]
-    }
+# the pins, where the routes meet on each trunk, and the resistor ends
+proc tile::draw_trunks {cell plan} {
+    set ring_net [lindex [dict get $cell ring] 1]
+    dict with plan {}
+    set rail $rules::rail
+    set half [expr {$rules::trunk / 2.0}]
     set port_index 0
     foreach net [dict get $cell ports] {
         incr port_index
@@ -286,45 +458,41 @@ proc tile::build {cell} {
             port make $port_index
             continue
         }
-        set x [dict get $trunks $net]
-        set half [expr {$rules::trunk / 2.0}]
-        paint_box m3 [expr {$x - $half}] $outer_bottom [expr {$x + $half}] $outer_top
-        label $net c m3
-        port make $port_index
-        if {[llength $resistor]} {
-            foreach end {plus minus} {
-                if {[dict get $resistor chain $end] ne $net} {
-                    continue
-                }
-                lassign [resistor_end $resistor $end] end_x end_y
-                set reach [expr {$x < $end_x ? $x - 0.1 - $rules::trunk / 2.0 : $x + 0.1 + $rules::trunk / 2.0}]
-                set cap [expr {$x < $end_x ? 0.15 : -0.15}]
-                paint_box m2 [expr {min($end_x + $cap, $reach)}] [expr {$end_y - $rail / 2.0}] \
-                    [expr {max($end_x + $cap, $reach)}] [expr {$end_y + $rail / 2.0}]
-                via via1 $end_x $end_y
-                foreach offset $offsets {
-                    via via2 [expr {$x + $offset}] $end_y
-                }
-            }
+        set trunk [dict get $trunks $net]
+        set low [dict get $trunk low]
+        set high [dict get $trunk high]
+        switch [dict get $trunk role] {
+            first {set layer m4}
+            second {set layer m2}
+            default {set layer m3}
         }
-        foreach {route terminal} $routes {
-            lassign $terminal letter name rail_net
-            if {$rail_net ne $net} {
+        if {$layer eq "m3"} {
+            paint_box m3 [expr {$low - $half}] [expr {$pin_y - 0.5}] [expr {$low + $half}] [expr {$pin_y + 0.5}]
+        } else {
+            set gap $rules::crossing_gap
+            paint_box $layer [expr {min($low, $high)}] [expr {$pin_y - $gap}] [expr {max($low, $high)}] [expr {$pin_y + $gap}]
+        }
+        label $net c $layer
+        port make $port_index
+        if {![llength $resistor]} {
+            continue
+        }
+        foreach end {plus minus} {
+            if {[dict get $resistor chain $end] ne $net} {
                 continue
             }
-            foreach placed $layout {
-                set rails [dict get $placed rails]
-                if {[dict exists $rails $letter$name]} {
-                    foreach offset $offsets {
-                        via via2 [expr {$x + $offset}] [dict get $rails $letter$name]
-                    }
-                }
-            }
+            lassign [resistor_end $resistor $end] end_x end_y
+            set x [trunk_x $trunk $end_y $pin_y]
+            set reach [expr {$x < $end_x ? $x - 0.1 - $half : $x + 0.1 + $half}]
+            set cap [expr {$x < $end_x ? 0.15 : -0.15}]
+            paint_box m2 [expr {min($end_x + $cap, $reach)}] [expr {$end_y - $rail / 2.0}] \
+                [expr {max($end_x + $cap, $reach)}] [expr {$end_y + $rail / 2.0}]
+            via via1 $end_x $end_y
+            trunk_vias $x $end_y
+            paint_box m3 [expr {$x - $half}] [expr {min($pin_y, $end_y - $rail / 2.0)}] \
+                [expr {$x + $half}] [expr {max($pin_y, $end_y + $rail / 2.0)}]
         }
     }
-
-    save $top
-    return $top
 }
 
 # centre of the free head at one end of the chain

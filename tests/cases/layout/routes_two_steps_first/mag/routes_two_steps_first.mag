@@ -63,4 +63,9 @@ box -60 220 640 240
 << labels >>
 rlabel psubdiff -100 -100 -60 -60 0 VSS
 port 1 nsew
+rlabel metal3 600 40 640 60 0 OUTP
+rlabel metal3 600 120 640 140 0 TAIL
+rlabel metal3 600 220 640 240 0 INP
+rlabel metal3 600 40 640 60 0 OUTN
+rlabel metal3 600 220 640 240 0 INN
 << end >>

@@ -30,20 +30,24 @@ Each generated cell has one dict in cells/NAME.tcl.
 | kind | quad (four devices), pair (two), mirror (one row) or caparray | quad |
 | leaf | nfet or pfet, or cmim for a caparray | nfet |
 | devices | capital letter to device: schematic name, fingers, W and L in um, nets d g s b | A {name M1 fingers 10 W 5 L 0.13 d IFP g LOP s RFP b VSS} |
-| pattern | rows of letters, bottom up, separated by / | ABCD/DCBA |
+| pattern | rows of letters, bottom up, separated by /; a - between two slots is a dummy finger | AB--CD/DC--BA |
 | dummies | dummy fingers at each end of every row | 1 |
 | ring | tap type, net and spacing in um from the diffusion, poly and Metal1 inside | ptap VSS 0.6 |
 | ports | port order of the cell | RFP RFN LOP LON IFP IFN VSS |
-| trunks (optional) | nets of the Metal3 trunks on each side, from the ring outward; by default the ports alternate left and right | left {IFP LOP IFN} right {RFP LON RFN} |
+| trunks (optional) | nets of the Metal3 trunks on each side, from the ring outward, a pair in braces crossing between the middle rows; by default the ports alternate left and right | left {{IFP IFN} LOP} right {{RFP RFN} LON} |
 | resistors (mirror only, optional) | one letter to a series chain of rppd units: schematic name, units, nets plus and minus | R {name R1 units 16 plus VDD minus BIAS} |
 
-The fingers of a device are split evenly over its slots in the pattern, and every slot is oriented so that neighbouring slots share a diffusion column. A pfet cell takes an ntap ring and an nfet cell a ptap ring. The tiler refuses a dict that cannot be read, names an unknown key or kit, has a W or L with no drawn leaf, a letter with no device, the wrong number of devices for its kind, a finger count that does not divide into the slots, a net that is not a port, no dummies, or a pattern whose neighbours cannot share diffusion. It then names the dict and the key, exits 1 and writes no cell.
+The fingers of a device are split evenly over its slots in the pattern, and every slot is oriented so that neighbouring slots share a diffusion column. A pfet cell takes an ntap ring and an nfet cell a ptap ring. The tiler refuses a dict that cannot be read, names an unknown key or kit, has a W or L with no drawn leaf, a letter with no device, the wrong number of devices for its kind, a finger count that does not divide into the slots, a net that is not a port, no dummies, a dummy (-) at the end of a pattern row, a pattern whose neighbours cannot share diffusion, more than two nets in braces among the trunks, or a crossed pair in a cell with an odd number of rows. It then names the dict and the key, exits 1 and writes no cell.
 
 A caparray dict holds two capacitors, each `{name units W L top bot}` with W and L of one drawn cmim unit, and a pattern of rows that each hold one letter (A/A/B/B/B/B/A/A in mixer_lo_caps). The units of a capacitor are split evenly over its rows, and every row must come out equally long. The border is one dummy unit wide and the ring is ptap.
 
 ## Layout
 
-Fingers are placed as leaf instances named by letter (A_1, A_2 and so on), with a separate dummy island at each row end whose gate, source and drain are tied to the ring. Every device terminal has its own route cell (NAME_route_Ad and so on). It holds one Metal2 rail per row across the full width of the cell, doubled by Metal3 inside the ring, and a Via1 on each diffusion column or gate of that terminal. All routes of one terminal therefore have the same drawn length. Source and drain rails run over the diffusion, gate rails above each row, and grounded Metal2 and Metal3 shields lie between the two groups. A rail on the ring net lands on the ring through a Via1 where it crosses it. Metal3 trunks outside the ring join the rails of one net and carry the pins. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. In mixer_core the RF trunks are on one side and the IF trunks on the other, so every diffusion column sees the same length of rail, and each LO trunk lies between the two RF or the two IF trunks, so that its coupling to them is common mode. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side. An ntap ring sits in one NWell that also covers every pfet finger inside it.
+Fingers are placed as leaf instances named by letter (A_1, A_2 and so on). The dummies (dummy_N) continue the row's diffusion at the row's pitch, at both ends and wherever the pattern holds a -. A dummy's gate is strapped up to the grounded shield above the gate rails, and its outer diffusion column lands on the rail of the neighbouring column's terminal, so both its diffusions sit on one net and it carries no current. The dict netlist lists the dummies as one device for each net they sit on (XMD_IFP and so on), and the schematics list them alike.
+
+Every device terminal has its own route cell (NAME_route_Ad and so on), which holds the whole route from the device to the pin: one Metal2 rail per row, doubled by Metal3 over the row, a Via1 on each diffusion column of that terminal or a Metal1 strap and Via1 on each gate, the five Via2 where the rail lands on its trunk, and the trunk from there to the pin. A rail runs from the far edge of the row to the outer edge of its trunk. The rails of a row are stacked letter by letter in the dict's order, and neighbouring letters meet on the same terminal, so in mixer_core each RF rail lies beside one IFP and one IFN rail, and the stack ends on RFP at the bottom and RFN at the top. Every row has the same order, so a trunk reaches each rail of one letter over the same total length. Grounded Metal2 and Metal3 shields lie below the stack, above it (between the source and drain rails and the gate rails) and above the gate rails, all at the same spacing, and are tied to the ring on both sides. A rail on the ring net lands on the ring through a Via1 where it crosses it.
+
+Metal3 trunks outside the ring carry the pins, all at one height midway between the lowest and the highest rail that lands on a trunk. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. A crossed pair, such as {IFP IFN}, occupies two slots: the first net runs in the inner slot below the pins and in the outer slot above them, and the second net the other way round. They swap slots between the two middle rows, the first net on a Metal4 hop and the second on a Metal2 hop, mirror images of each other, with three rows of five Via3 or Via2 at each end and the pin on the hop. Every switch of mixer_core therefore reaches its IF and RF pins through the inner slot in one row and the outer slot in the other, and each net of a pair runs beside the same neighbours for the same length. The rows are spread apart far enough to keep the Metal2 hop clear of the rails. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side. An ntap ring sits in one NWell that also covers every pfet finger inside it.
 
 Source and drain rails run over the diffusion, two for each letter of a row, so a row of n letters needs W of at least 1.2 n - 0.1 um. This is why the load mirror uses a 4 um pfet leaf, and why the 2 um pfet leaf holds only one letter a row.
 
@@ -57,14 +61,14 @@ In a caparray every row holds one letter. The first letter's rows take their bot
 | nfet_w4_l0p25 | sg13_lv_nmos finger, W = 4 um, L = 0.25 um, pitch 0.63 um | 0.93 x 4.74 um |
 | pfet_w4_l0p5 | sg13_lv_pmos finger in NWell, W = 4 um, L = 0.5 um, pitch 0.88 um | 1.80 x 4.87 um |
 | pfet_w2_l0p5 | sg13_lv_pmos finger in NWell, W = 2 um, L = 0.5 um (used by the tiler's tests only) | 1.80 x 2.87 um |
-| each finger's _dummy | the same finger with all terminals joined on Metal1 | as its finger |
+| each finger's _dummy | the same finger under its own name, so the layout check can tell it apart | as its finger |
 | ptap_strip, ntap_strip | substrate or well tie, one pitch of 0.51 um (ntap with its NWell) | 0.51 x 0.30 um |
 | cmim_5x5, cmim_10x10 | cap_cmim unit, top plate on TopMetal1, bottom plate on Metal5 | 6.2 x 6.2 um, 11.2 x 11.2 um |
 | each cmim's _dummy | the unit with a Metal5 tab on its right, joined to TopMetal1 by one TopVia1 | 7.45 x 6.2 um, 12.45 x 11.2 um |
 | rppd_w0p5_l2 | rppd, W = 0.5 um, L = 2 um, heads on Metal1 | 2.86 x 0.50 um |
 | rppd_w0p5_l2_dummy | the same resistor with both heads joined on Metal1 | 2.86 x 0.50 um |
 
-LVS drops a dummy whose terminals all sit on one net, so the schematics do not list them.
+signoff's LVS drops a device whose terminals all sit on one net (the VSS dummy of mixer_bias, the VDD dummies of dsm_load_mirror) from both netlists, so only the comparison of the dict netlist with the schematic sees such a dummy.
 
 ## Layout check
 
@@ -74,9 +78,10 @@ LVS drops a dummy whose terminals all sit on one net, so the schematics do not l
 |---|---|---|
 | centroid | unit instances (LETTER_N) and dummies (dummy_N), grouped by leaf with the dummy leaf in its group | every letter's centroid within 5 nm of its group's in x and y; a letter of the dict with no instance fails |
 | end dummies | the instances of one leaf group on one row, ordered by x | the first and the last are dummy leaves |
-| pattern | rows holding letter instances, bottom up, with runs of one letter merged | equal to the dict's pattern rows |
+| pitch (not in a caparray) | centre to centre between neighbours of one leaf group on one row | all equal within 5 nm, so no dummy stands apart from its row |
+| pattern | rows holding letter instances, bottom up, with runs of one letter merged and dummies between letters read as - | equal to the dict's pattern rows |
 | ring | each connected region of tap diffusion and its contacts, filled from inside its own bounding box | every region encloses a hole; a dict with a ring needs a closed ring of its tap type |
-| routes (quad only) | each route cell's metal, with its vias counted on both faces and rebuilt into bands, each band counting its longer side | routes of one terminal (d, s, g) equal within 5 nm |
+| routes (quad only) | each route cell's metal, with its vias counted on both faces and rebuilt into bands, each band counting its width plus its height | routes of one terminal (d, s, g) equal within 5 nm, and each route touches a pin label of its net in the top cell on one of its layers |
 
 A missing file, an unknown record, an empty cell, a garbled line or a cell that holds itself fails as well.
 
