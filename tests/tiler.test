@@ -96,16 +96,33 @@ proc copy_leaves {work names} {
 }
 
 # one build of a case, shared by the tests that read it
-proc build_case {name} {
+proc build_case {name {path ""}} {
+    if {$path eq ""} {
+        set path [case $name]
+    }
     if {![info exists ::built($name)]} {
         set work [scratch]
         lappend ::shared_folders $work
-        set status [tiler $work $name [list CELL_FILE=[case $name]]]
+        set status [tiler $work $name [list CELL_FILE=$path]]
         file mkdir [file join $work cells]
-        file copy [case $name] [file join $work cells]
+        file copy $path [file join $work cells $name.tcl]
         set ::built($name) [list $status $work]
     }
     return $::built($name)
+}
+
+# mixer_core's own dict under another name, with other trunks
+proc mixer_core_with {name trunks} {
+    set folder [scratch]
+    lappend ::shared_folders $folder
+    set text [contents [file join $::root cells mixer_core.tcl]]
+    regsub -line {^name .*$} $text "name $name" text
+    regsub -line {^trunks .*$} $text "trunks {$trunks}" text
+    set path [file join $folder $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 proc instances {mag pattern} {
@@ -483,13 +500,13 @@ test tiler-middle-3 {the quad with a dummy between its pairs passes the layout c
 
 # trunk orders that leave the switch routes unequal
 test tiler-trunks-1 {RF trunks side by side, not crossed, and LON next to the ring} -body {
-    lassign [build_case trunks_lo_inside] status work
+    lassign [build_case trunks_lo_inside [mixer_core_with trunks_lo_inside {left {{IFP IFN} LOP} right {LON RFP RFN}}]] status work
     list $status {*}[layout_check $work]
 } -result {0 1 {check/layout: trunks_lo_inside: routes of terminal s differ by 4800 nm: D is 83130 nm, A is 78330 nm
 check/layout: trunks_lo_inside: routes of terminal g differ by 9600 nm: C is 106830 nm, B is 97230 nm}}
 
 test tiler-trunks-2 {no crossed pair, LOP next to the ring and RFP outermost} -body {
-    lassign [build_case trunks_reordered] status work
+    lassign [build_case trunks_reordered [mixer_core_with trunks_reordered {left {LOP IFP IFN} right {RFN LON RFP}}]] status work
     list $status {*}[layout_check $work]
 } -result {0 1 {check/layout: trunks_reordered: routes of terminal d differ by 4800 nm: C is 80960 nm, A is 76160 nm
 check/layout: trunks_reordered: routes of terminal s differ by 9600 nm: B is 80960 nm, C is 71360 nm

@@ -174,6 +174,7 @@ proc tile::read_dict {path leaf_folder} {
 
     # trunks, alternating sides in port order unless the dict places them
     set nets [lsearch -all -inline -not -exact $ports $net]
+    set crossed 0
     if {[dict exists $cell trunks]} {
         set trunks [dict get $cell trunks]
         if {[catch {dict size $trunks}] || [lsort [dict keys $trunks]] ne {left right}} {
@@ -181,7 +182,6 @@ proc tile::read_dict {path leaf_folder} {
         }
         # a pair of nets in braces crosses over between the two middle rows
         set placed {}
-        set crossed 0
         foreach item [concat [dict get $trunks left] [dict get $trunks right]] {
             if {[llength $item] == 2} {
                 set crossed 1
@@ -225,6 +225,7 @@ proc tile::read_dict {path leaf_folder} {
         }
     }
     dict set cell rows $rows
+    dict set cell crossed $crossed
     dict set cell slots $slots
     return $cell
 }

@@ -117,12 +117,10 @@ proc tile::plan_rows {cell} {
 
     # a crossed pair of trunks needs a band clear of rails between the rows
     set row_gap 0.6
-    foreach item [concat [dict get $cell trunks left] [dict get $cell trunks right]] {
-        if {[llength $item] == 2} {
-            set most [tcl::mathfunc::max {*}[lmap row [dict get $cell rows] {llength [row_letters $devices $row]}]]
-            set offset [expr {($width - 2 * $most * $track + $rules::rail_space) / 2.0}]
-            set row_gap [expr {max($row_gap, 2 * ([rules::crossing_arm] + $rules::metal_wide_space) - $offset)}]
-        }
+    if {[dict get $cell crossed]} {
+        set most [tcl::mathfunc::max {*}[lmap row [dict get $cell rows] {llength [row_letters $devices $row]}]]
+        set offset [expr {($width - 2 * $most * $track + $rules::rail_space) / 2.0}]
+        set row_gap [expr {max($row_gap, 2 * ([rules::crossing_arm] + $rules::metal_wide_space) - $offset)}]
     }
 
     set layout {}
@@ -240,8 +238,8 @@ proc tile::trunk_x {trunk y pin_y} {
     dict get $trunk [expr {$y <= $pin_y ? "low" : "high"}]
 }
 
-# via2 across the trunk width; one via2 is about 9 ohm, so every rail lands
-# on its trunk with as many as the width holds
+# a row of vias across the trunk width; one via is about 9 ohm, so every rail
+# lands on its trunk with as many as the width holds
 proc tile::trunk_vias {x y {layer via2}} {
     set via_pitch [expr {$rules::via + $rules::via_space}]
     set count [expr {int(floor(($rules::trunk - 0.1 - $rules::via) / $via_pitch + 1e-6)) + 1}]
@@ -337,11 +335,7 @@ proc tile::draw_routes {cell plan} {
 # the hop of a crossed trunk from its low slot to its high one: metal4 for the
 # first net and metal2 for the second, mirror images about the pin height
 proc tile::crossing {trunk pin_y} {
-    if {[dict get $trunk role] eq "first"} {
-        lassign {m4 via3} layer cut
-    } else {
-        lassign {m2 via2} layer cut
-    }
+    lassign [hop_layers $trunk] layer cut
     set half [expr {$rules::trunk / 2.0}]
     set gap $rules::crossing_gap
     set arm [rules::crossing_arm]
@@ -349,7 +343,7 @@ proc tile::crossing {trunk pin_y} {
     set high [dict get $trunk high]
     paint_box $layer [expr {$low - $half}] [expr {$pin_y - $arm}] [expr {$low + $half}] [expr {$pin_y + $gap}]
     paint_box $layer [expr {$high - $half}] [expr {$pin_y - $gap}] [expr {$high + $half}] [expr {$pin_y + $arm}]
-    paint_box $layer [expr {min($low, $high)}] [expr {$pin_y - $gap}] [expr {max($low, $high)}] [expr {$pin_y + $gap}]
+    paint_box $layer {*}[hop_bar $trunk $pin_y]
 
     # each via is about 9 ohm and every half of the trunk passes one group
     set via_pitch [expr {$rules::via + $rules::via_space}]
@@ -358,6 +352,18 @@ proc tile::crossing {trunk pin_y} {
         trunk_vias $low [expr {$pin_y - $offset}] $cut
         trunk_vias $high [expr {$pin_y + $offset}] $cut
     }
+}
+
+proc tile::hop_layers {trunk} {
+    expr {[dict get $trunk role] eq "first" ? {m4 via3} : {m2 via2}}
+}
+
+# the part of the hop between the two slots, where the pin sits
+proc tile::hop_bar {trunk pin_y} {
+    set low [dict get $trunk low]
+    set high [dict get $trunk high]
+    list [expr {min($low, $high)}] [expr {$pin_y - $rules::crossing_gap}] \
+        [expr {max($low, $high)}] [expr {$pin_y + $rules::crossing_gap}]
 }
 
 # fingers and dummies of every row, the dummy ties, the route cells and the resistor row
@@ -459,18 +465,13 @@ proc tile::draw_trunks {cell plan} {
             continue
         }
         set trunk [dict get $trunks $net]
-        set low [dict get $trunk low]
-        set high [dict get $trunk high]
-        switch [dict get $trunk role] {
-            first {set layer m4}
-            second {set layer m2}
-            default {set layer m3}
-        }
-        if {$layer eq "m3"} {
-            paint_box m3 [expr {$low - $half}] [expr {$pin_y - 0.5}] [expr {$low + $half}] [expr {$pin_y + 0.5}]
+        if {[dict get $trunk role] eq ""} {
+            set layer m3
+            set x [dict get $trunk low]
+            paint_box m3 [expr {$x - $half}] [expr {$pin_y - 0.5}] [expr {$x + $half}] [expr {$pin_y + 0.5}]
         } else {
-            set gap $rules::crossing_gap
-            paint_box $layer [expr {min($low, $high)}] [expr {$pin_y - $gap}] [expr {max($low, $high)}] [expr {$pin_y + $gap}]
+            set layer [lindex [hop_layers $trunk] 0]
+            paint_box $layer {*}[hop_bar $trunk $pin_y]
         }
         label $net c $layer
         port make $port_index
