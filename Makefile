@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics analysis signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics prelayout analysis signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -47,6 +47,10 @@ check-layout: layouts
 # the switch core is judged only with resistance extracted
 check-parasitics:
 	tclsh check/parasitics.tcl signoff/mixer.toml mixer_core
+
+# binding rows of the specification on the schematic netlists
+prelayout: all
+	tclsh check/prelayout.tcl run signoff/mixer.toml
 
 # tables and plots of doc/mixer_analysis.rst
 analysis: netlists
