@@ -27,17 +27,20 @@ proc judge {config args} {
     run judge $::cases/$config {*}[lmap folder $args {string cat $::cases/ $folder}]
 }
 
-# a copy of the met output with one file changed: a list of old and new text, or delete
-proc variant {file change} {
-    set base [file normalize [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]]
-    set folder [file join $base wentile-prelayout-[pid] bias]
-    file delete -force [file dirname $folder]
-    file mkdir [file dirname $folder]
+# a copy of the met output with files changed, each by a list of old and new text or by delete
+set scratch [file join [file normalize [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]] wentile-prelayout-[pid]]
+
+proc variant {args} {
+    set folder [file join $::scratch bias]
+    file delete -force $::scratch
+    file mkdir $::scratch
     file copy $::cases/met/bias $folder
-    set path [file join $folder $file]
-    if {$change eq "delete"} {
-        file delete $path
-    } else {
+    foreach {file change} $args {
+        set path [file join $folder $file]
+        if {$change eq "delete"} {
+            file delete $path
+            continue
+        }
         set channel [open $path]
         set text [string map $change [read $channel]]
         close $channel
@@ -96,6 +99,11 @@ test prelayout-disagree {a table that disagrees with the printed status fails} -
     variant spec/table.md {{0.53842 | met on the schematic |} {0.53842 | missed on the schematic |}}
 } -match glob -result {1 *row b_lo_low is 'met on the schematic' as printed but 'missed on the schematic' in the table*}
 
+test prelayout-not-measured {a row that was not measured fails} -body {
+    variant sim.out {{b_lo_low, met on the schematic:} {b_lo_low, not measured:}} \
+        spec/table.md {{0.53842 | met on the schematic |} {0.53842 | not measured |}}
+} -match glob -result {1 *b_lo_low (bias.b_lo) not measured*fails*}
+
 test prelayout-extracted {values from another netlist fail} -body {
     variant spec/values.csv {{V,schematic} {V,extracted}}
 } -match glob -result {1 *judged on the extracted netlist*}
@@ -124,4 +132,5 @@ test prelayout-project {the project's configuration is read} -body {
     lindex [run judge signoff/mixer.toml] 1
 } -match glob -result {*core_area (mixer_core.area_um2) left out*}
 
+file delete -force $scratch
 cleanupTests
