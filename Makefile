@@ -12,8 +12,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
+ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics prelayout analysis signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout analysis signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -47,6 +48,9 @@ check-layout: layouts
 # the switch core is judged only with resistance extracted
 check-parasitics:
 	tclsh check/parasitics.tcl signoff/mixer.toml mixer_core
+
+check-antenna: $(foreach cell,$(ANTENNA_CELLS),build/gds/$(cell).gds)
+	$(PYTHON) check/antenna.py --run build/antenna $^
 
 # binding rows of the specification on the schematic netlists
 prelayout: all
