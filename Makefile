@@ -38,7 +38,7 @@ leaves:
 
 test: own-tests signoff
 
-own-tests: all check-layout check-parasitics
+own-tests: all check-layout check-parasitics check-antenna
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
 
