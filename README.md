@@ -91,6 +91,8 @@ signoff's LVS drops a device whose terminals all sit on one net (the VSS dummy o
 
 A missing file, an unknown record, an empty cell, a garbled line or a cell that holds itself fails as well.
 
+`make check-antenna` runs check/antenna.py, which runs the kit's KLayout antenna deck (rules Ant.a to Ant.i) on the GDS of each cell in ANTENNA_CELLS, by default the mixer top cell, and keeps its reports in build/antenna/. signoff does not run these rules. The check fails on any item in a report, and also when klayout, the deck or the GDS is missing, the deck stops, or its report is missing or lacks any of the 31 rule categories. The deck counts any contacted source or drain diffusion on a gate's net as a protection diode, which raises the net's metal ratio from 200 to 20000. Each cell takes about 5 s. `make test` runs it, so it fails until the mixer top cell is drawn. `make check-antenna ANTENNA_CELLS="mixer_core mixer_bias"` checks the signed-off parts of the mixer.
+
 ## Folders
 
 | folder | contents |
