@@ -3,7 +3,7 @@ kit ihp-sg13g2
 kind mirror
 leaf nfet
 devices {
-    A {name M1 fingers 1 W 5 L 0.13 d BIAS g BIAS s VSS b VSS}
+    A {name M1 fingers 4 W 5 L 0.13 d BIAS g BIAS s VSS b VSS}
 }
 pattern A
 dummies 1

@@ -26,8 +26,8 @@ C {lab_pin.sym} 0 -60 0 0 {name=p4 sig_type=std_logic lab=VDD,R1_chain[1:15]}
 C {lab_pin.sym} 0 60 0 0 {name=p5 sig_type=std_logic lab=R1_chain[1:15],BIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=M1
 l=0.13u
-w=5u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -38,8 +38,8 @@ C {lab_pin.sym} 200 60 0 0 {name=p8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=p9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 180 0 0 {name=MD_BIAS
 l=0.13u
-w=5u
-ng=1
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -48,15 +48,3 @@ C {lab_pin.sym} 200 150 0 1 {name=p10 sig_type=std_logic lab=BIAS}
 C {lab_pin.sym} 160 180 0 0 {name=p11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 210 0 1 {name=p12 sig_type=std_logic lab=BIAS}
 C {lab_pin.sym} 200 180 0 1 {name=p13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 180 0 0 {name=MD_VSS
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 400 150 0 1 {name=p14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 360 180 0 0 {name=p15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 210 0 1 {name=p16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 180 0 1 {name=p17 sig_type=std_logic lab=VSS}

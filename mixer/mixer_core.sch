@@ -36,32 +36,32 @@ C {opin.sym} -320 80 0 0 {name=p6 lab=IFN}
 C {iopin.sym} -320 120 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=50u
-ng=10
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2
 l=0.13u
-w=50u
-ng=10
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M4
 l=0.13u
-w=50u
-ng=10
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3
 l=0.13u
-w=50u
-ng=10
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -106,7 +106,7 @@ test netlist_compare-built-1 {the schematic and dict netlists match} -body {
 } -result {0 {match: 6 devices}}
 
 # every other generated cell, with the device count of its schematic
-foreach {cell count} {mixer_bias 19 mixer_lo_caps 2 dsm_input_pair 3 dsm_comparator_pair 3 dsm_load_mirror 4} {
+foreach {cell count} {mixer_bias 18 mixer_lo_caps 2 dsm_input_pair 3 dsm_comparator_pair 3 dsm_load_mirror 4} {
     test netlist_compare-built-$cell "the schematic and dict netlists of $cell match" -body {
         run_compare [built_netlist spice $cell] [built_netlist dict $cell]
     } -result [list 0 "match: $count devices"]
@@ -123,8 +123,8 @@ test netlist_compare-built-2 {a changed copy of the dict netlist fails} -setup {
     set channel [open [built_netlist dict]]
     set text [read $channel]
     close $channel
-    if {![regsub -line {^(XM2\s.*\sng=)10(\s|$)} $text {\19\2} text]} {
-        error "no XM2 with ng=10 in build/dict/mixer_core.spice"
+    if {![regsub -line {^(XM2\s.*\sng=)6(\s|$)} $text {\15\2} text]} {
+        error "no XM2 with ng=6 in build/dict/mixer_core.spice"
     }
     set channel [file tempfile copy mixer_core.spice]
     puts -nonewline $channel $text
@@ -134,6 +134,6 @@ test netlist_compare-built-2 {a changed copy of the dict netlist fails} -setup {
     if {$copy ne ""} {
         file delete $copy
     }
-} -result {1 {XM2 ng: reference 10, other 9}}
+} -result {1 {XM2 ng: reference 6, other 5}}
 
 cleanupTests

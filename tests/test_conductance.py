@@ -5,10 +5,10 @@ import pytest
 
 from mixer.analysis import conductance, spice, tones
 
-WIDTH = 50e-6
+WIDTH = 30e-6
 
 # schematic on-resistance of the ron bench, gate at 1.08 V (doc/mixer_core.rst)
-RON = {"tt": 14.53, "ss": 15.49, "ff": 14.09, "sf": 14.98, "fs": 14.28}
+RON = {"tt": 24.245, "ss": 25.837, "ff": 23.507, "sf": 24.997, "fs": 23.815}
 
 ORDER = ("ss", "sf", "tt", "fs", "ff")
 
@@ -45,7 +45,7 @@ def test_full_gate_agrees_with_the_ron_bench(corners, corner):
 
 
 def test_b_lo_at_tt(corners):
-    assert corners["tt"].b_lo == pytest.approx(0.490, abs=0.010)
+    assert corners["tt"].b_lo == pytest.approx(0.422, abs=0.010)
 
 
 def test_corner_order_of_b_lo(corners):

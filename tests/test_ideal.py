@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mixer.analysis import ideal, spice, switching
+from mixer.analysis import conductance, ideal, spice, switching
 
 CASES = "tests/cases/analysis"
 POINTS = [(drive, r, regime) for drive, r in ideal.cases() for regime in ideal.REGIMES]
@@ -50,11 +50,12 @@ def test_ratios_of_the_regimes(bench):
         assert switching.ratio(g, g_inverse, point.c_pin) == pytest.approx(point.rho, rel=1e-9)
 
 
-def test_drawn_switch_agrees_with_eq21_and_the_source(drawn):
+def test_drawn_switch_agrees_with_eq21_and_the_source(drawn, corners):
     # the 50 ohm halves load these switches, so only the exact analysis with the source applies
-    for point in drawn.values():
+    for corner, point in drawn.items():
         assert abs(ideal.difference_db(point.bench, point.exact)) <= ideal.TOLERANCE_DB
-        assert 1 < point.rho < 5
+        below, above = switching.regime_bounds(*conductance.switch_waveforms(corners[corner]))
+        assert below < point.rho < above
 
 
 @pytest.mark.parametrize("measured, reference, expected", [

@@ -502,15 +502,15 @@ test tiler-middle-3 {the quad with a dummy between its pairs passes the layout c
 test tiler-trunks-1 {RF trunks side by side, not crossed, and LON next to the ring} -body {
     lassign [build_case trunks_lo_inside [mixer_core_with trunks_lo_inside {left {{IFP IFN} LOP} right {LON RFP RFN}}]] status work
     list $status {*}[layout_check $work]
-} -result {0 1 {check/layout: trunks_lo_inside: routes of terminal s differ by 4800 nm: D is 83130 nm, A is 78330 nm
-check/layout: trunks_lo_inside: routes of terminal g differ by 9600 nm: C is 106830 nm, B is 97230 nm}}
+} -result {0 1 {check/layout: trunks_lo_inside: routes of terminal s differ by 4800 nm: D is 66010 nm, A is 61210 nm
+check/layout: trunks_lo_inside: routes of terminal g differ by 9600 nm: C is 80070 nm, B is 70470 nm}}
 
 test tiler-trunks-2 {no crossed pair, LOP next to the ring and RFP outermost} -body {
     lassign [build_case trunks_reordered [mixer_core_with trunks_reordered {left {LOP IFP IFN} right {RFN LON RFP}}]] status work
     list $status {*}[layout_check $work]
-} -result {0 1 {check/layout: trunks_reordered: routes of terminal d differ by 4800 nm: C is 80960 nm, A is 76160 nm
-check/layout: trunks_reordered: routes of terminal s differ by 9600 nm: B is 80960 nm, C is 71360 nm
-check/layout: trunks_reordered: routes of terminal g differ by 4800 nm: D is 99860 nm, A is 95060 nm}}
+} -result {0 1 {check/layout: trunks_reordered: routes of terminal d differ by 4800 nm: C is 63840 nm, A is 59040 nm
+check/layout: trunks_reordered: routes of terminal s differ by 9600 nm: B is 63840 nm, C is 54240 nm
+check/layout: trunks_reordered: routes of terminal g differ by 4800 nm: D is 73100 nm, A is 68300 nm}}
 
 # absolute leaf folder
 test tiler-leaves-1 {an absolute LEAF_FOLDER places the leaves} -setup {
