@@ -19,7 +19,7 @@ ANTENNA_CELLS ?= mixer
 
 all: layouts netlists
 
-layouts: $(foreach cell,$(CELLS),build/mag/$(cell).mag)
+layouts: $(foreach cell,$(CELLS),build/mag/$(cell).mag) build/mag/mixer.mag
 netlists: $(foreach cell,$(SCHEMATICS),build/spice/$(cell).spice)
 
 build/mag/%.mag build/gds/%.gds build/lef/%.lef build/dict/%.spice &: cells/%.tcl $(LEAVES) $(TILER)
@@ -29,6 +29,13 @@ build/mag/%.mag build/gds/%.gds build/lef/%.lef build/dict/%.spice &: cells/%.tc
 build/spice/%.spice: mixer/%.sch mixer/netlist.sh
 	mixer/netlist.sh $< $@
 
+build/spice/mixer.spice: mixer/mixer_core.sch mixer/mixer_bias.sch $(wildcard mixer/*.sym)
+
+# the mixer places the switch core and the replica bias and routes their pins out
+build/mag/mixer.mag build/gds/mixer.gds build/lef/mixer.lef &: mixer/layout.tcl build/mag/mixer_core.mag build/mag/mixer_bias.mag $(TILER)
+	mkdir -p build && rm -f build/mag/mixer.mag build/gds/mixer.gds build/lef/mixer.lef
+	$(MAGIC) mixer/layout.tcl > build/mixer.layout.log 2>&1 || { cat build/mixer.layout.log >&2; exit 1; }
+
 build/spice/%.spice: dsm/%.sch mixer/netlist.sh
 	mixer/netlist.sh $< $@
 
@@ -36,7 +43,7 @@ build/spice/%.spice: dsm/%.sch mixer/netlist.sh
 leaves:
 	mkdir -p build && $(MAGIC) leaf/draw.tcl > build/leaves.log 2>&1 || { cat build/leaves.log >&2; exit 1; }
 
-test: own-tests signoff
+test: own-tests prelayout signoff
 
 own-tests: all check-layout check-parasitics check-antenna
 	tclsh tests/all.tcl
@@ -45,9 +52,9 @@ own-tests: all check-layout check-parasitics check-antenna
 check-layout: layouts
 	tclsh check/layout.tcl
 
-# the switch core is judged only with resistance extracted
+# the mixer and its switch core are judged only with resistance extracted
 check-parasitics:
-	tclsh check/parasitics.tcl signoff/mixer.toml mixer_core
+	tclsh check/parasitics.tcl signoff/mixer.toml mixer mixer_core
 
 check-antenna: $(foreach cell,$(ANTENNA_CELLS),build/gds/$(cell).gds)
 	$(PYTHON) check/antenna.py --run build/antenna $^

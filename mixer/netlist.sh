@@ -46,7 +46,7 @@ fail() {
 status=0
 xschem -n -s -x -q -r \
     --rcfile "$rcfile" \
-    --tcl 'set undo_type memory; set top_is_subckt 1' \
+    --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(dirname "$schematic")" \
     -o "$output_dir" -N "$(basename "$output")" \
     "$schematic" >"$log" 2>&1 || status=$?
 [ "$status" -eq 0 ] || fail "xschem exited $status on $schematic"
