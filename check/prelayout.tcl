@@ -133,7 +133,7 @@ proc read_config {path {config {}}} {
         dict set entry $key {}
         if {$root && $key eq "include"} {
             set includes [strings_value $value $where]
-        } elseif {$table in {spec bench} && $key in {name figure}} {
+        } elseif {($table in {spec bench} && $key in {name figure}) || ($table eq "spec" && $key eq "about")} {
             dict set entry $key [string_value $value $where]
         } elseif {$table eq "spec" && $key eq "stretch"} {
             if {$value ni {true false}} {
@@ -232,14 +232,15 @@ proc read_stdout {path} {
     return $rows
 }
 
+# a cell's own bar is written \| in the table, as in a row's about text |mean|
 proc cells {line} {
     set line [string trim $line]
     if {![regexp {^\|(.*)\|$} $line -> inner]} {
         return {}
     }
     set cells {}
-    foreach cell [split $inner |] {
-        lappend cells [string trim $cell]
+    foreach cell [split [string map [list \\| \x01] $inner] |] {
+        lappend cells [string map [list \x01 |] [string trim $cell]]
     }
     return $cells
 }
@@ -334,7 +335,7 @@ proc read_reports {folder bench config classes} {
         }
     }
     set printed [read_stdout [file join $folder sim.out]]
-    set table [read_table [file join $folder spec table.md]]
+    set table [named [read_table [file join $folder spec table.md]] $config $bench]
     set counts [read_values [file join $folder spec values.csv]]
 
     dict for {name row} $table {
@@ -362,6 +363,28 @@ proc read_reports {folder bench config classes} {
         }
     }
     return $table
+}
+
+# the table names a row by its about text where the row has one, and by its name otherwise
+proc named {table config bench} {
+    set found {}
+    dict for {label row} $table {
+        set match ""
+        dict for {name entry} [dict get $config rows] {
+            if {$label eq $name || ([dict exists $entry about] && $label eq [dict get $entry about])} {
+                set match $name
+                break
+            }
+        }
+        if {$match eq ""} {
+            error "$bench: signoff reported row '$label', which is not a row of the configuration"
+        }
+        if {[dict exists $found $match]} {
+            error "$bench: row $match is in the table twice"
+        }
+        dict set found $match $row
+    }
+    return $found
 }
 
 proc judge {config_path folders} {

@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases tests/cases/prelayout
 
-# the outputs under met/, missed/ and pair/ were recorded by
+# the outputs under met/, missed/, pair/ and about/ were recorded by
 # tclsh check/prelayout.tcl run tests/cases/prelayout/NAME.toml, copied from build/prelayout/NAME
 proc run {args} {
     set status [catch {exec [info nameofexecutable] check/prelayout.tcl {*}$args 2>@1} output options]
@@ -66,6 +66,14 @@ test prelayout-layout {a layout figure is left out with a line} -body {
 test prelayout-missed {a missed row fails and is named} -body {
     judge missed.toml missed/bias
 } -match glob -result {1 *b_lo_high (bias.b_lo) missed on the schematic*fails*not met on the schematic: b_lo_high*}
+
+test prelayout-about {rows named in the table by their about text, one with a bar in it, pass} -body {
+    judge about.toml about/bias
+} -match glob -result {0 *b_lo_spread (bias.b_lo) met on the schematic*PASS, 2 binding rows met*}
+
+test prelayout-about-unknown {a table row that no about text or name matches fails} -body {
+    variant spec/table.md {{| b_lo_low |} {| replica bias, no such row |}}
+} -match glob -result {1 *signoff reported row 'replica bias, no such row', which is not a row of the configuration*}
 
 test prelayout-exit {a bench that exited non-zero fails} -body {
     variant sim.exit {0 2}
