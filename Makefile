@@ -14,7 +14,7 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout analysis signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -62,6 +62,11 @@ check-antenna: $(foreach cell,$(ANTENNA_CELLS),build/gds/$(cell).gds)
 # binding rows of the specification on the schematic netlists
 prelayout: all
 	tclsh check/prelayout.tcl run signoff/mixer.toml
+
+# the switch sizing study and the tables of doc/mixer_sizing.rst; it states its
+# run count and time first, and a second run reads back the runs kept in build/sizing
+sizing: netlists
+	$(PYTHON) -m mixer.sizing.study report
 
 # tables and plots of doc/mixer_analysis.rst
 analysis: netlists

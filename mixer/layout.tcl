@@ -26,6 +26,13 @@ proc mixer::ports {path} {
     return $found
 }
 
+proc mixer::pin_of {ports cell net} {
+    if {![dict exists $ports $net]} {
+        error "mixer: $cell has no pin $net"
+    }
+    dict get $ports $net
+}
+
 proc mixer::shifted {port dx dy} {
     lassign $port layer x1 y1 x2 y2
     list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
@@ -93,16 +100,16 @@ proc mixer::build {build} {
     set right [expr {$core_right + $reach}]
     set placed {}
     foreach net {IFP IFN} {
-        dict set placed $net [strap [dict get $core $net] $left]
+        dict set placed $net [strap [pin_of $core mixer_core $net] $left]
     }
     foreach net {RFP RFN} {
-        dict set placed $net [strap [dict get $core $net] $right]
+        dict set placed $net [strap [pin_of $core mixer_core $net] $right]
     }
     foreach net {LOP LON} {
-        dict set placed $net [dict get $core $net]
+        dict set placed $net [pin_of $core mixer_core $net]
     }
     foreach net {VDD BIAS} {
-        dict set placed $net [shifted [dict get $bias $net] $dx $dy]
+        dict set placed $net [shifted [pin_of $bias mixer_bias $net] $dx $dy]
     }
     dict set placed VSS [list m1 [expr {$centre - $strap}] [expr {$core_top + 0.05}] \
         [expr {$centre + $strap}] [expr {$core_top + $gap - 0.05}]]

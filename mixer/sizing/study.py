@@ -87,9 +87,10 @@ def model(fingers, b_lo, coupling):
     if coupling == "dc":
         lines += ["rlop LOP gp 1m", "rlon LON gn 1m"]
     elif coupling == "ac":
-        lines += [f"ccp LOP gp {COUPLING_PF}p", f"ccn LON gn {COUPLING_PF}p",
-                  f"cap gp VSS {ARRAY_FF}f", f"can gn VSS {ARRAY_FF}f", f"cgg gp gn {BETWEEN_FF}f",
-                  f"rfp gp BIAS {FEED_KOHM}k", f"rfn gn BIAS {FEED_KOHM}k"]
+        lines += [f"ccp LOP gp {COUPLING_PF:g}p", f"ccn LON gn {COUPLING_PF:g}p",
+                  f"cap gp VSS {ARRAY_FF:g}f", f"can gn VSS {ARRAY_FF:g}f",
+                  f"cgg gp gn {BETWEEN_FF:g}f", f"rfp gp BIAS {FEED_KOHM:g}k",
+                  f"rfn gn BIAS {FEED_KOHM:g}k"]
     else:
         raise ValueError(f"coupling {coupling!r} is neither dc nor ac")
     lines.append(".ends")
