@@ -8,7 +8,7 @@ Findings
 
 The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
 
-The first three steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, and six cells. The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 5 fingers of 5 um in each slot and 10 per switch, which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. This size is provisional until switch sizing, as are the sizes of the LO bias replica mixer_bias, the LO coupling array mixer_lo_caps and the modulator's input pair, comparator input pair and load mirror. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc") and lef on every cell, and with seven faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), and lo_caps_plates, bias_units and input_pair_gates (LVS). Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+The first five steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, the switch sizing, and the cell mixer with its testbenches, faults and antenna check. The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 3 fingers of 5 um in each slot and 6 per switch (30 um), which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. The mixer places mixer_core beside its replica bias mixer_bias and takes its LO DC-coupled on the gates, with the common mode on a BIAS pin. The sizes of the LO coupling array mixer_lo_caps, which the mixer no longer uses, and of the modulator's input pair, comparator input pair and load mirror are still provisional. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``make prelayout`` on the schematic and ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc"), lef and the mixer's testbenches, and with twelve faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), lo_caps_plates, bias_units and input_pair_gates (LVS), and the three entries of quad_half_width and two of if_contact_open. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The first three steps of the order of work exist so far. They contain the mixer 
      - high
      - The LO is AC-coupled through at least 30 times the extracted gate-net capacitance, or DC-coupled with its common mode taken from the replica. The sizing sweep includes the LO network and the wiring, and picks W and B_LO by the IIP3 margin at the worst corner. The gate bootstrap first named as the next step was dropped after S1.
      - The sizing record (IIP3 against LO amplitude at the gates and against B_LO), and the iip3 row before and after extraction.
-     - Pending until switch sizing.
+     - Covered. The switch sizing (doc/mixer_sizing.rst) swept the width, B_LO and both couplings at the five corners with estimated wiring. With the same B_LO, AC coupling through mixer_lo_caps cost about 0.25 dB of IIP3 and 0.2 dB of P1dB at every corner, so the LO is DC-coupled with its common mode taken from the replica on a BIAS pin. IIP3 is 1.48 to 1.64 dBm on the schematic and after extraction (``make prelayout`` and ``signoff run`` in CI at 641dc00).
    * - R2
      - The quad_half_width patch edits the dict, which writes both the layout and the netlist that LVS compares it with. Netgen matches, and nothing catches the fault.
      - high
      - The LVS reference of each signed-off cell is its xschem schematic, drawn apart from the dict. The dict netlist goes to build/dict/, and a test compares it with the schematic device by device.
      - The dict-netlist comparison test, and the lvs entry of the quad_half_width fault.
-     - Partly covered. mixer_core has its own schematic and the comparison test is in place. The fault entry comes with the mixer benches.
+     - Covered. The quad_half_width_lvs entry fails mixer_core in LVS (``signoff run`` in CI at 641dc00).
    * - R3
      - ``magic -dnull -noconsole`` exits 0 on a script that calls ``error`` or reads an odd-length dict. Make then succeeds, and a fault copy is checked on the stale cell.
      - high
@@ -43,13 +43,13 @@ The first three steps of the order of work exist so far. They contain the mixer 
      - high
      - lo_only runs for 1 ns plus 10 LO periods, the two tones are 50 MHz apart (40 ns window), and P1dB is bracketed in at most six runs. Switch fingers are about 5 um wide. The noise row runs at mos_tt only and the transistor-level record at one corner for 256 clocks. CI sets OMP_NUM_THREADS=1. The budget is replaced by measured times.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the time recorded in each closing note that changes a bench.
-     - Partly covered. The time is measured for the parts built so far. The rest comes with the mixer benches.
+     - Partly covered. ``taskset -c 0,1 bash .ci/run`` on a clean clone took 36 min 10 s at 641dc00, of which the mixer's testbenches took 13 minutes and its faults 15 minutes (doc/mixer.rst, Run time). twotone needs 80 ns after its settling rather than 40 ns, because the tone fit resolves tones 50 MHz apart only over four periods of their spacing. The noise testbench and the modulator are not built yet.
    * - R5
      - With the layouts left out, signoff fails every row of a cell that has no layout. Six rows stay pending for good, so no release can be cut, and the drc and lvs faults of that variant cannot fail.
      - high
      - ``make prelayout`` runs ``signoff sim signoff/mixer.toml BENCH --schematic`` for each bench with a binding row, and fails unless signoff reports every binding row as met on the schematic. No layout-less variant is kept.
      - ``make prelayout`` in CI, with a test of its gate on a missed row, a met row and a missing report.
-     - Pending until ``make prelayout``.
+     - Covered. ``make test`` runs ``make prelayout`` (check/prelayout.tcl) before ``signoff run``, and every binding row is met on the schematic in CI at 641dc00. tests/prelayout.test holds a met row, a missed row, a missing report, a garbled line, a row with no status, two benches in both orders, and rows that the table names by their about text.
    * - R6
      - With two letters for four switches, AABB/BBAA keeps both group centroids at 1.5 slots, as ABBA/BAAB does. A single fill from the centre of the cell sees only the ring around it, or leaks out through a gap between blocks.
      - high
@@ -79,25 +79,25 @@ The first three steps of the order of work exist so far. They contain the mixer 
      - low
      - P1dB is bracketed, then interpolated to 0.1 dB.
      - A test of the post script with a known compression curve.
-     - tests/test_tones.py: p1db_dbm of mixer/analysis/tones.py on a third-order curve whose true point (-10.4 dBm) lies between two 1 dB steps reads it within 0.01 dB, and a tanh curve in 2 dB steps within 0.1 dB. The compression bench that calls it comes with the mixer benches.
+     - Covered. tests/test_tones.py: p1db_dbm of mixer/analysis/tones.py on a third-order curve whose true point (-10.4 dBm) lies between two 1 dB steps reads it within 0.01 dB, and a tanh curve in 2 dB steps within 0.1 dB. The compression testbench brackets the point with levels 2 dB apart, and tests/test_benches.py reads the P1dB of a behavioural cubic through the testbench within 0.1 dB.
    * - P1
      - One switch at half width moved LO leakage to -46 to -61 dBm and the IF offset to 0.3 to 1.1 mV for W = 25 to 200 um at mos_tt, mos_ss and mos_ff. Both stay inside the limits of -40 dBm and 10 mV.
      - high
      - The two spec entries stay, and are listed as misses with their figures unless the real design fails them. The design is not weakened. The lvs entry catches the layout change once R2 is in place.
      - The three quad_half_width fault entries.
-     - Pending until the mixer benches.
+     - Confirmed on the drawn design, and listed as two misses in signoff/pending. Half of the six fingers of a switch cannot be split over its two slots, so the patch tiles M1 with 2 fingers, the nearest width to half. The extracted IF offset is then 0.91 mV and the LO leakage -57.0 dBm, both inside their limits (the fault's run in CI at 641dc00). The lvs entry is caught.
    * - P2
      - With only the IF terminal of M3 open, the gain fell by 0.3 to 0.9 dB (to -2.6 dB at mos_tt), inside -6 dB, because the held IF node still carries the signal.
      - high
      - The patch leaves out the via that joins the IFP strap of the pair M1 and M3 to the IFP route. IFP then floats and the differential IF amplitude halves (about 6 dB).
      - The lvs and spec:conversion_gain entries of if_contact_open.
-     - Pending until the mixer benches.
+     - Covered. The patch leaves out the Via3 rows that join the IFP hop of mixer_core to its two trunk halves. The extracted gain falls to -8.52 to -8.77 dB over the corners, and both entries are caught in CI at 641dc00.
    * - P3
      - Referred to the available power of the source, IIP3 was -4.5 to -1.1 dBm and P1dB -15.1 to -12.2 dBm at W = 100 um.
      - medium
      - The specification's "in 100 ohm" is read as the RF pin voltage expressed as power in 100 ohm, which is how Table II of the paper states the LO amplitude. The available-power figure is printed beside it and tracked as a goal.
      - Each linearity bench prints both figures.
-     - Pending until the mixer benches.
+     - Covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic), and signoff/mixer.toml records both as goals with no bound.
 
 Second review
 -------------
@@ -119,13 +119,13 @@ A second review of the plan found four more cases by reading the plan and the sp
      - high
      - The bootstrap step is dropped. Before layout, the sizing study must show by simulation with estimated R+C at all five corners that the chosen W, B_LO and LO coupling, or another topology, meets IIP3 with a margin for extraction that the sizing record states.
      - The sizing record, then the iip3 row before and after extraction.
-     - Pending until switch sizing.
+     - Covered. The sizing study's model carried the wiring of the extracted 50 um core scaled to each width, and kept 1.47 dB of IIP3 margin at the worst corner. After extraction the margin is 1.48 dB (mos_tt), because the drawn wiring adds less resistance than the scaled estimate.
    * - S2
      - The plan set parasitics = "rc" only where Magic's resistance extraction works. If it fails on the top cell mixer, the cell falls back to capacitance alone, and every row can be reported as met and a release cut without the R+C extraction that the binding rows require.
      - high
      - mixer and mixer_core take parasitics = "rc" with no fallback. If resistance extraction fails, the binding rows fail, or stay in signoff/pending with a reason that starts with 'tool:'.
      - ``make check-parasitics`` (check/parasitics.tcl), which fails unless each named cell of signoff/mixer.toml has parasitics = "rc", with its own tests and the parasitics_c fault entry, a patch that sets mixer_core to "c".
-     - Fixed for mixer_core. The mixer cell is added to the check when its layout is added after switch sizing.
+     - Covered. ``make check-parasitics`` holds both mixer and mixer_core to "rc".
    * - S3
      - The centroid and end-dummy invariants were measured from finger instances, and a capacitor array contains cmim units and no fingers. An integrator array tiled with its two sampling units at the left, its four integrating units at the right and no dummy border would pass both.
      - high

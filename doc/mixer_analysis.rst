@@ -34,24 +34,24 @@ The switch conductance is zero below V_th and rises linearly above it, g = k (v_
 Table I
 -------
 
-|M(f_LO)| is the magnitude of the Fourier coefficient of m(t) at f_LO, and it is the core gain when C_L is negligible. The transform is taken by FFT of m(t) from eq. (10), sampled at 65536 midpoints of one LO period, where m(t) is zero while both switches are off. The closed forms of Table I and the transform agree within 2.1e-5 at every r.
+\|M(f_LO)\| is the magnitude of the Fourier coefficient of m(t) at f_LO, and it is the core gain when C_L is negligible. The transform is taken by FFT of m(t) from eq. (10), sampled at 65536 midpoints of one LO period, where m(t) is zero while both switches are off. The closed forms of Table I and the transform agree within 2.1e-5 at every r.
 
 .. include:: analysis/table1.rst
 
 .. figure:: analysis/table1.png
 
-   |M(f_LO)| against r, closed forms, transform of m(t), and the ideal testbench at a ratio of 1000 (``make analysis``).
+   \|M(f_LO)\| against r, closed forms, transform of m(t), and the ideal testbench at a ratio of 1000 (``make analysis``).
 
 Eq. (17)
 --------
 
-For a ratio of eq. (25) far below one, eq. (14) reduces the quad to the gain A |M'(f_LO)| followed by a single-pole low-pass of g_T/C_L. A |M'(f_LO)| is taken numerically as the fundamental of g_T(t) m(t) over the mean of g_T, from eqs. (12) to (14), and compared with eq. (17) and its linear approximation. The numerical value matches eq. (17) within 1e-9. The linear approximation reads at most 0.040 dB low (at r = 0.4 and 0.5). At r = 0 the sinusoidal drive gives π/4, which is π²/8 above the square wave's 2/π, as Section III states.
+For a ratio of eq. (25) far below one, eq. (14) reduces the quad to the gain A \|M'(f_LO)\| followed by a single-pole low-pass of g_T/C_L. A \|M'(f_LO)\| is taken numerically as the fundamental of g_T(t) m(t) over the mean of g_T, from eqs. (12) to (14), and compared with eq. (17) and its linear approximation. The numerical value matches eq. (17) within 1e-9. The linear approximation reads at most 0.040 dB low (at r = 0.4 and 0.5). At r = 0 the sinusoidal drive gives π/4, which is π²/8 above the square wave's 2/π, as Section III states.
 
 .. include:: analysis/eq17.rst
 
 .. figure:: analysis/eq17.png
 
-   A |M'(f_LO)| against r for break-before-make drive, eq. (17), its linear approximation, eqs. (12) to (14), and the ideal testbench at a ratio of 0.005 divided by its low-pass at 175 MHz (``make analysis``).
+   A \|M'(f_LO)\| against r for break-before-make drive, eq. (17), its linear approximation, eqs. (12) to (14), and the ideal testbench at a ratio of 0.005 divided by its low-pass at 175 MHz (``make analysis``).
 
 Regimes of eq. (25)
 -------------------
@@ -65,17 +65,17 @@ Break-before-make never reaches Table I at large ratios. While both switches are
 Ratio of the drawn switch
 -------------------------
 
-The ratio of eq. (25) for mixer_core is taken from a DC sweep of one switch of its schematic (50 um, ten fingers of 5 um, L = 0.13 um) by mixer/conductance.sp. The gate is swept from 0 to 1.08 V in 5 mV steps with 1 mV across the switch, and the same deck reads B_LO from the mixer_bias replica at VDD = 1.08 V. g(t) follows from the swept curve with a sinusoidal gate voltage of B_LO ± 150 mV, which is the testbench's 300 mV differential LO amplitude at the LO pins with no loss in the coupling. V_th is found by linear extrapolation from the steepest point of the curve.
+The ratio of eq. (25) for mixer_core is taken from a DC sweep of one switch of its schematic (30 um, six fingers of 5 um, L = 0.13 um) by mixer/conductance.sp. The gate is swept from 0 to 1.08 V in 5 mV steps with 1 mV across the switch, and the same deck reads B_LO from the mixer_bias replica at VDD = 1.08 V. g(t) follows from the swept curve with a sinusoidal gate voltage of B_LO ± 150 mV, which is the testbench's 300 mV differential LO amplitude at the LO pins, DC-coupled to the gates. V_th is found by linear extrapolation from the steepest point of the curve.
 
 .. include:: analysis/eq25.rst
 
-At every corner the ratio is between 2.3 and 2.6, between the two limits, so neither Table I nor eq. (17) gives the core gain of mixer_core, and only the exact solution applies. Taking C_L = 300 fF across the port halves the ratio, which still leaves it between the limits. B_LO lies 6 to 27 mV below the extrapolated threshold, which the straight-line law would call break-before-make, yet the switch conducts 0.11 to 0.22 mS at the bottom of the swing, so there is no dead zone.
+At every corner the ratio is between 0.73 and 0.79, between the two limits, so neither Table I nor eq. (17) gives the core gain of mixer_core, and only the exact solution applies. Taking C_L = 300 fF across the port halves the ratio, which still leaves it between the limits. B_LO lies 76 to 91 mV below the extrapolated threshold, which the straight-line law would call break-before-make with r near 0.6, yet the switch still conducts 0.01 to 0.02 mS at the bottom of the swing, so there is no true dead zone. The switch sizing (doc/mixer_sizing.rst) put B_LO there because IIP3 and P1dB hold their limits with the most margin just below the threshold.
 
 The same waveforms in eq. (21) and in the ideal testbench, with the swept curve as a piecewise-linear table, give the core gain of the switches alone, without their capacitances, the wiring or the LO coupling.
 
 .. include:: analysis/drawn.rst
 
-The 50 ohm halves raise the gain referred to the RF pins by about 0.7 dB over a stiff source. The switches load the RF pins with g_T(t), whose component at 2 f_LO converts the RF tone into an image at 2 f_LO - f_RF = 1.22542 GHz across the source resistance, and that image mixes down to the same IF.
+The 50 ohm halves raise the gain referred to the RF pins by about 0.3 dB over a stiff source. The switches load the RF pins with g_T(t), whose component at 2 f_LO converts the RF tone into an image at 2 f_LO - f_RF = 1.22542 GHz across the source resistance, and that image mixes down to the same IF. The conversion testbench of the cell mixer on the schematic reads -2.56 dB at mos_tt (``signoff sim signoff/mixer.toml conversion --schematic`` at 35dbb79), 0.05 dB above eq. (21) with the 50 ohm halves, with the switch capacitances and the dummies included. tests/test_benches.py holds the two within 1 dB.
 
 Ideal testbench
 ---------------
@@ -84,7 +84,7 @@ mixer/ideal.sp drives four behavioural current sources, I = gsw(v_gate) v_ds, in
 
 .. include:: analysis/ideal.rst
 
-The testbench agrees with eq. (21) within 0.014 dB at all 66 points and within 0.0006 dB for the drawn switches. At a ratio of 0.005 it agrees with the low-pass result within 0.003 dB, and at a ratio of 1000 with Table I within 0.007 dB for every drive except break-before-make with r above zero, where the IF is held as described above. Those nine cases are listed misses of tests/test_ideal.py.
+The testbench agrees with eq. (21) within 0.014 dB at all 66 points and within 0.0005 dB for the drawn switches. At a ratio of 0.005 it agrees with the low-pass result within 0.003 dB, and at a ratio of 1000 with Table I within 0.007 dB for every drive except break-before-make with r above zero, where the IF is held as described above. Those nine cases are listed misses of tests/test_ideal.py.
 
 Tone fit
 --------
@@ -101,7 +101,7 @@ Note that an unmodelled tone leaks through the trapezoid weights at about -50 dB
 Tests
 -----
 
-tests/test_analysis.py, tests/test_tones.py, tests/test_conductance.py and tests/test_ideal.py run under ``make test`` with pytest. They check each closed form against the transform (|M| for the square wave equals 2/π within 1e-4), the tone fit on synthetic non-coherent tones within 0.01 dB, IIP3 from a known cubic against its hand value, P1dB from known compression curves with the true point between two steps, and the ideal testbench against the analysis at every point above. The listed misses are shown by pytest as xfail:
+tests/test_analysis.py, tests/test_tones.py, tests/test_conductance.py and tests/test_ideal.py run under ``make test`` with pytest. They check each closed form against the transform (\|M\| for the square wave equals 2/π within 1e-4), the tone fit on synthetic non-coherent tones within 0.01 dB, IIP3 from a known cubic against its hand value, P1dB from known compression curves with the true point between two steps, and the ideal testbench against the analysis at every point above. The listed misses are shown by pytest as xfail:
 
 - the nine break-before-make cases above;
 - the conductance at 150 and 300 mV over the threshold of the machine's tool notes, which the 5 um fingers of mixer_core miss by 50 % and 32 % because their extrapolated threshold at V_ds near 0 is 0.512 V rather than 0.419 V (the full-gate conductance matches the on-resistance testbench of mixer_core within 0.1 %);

@@ -2,13 +2,14 @@
 
 wentile tiles analog and RF layout for the IHP SG13G2 PDK. A few leaf cells are drawn by Tcl in Magic, and each generated cell is described by a Tcl dict that gives its devices, finger pattern, dummies and guard ring. Magic 8.3 runs the tiler in batch mode and writes the tiled layout, its netlist, GDS and LEF. The library is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and, in a later part, on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator.
 
-This release holds the mixer analysis of Section III with an ideal-conductance testbench and the tone fit for later testbenches, the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, and six signed-off cells: the switch core mixer_core, the LO bias replica mixer_bias and the LO coupling array mixer_lo_caps of the mixer, and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
+This release holds the mixer itself: the cell mixer, with its switch core mixer_core (four switches of 30 um) and its LO bias replica mixer_bias, laid out whole, with its conversion, two-tone, compression and LO-only testbenches at the five corners before and after R+C extraction (doc/mixer.rst), and the switch sizing that chose its width, gate bias and DC-coupled LO (doc/mixer_sizing.rst). It also holds the mixer analysis of Section III with an ideal-conductance testbench and the tone fit, the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, the antenna check, the pre-layout gate, and, as cells of the sign-off configurations, the LO coupling array mixer_lo_caps and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
 
 ## Set-up
 
     make          # every layout and netlist, from source, into build/
-    make test     # the project's own tests, then signoff run on every configuration
+    make test     # the project's own tests, make prelayout, then signoff run on every configuration
     make analysis # tables and plots of doc/mixer_analysis.rst, into doc/analysis/
+    make sizing   # the switch sizing study and the tables of doc/mixer_sizing.rst, into doc/sizing/
 
 `make test` needs these tools on PATH: make, tclsh (8.6), python3 (3.11), magic (8.3), netgen, klayout, xschem, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. The kit is read from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make leaves` draws the committed leaf cells again from leaf/draw.tcl.
 
@@ -23,7 +24,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 `make prelayout` holds the binding rows of the specification to the schematic, which `signoff run` no longer judges once a layout exists. check/prelayout.tcl reads signoff/mixer.toml and its limits file and runs `signoff sim signoff/mixer.toml BENCH --schematic` once for every bench that a binding row names, over each row's corners and mismatch samples. It fails unless signoff reports every binding row of those benches as met on the schematic. It reads the printed status lines, spec/table.md and spec/values.csv of each run, which it keeps in build/prelayout/mixer/BENCH/, and also fails when these disagree, when a run exits non-zero, or when a binding row has no status. A row on a layout figure such as mixer_core.area_um2 is left out with a line, and a stretch row is printed but gates nothing. `tclsh check/prelayout.tcl judge CONFIG FOLDER...` judges recorded runs without simulating.
 
-The gate needs the tools of `make test` and the mixer benches that the binding rows use (conversion, twotone, compression and lo_only). Until these are written it fails on every row whose bench is missing, so `make test` does not call it yet.
+The gate needs the tools of `make test`, and `make test` calls it before `signoff run`. A binding row whose bench is missing from the configuration fails.
 
 ## Cell dicts
 
@@ -35,7 +36,7 @@ Each generated cell has one dict in cells/NAME.tcl.
 | kit | must be ihp-sg13g2 | ihp-sg13g2 |
 | kind | quad (four devices), pair (two), mirror (one row) or caparray | quad |
 | leaf | nfet or pfet, or cmim for a caparray | nfet |
-| devices | capital letter to device: schematic name, fingers, W and L in um, nets d g s b | A {name M1 fingers 10 W 5 L 0.13 d IFP g LOP s RFP b VSS} |
+| devices | capital letter to device: schematic name, fingers, W and L in um, nets d g s b | A {name M1 fingers 6 W 5 L 0.13 d IFP g LOP s RFP b VSS} |
 | pattern | rows of letters, bottom up, separated by /; a - between two slots is a dummy finger | AB--CD/DC--BA |
 | dummies | dummy fingers at each end of every row | 1 |
 | ring | tap type, net and spacing in um from the diffusion, poly and Metal1 inside | ptap VSS 0.6 |
@@ -74,7 +75,13 @@ In a caparray every row holds one letter. The first letter's rows take their bot
 | rppd_w0p5_l2 | rppd, W = 0.5 um, L = 2 um, heads on Metal1 | 2.86 x 0.50 um |
 | rppd_w0p5_l2_dummy | the same resistor with both heads joined on Metal1 | 2.86 x 0.50 um |
 
-signoff's LVS drops a device whose terminals all sit on one net (the VSS dummy of mixer_bias, the VDD dummies of dsm_load_mirror) from both netlists, so only the comparison of the dict netlist with the schematic sees such a dummy.
+signoff's LVS drops a device whose terminals all sit on one net (the VDD dummies of dsm_load_mirror) from both netlists, so only the comparison of the dict netlist with the schematic sees such a dummy.
+
+## Mixer
+
+mixer/layout.tcl, run by Magic from `make`, places mixer_bias above mixer_core, joins their guard rings with a Metal1 strap and brings the IF and RF pairs out of the core on straps, the first net of each pair on Metal4 and the second on Metal2, so that each pair keeps the core's mirror symmetry. It reads the pins of both cells from their .mag files and refuses a cell that has no pin it routes. Its LVS reference is mixer/mixer.sch, which holds the symbols of mixer_core and mixer_bias. The pins are RFP, RFN, LOP, LON, IFP, IFN, BIAS, VDD and VSS. The LO is DC-coupled to the switch gates, and BIAS gives the LO driver its common mode. doc/mixer.rst gives the pins, the testbenches and the figures, and doc/mixer_sizing.rst the sizing.
+
+The testbenches (mixer/conversion.sp, twotone.sp, compression.sp and lo_only.sp) are plain ngspice decks that signoff runs on the cell. Each writes its waveforms with `wrdata`, and mixer/analysis/post.py, which needs numpy only, fits the tones and prints the figures. `make sizing` runs mixer/sizing/study.py, which runs the same decks on a sizing model of the mixer with the switch width, B_LO and the LO coupling swept, and writes doc/sizing/. It states its run count and time before it starts, keeps each run's figures in build/sizing so that a second call only writes the tables, and is not part of `make test`.
 
 ## Layout check
 
@@ -91,7 +98,7 @@ signoff's LVS drops a device whose terminals all sit on one net (the VSS dummy o
 
 A missing file, an unknown record, an empty cell, a garbled line or a cell that holds itself fails as well.
 
-`make check-antenna` runs check/antenna.py, which runs the kit's KLayout antenna deck (rules Ant.a to Ant.i) on the GDS of each cell in ANTENNA_CELLS, by default the mixer top cell, and keeps its reports in build/antenna/. signoff does not run these rules. The check fails on any item in a report, and also when klayout, the deck or the GDS is missing, the deck stops, or its report is missing or lacks any of the 31 rule categories. The deck counts any contacted source or drain diffusion on a gate's net as a protection diode, which raises the net's metal ratio from 200 to 20000. Each cell takes about 5 s. `make test` runs it, so it fails until the mixer top cell is drawn. `make check-antenna ANTENNA_CELLS="mixer_core mixer_bias"` checks the signed-off parts of the mixer.
+`make check-antenna` runs check/antenna.py, which runs the kit's KLayout antenna deck (rules Ant.a to Ant.i) on the GDS of each cell in ANTENNA_CELLS, by default the mixer top cell, and keeps its reports in build/antenna/. signoff does not run these rules. The check fails on any item in a report, and also when klayout, the deck or the GDS is missing, the deck stops, or its report is missing or lacks any of the 31 rule categories. The deck counts any contacted source or drain diffusion on a gate's net as a protection diode, which raises the net's metal ratio from 200 to 20000. Each cell takes about 5 s, and `make test` runs it on the mixer. `make check-antenna ANTENNA_CELLS="mixer_core mixer_bias"` checks the parts of the mixer alone.
 
 ## Folders
 
@@ -99,11 +106,12 @@ A missing file, an unknown record, an empty cell, a garbled line or a cell that 
 |---|---|
 | leaf/ | leaf cells (.mag, generated by leaf/draw.tcl) |
 | tile/ | tiler, layout rules and dict netlist writer |
-| check/ | the layout check, the netlist comparison, the parasitics check and the pre-layout gate |
+| check/ | the layout check, the netlist comparison, the parasitics check, the antenna check and the pre-layout gate |
 | cells/ | one dict per generated cell |
-| mixer/ | mixer schematics, their netlisting script and benches |
-| mixer/analysis/ | the analysis of Section III, the tone fit and the runners of the ideal and conductance decks (Python) |
+| mixer/ | mixer schematics and symbols, their netlisting script, the mixer layout script and the testbenches |
+| mixer/analysis/ | the analysis of Section III, the tone fit, the testbenches' post script and the runners of the ideal and conductance decks (Python) |
+| mixer/sizing/ | the switch sizing study (Python) |
 | dsm/ | modulator schematics |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, the mixer analysis and the cell reports; doc/analysis/ is generated by `make analysis` |
+| doc/ | design review, the mixer analysis, the sizing and the cell reports; doc/analysis/ is generated by `make analysis` and doc/sizing/ by `make sizing` |
 | tests/ | tests, cases/ (written here), fixtures/ (taken from elsewhere) and faults/ |
