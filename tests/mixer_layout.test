@@ -64,6 +64,41 @@ test mixer_layout-1 {the mixer is built from the sub-cells, with its pins in por
     file delete -force $build
 } -result {0 {mag/mixer.mag gds/mixer.gds lef/mixer.lef} {RFP RFN LOP LON IFP IFN BIAS VDD VSS}}
 
+# rects of one layer painted in a .mag cell itself, in its own units
+proc rects {text layer} {
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {[string match "use *" $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend found [list $x1 $y1 $x2 $y2]
+        }
+    }
+    lsort -integer -index 0 [lsort -integer -index 1 $found]
+}
+
+test mixer_layout-symmetry {the second net of each pair has the first's straps, and the rf straps mirror the if straps} -body {
+    set build [prepared]
+    layout $build
+    set text [contents $build/mag/mixer.mag]
+    set second [rects $text metal2]
+    set first [rects $text metal4]
+    regexp -line {^use mixer_core\s+core\n(?:.*\n)*?box (-?\d+) -?\d+ (-?\d+)} $text -> left right
+    set sum [expr {$left + $right}]
+    set if [lmap rect $first {expr {[lindex $rect 0] < $sum / 2 ? $rect : [continue]}}]
+    set rf [lmap rect $first {expr {[lindex $rect 0] > $sum / 2 ? $rect : [continue]}}]
+    set mirrored [lsort -integer -index 0 [lsort -integer -index 1 [lmap rect $if {
+        lassign $rect x1 y1 x2 y2
+        list [expr {$sum - $x2}] $y1 [expr {$sum - $x1}] $y2
+    }]]]
+    list [expr {$second eq $first}] [llength $if] [expr {$mirrored eq $rf}]
+} -cleanup {
+    file delete -force $build
+} -result {1 3 1}
+
 test mixer_layout-2 {a missing switch core fails and leaves no output} -body {
     set build [prepared {mixer_core.mag}]
     layout $build
