@@ -2,16 +2,14 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from mixer.analysis import post, spice, tones
+from mixer.analysis.report import revision, table
 
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "sizing"
@@ -272,24 +270,6 @@ def choose(candidates):
         raise ValueError("no tileable candidate holds every row with its IM3 slope inside the margin")
     return max(valid, key=lambda candidate: (min(candidate["gain_db"], candidate["iip3_dbm"],
                                                  candidate["p1db_dbm"]), candidate["slope"]))
-
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
-
-
-def table(headers, rows):
-    cells = [headers] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(headers))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(headers, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in cells[1:]]
-    return "\n".join(lines + [rule]) + "\n"
 
 
 def number(value, digits=2):
