@@ -97,7 +97,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - medium
      - The specification's "in 100 ohm" is read as the RF pin voltage expressed as power in 100 ohm, which is how Table II of the paper states the LO amplitude. The available-power figure is printed beside it and tracked as a goal.
      - Each linearity bench prints both figures.
-     - Covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic). signoff's goals bound only the figures of a run (rows and cell figures), not a bench's printed figures, so the two are kept in every run's logs and in doc/mixer.rst rather than as goals.
+     - Partly covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic). signoff's goals bound only the figures of a run (rows and cell figures), not a bench's printed figures, so the two are kept in every run's logs and in doc/mixer.rst rather than as goals.
 
 Second review
 -------------
