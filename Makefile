@@ -3,7 +3,8 @@ $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
 endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(CURDIR)/$(VENV)/bin/python
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
@@ -45,7 +46,7 @@ leaves:
 
 test: own-tests prelayout signoff
 
-own-tests: all check-layout check-parasitics check-antenna
+own-tests: all check-layout check-parasitics check-antenna $(VENV)/installed
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
 
@@ -56,8 +57,15 @@ check-layout: layouts
 check-parasitics:
 	tclsh check/parasitics.tcl signoff/mixer.toml mixer mixer_core
 
-check-antenna: $(foreach cell,$(ANTENNA_CELLS),build/gds/$(cell).gds)
-	$(PYTHON) check/antenna.py --run build/antenna $^
+check-antenna: $(foreach cell,$(ANTENNA_CELLS),build/gds/$(cell).gds) $(VENV)/installed
+	$(PYTHON) check/antenna.py --run build/antenna $(filter %.gds,$^)
+
+# the python packages of the analysis and the tests, pinned in requirements.txt;
+# pip needs PyPI the first time
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV) && python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # binding rows of the specification on the schematic netlists
 prelayout: all
@@ -65,11 +73,11 @@ prelayout: all
 
 # the switch sizing study and the tables of doc/mixer_sizing.rst; it states its
 # run count and time first, and a second run reads back the runs kept in build/sizing
-sizing: netlists
+sizing: netlists $(VENV)/installed
 	$(PYTHON) -m mixer.sizing.study report
 
 # tables and plots of doc/mixer_analysis.rst
-analysis: netlists
+analysis: netlists $(VENV)/installed
 	$(PYTHON) -m mixer.analysis.report doc/analysis
 
 signoff: all

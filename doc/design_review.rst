@@ -53,7 +53,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
    * - R6
      - With two letters for four switches, AABB/BBAA keeps both group centroids at 1.5 slots, as ABBA/BAAB does. A single fill from the centre of the cell sees only the ring around it, or leaks out through a gap between blocks.
      - high
-     - Each switch has a letter of its own (ABCDDCBA/DCBAABCD, with A to D for M1, M2, M4 and M3), and centroids and routes are checked per letter. Each ring component is filled from inside its own bounding box, and a dict that declares a ring with no closed ring fails. The quad_aabb patch re-tiles the quad AABBCCDD.
+     - Each switch has a letter of its own (ABCDDCBA/DCBAABCD, with A to D for M1, M2, M4 and M3), and centroids and routes are checked per letter. Each ring component is filled from inside its own bounding box, and a dict that declares a ring with no closed ring fails. The quad_aabb patch re-tiles the quad AABB/CCDD, with the two slots of each switch side by side, and the layout check fails every letter's centroid and the routes of all three terminals. The earlier patch, AB--CD in both rows, stays as a case of tests/tiler.test that fails the centroids only.
      - The quad_aabb and ring_segment fault entries, and layout-check cases just past each limit.
      - Covered. Both faults are caught by check/layout.tcl in ``signoff run signoff/mixer.toml``, and tests/layout.test holds the cases just inside and just past each limit, including a cell with one closed and one open ring. Each route cell holds the whole route of one switch terminal, from its device columns or gates up to the pin of its net, and the check measures it there and fails a route that does not reach its pin. tests/tiler.test builds mixer_core with two other trunk orders (right {LON RFP RFN}, and left {LOP IFP IFN} with right {RFN LON RFP}), and the check fails both.
    * - R7

@@ -111,13 +111,15 @@ proc build_case {name {path ""}} {
     return $::built($name)
 }
 
-# mixer_core's own dict under another name, with other trunks
-proc mixer_core_with {name trunks} {
+# mixer_core's own dict under another name, with one key replaced
+proc mixer_core_with {name key value} {
     set folder [scratch]
     lappend ::shared_folders $folder
     set text [contents [file join $::root cells mixer_core.tcl]]
     regsub -line {^name .*$} $text "name $name" text
-    regsub -line {^trunks .*$} $text "trunks {$trunks}" text
+    if {![regsub -line "^$key .*\$" $text "$key {$value}" text]} {
+        error "mixer_core.tcl has no line for key $key"
+    }
     set path [file join $folder $name.tcl]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -500,17 +502,37 @@ test tiler-middle-3 {the quad with a dummy between its pairs passes the layout c
 
 # trunk orders that leave the switch routes unequal
 test tiler-trunks-1 {RF trunks side by side, not crossed, and LON next to the ring} -body {
-    lassign [build_case trunks_lo_inside [mixer_core_with trunks_lo_inside {left {{IFP IFN} LOP} right {LON RFP RFN}}]] status work
+    lassign [build_case trunks_lo_inside [mixer_core_with trunks_lo_inside trunks {left {{IFP IFN} LOP} right {LON RFP RFN}}]] status work
     list $status {*}[layout_check $work]
 } -result {0 1 {check/layout: trunks_lo_inside: routes of terminal s differ by 4800 nm: D is 66010 nm, A is 61210 nm
 check/layout: trunks_lo_inside: routes of terminal g differ by 9600 nm: C is 80070 nm, B is 70470 nm}}
 
 test tiler-trunks-2 {no crossed pair, LOP next to the ring and RFP outermost} -body {
-    lassign [build_case trunks_reordered [mixer_core_with trunks_reordered {left {LOP IFP IFN} right {RFN LON RFP}}]] status work
+    lassign [build_case trunks_reordered [mixer_core_with trunks_reordered trunks {left {LOP IFP IFN} right {RFN LON RFP}}]] status work
     list $status {*}[layout_check $work]
 } -result {0 1 {check/layout: trunks_reordered: routes of terminal d differ by 4800 nm: C is 63840 nm, A is 59040 nm
 check/layout: trunks_reordered: routes of terminal s differ by 9600 nm: B is 63840 nm, C is 54240 nm
 check/layout: trunks_reordered: routes of terminal g differ by 4800 nm: D is 73100 nm, A is 68300 nm}}
+
+# the quad's earlier fault, each letter stacked in one column
+test tiler-quad-stacked {mixer_core re-tiled AB--CD in both rows fails the centroids} -body {
+    lassign [build_case quad_stacked [mixer_core_with quad_stacked pattern AB--CD/AB--CD]] status work
+    list $status {*}[layout_check $work]
+} -result {0 1 {check/layout: quad_stacked: centroid of letter A is dx = -2805 nm, dy = 0 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_stacked: centroid of letter B is dx = -1275 nm, dy = 0 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_stacked: centroid of letter C is dx = 1275 nm, dy = 0 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_stacked: centroid of letter D is dx = 2805 nm, dy = 0 nm from the centroid of group nfet_w5_l0p13}}
+
+test tiler-quad-aabb {mixer_core re-tiled AABB/CCDD fails the centroids and the routes} -body {
+    lassign [build_case quad_aabb [mixer_core_with quad_aabb pattern AABB/CCDD]] status work
+    list $status {*}[layout_check $work]
+} -result {0 1 {check/layout: quad_aabb: centroid of letter A is dx = -1530 nm, dy = -3885 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_aabb: centroid of letter B is dx = 1530 nm, dy = -3885 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_aabb: centroid of letter C is dx = -1530 nm, dy = 3885 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_aabb: centroid of letter D is dx = 1530 nm, dy = 3885 nm from the centroid of group nfet_w5_l0p13
+check/layout: quad_aabb: routes of terminal d differ by 5050 nm: B is 46880 nm, C is 41830 nm
+check/layout: quad_aabb: routes of terminal s differ by 4450 nm: A is 46080 nm, C is 41630 nm
+check/layout: quad_aabb: routes of terminal g differ by 4450 nm: D is 40050 nm, B is 35600 nm}}
 
 # absolute leaf folder
 test tiler-leaves-1 {an absolute LEAF_FOLDER places the leaves} -setup {

@@ -6,19 +6,20 @@ This release holds the mixer itself: the cell mixer, with its switch core mixer_
 
 ## Set-up
 
+Two commands set the project up and test it on a fresh machine:
+
     make          # every layout and netlist, from source, into build/
     make test     # the project's own tests, make prelayout, then signoff run on every configuration
+
+Both read the kit from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make` needs magic (8.3) and xschem on PATH. `make test` needs in addition make, tclsh (8.6), python3 (3.11, with its venv module), netgen, klayout, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. The first `make test` also reaches PyPI: it makes a virtual environment in build/venv with the packages pinned in requirements.txt (numpy, scipy, matplotlib and pytest), and runs the analysis, the antenna check and the tests with it. The environment is made again whenever requirements.txt changes. `make test PYTHON=...` runs them with another interpreter that already has those packages.
+
+Further targets:
+
     make analysis # tables and plots of doc/mixer_analysis.rst, into doc/analysis/
     make sizing   # the switch sizing study and the tables of doc/mixer_sizing.rst, into doc/sizing/
+    make leaves   # the committed leaf cells drawn again from leaf/draw.tcl
 
-`make test` needs these tools on PATH: make, tclsh (8.6), python3 (3.11), magic (8.3), netgen, klayout, xschem, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. The kit is read from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make leaves` draws the committed leaf cells again from leaf/draw.tcl.
-
-The mixer analysis (mixer/analysis/) and its tests need the Python packages pinned in requirements.txt (numpy, scipy, matplotlib and pytest). Make runs them with `$(PYTHON)`, by default python3. CI makes a virtual environment in build/venv and sets PYTHON to it:
-
-    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-    make test PYTHON=build/venv/bin/python
-
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) checks that the tools are on PATH, runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending.
 
 ## Pre-layout gate
 
