@@ -26,9 +26,9 @@ class Sweep(NamedTuple):
     b_lo: float
 
 
-def write_deck(corner, run_dir, netlists=NETLISTS):
+def write_deck(corner, run_dir, netlists=NETLISTS, source=DECK):
     models = spice.model_lines(corner)
-    lines = DECK.read_text().splitlines()
+    lines = source.read_text().splitlines()
     deck = [lines[0], *models]
     for line in lines[1:]:
         match = INCLUDE.match(line)
@@ -41,7 +41,7 @@ def write_deck(corner, run_dir, netlists=NETLISTS):
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    path = run_dir / DECK.name
+    path = run_dir / source.name
     path.write_text("\n".join(deck) + "\n")
     return path
 

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from mixer.analysis import conductance, ideal, spice, switching  # noqa: E402
+from mixer.analysis import conductance, ideal, spice, square_law, switching  # noqa: E402
 
 RUNS = spice.ROOT / "build" / "analysis"
 R_FINE = np.linspace(0, 0.99, 100)
@@ -179,6 +179,15 @@ def write(folder, name, stamp, text):
                                f"{stamp}; do not edit\n\n" + text)
 
 
+def write_square_law(folder, stamp):
+    result = square_law.sweep(RUNS / "square_law")
+    fits = table(["I_D a finger (uA)", "points", "k a finger (mA/V2)", "k per um (uA/V2)",
+                  "V_th (V)", "worst error (%)", "hand B_LO (V)", "against simulation (mV)",
+                  "hand current (uA)"], square_law.rows(result))
+    replica = table(["replica, schematic", "value"], square_law.replica_rows(result))
+    write(folder, "square_law.rst", stamp, fits + "\n" + replica)
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -208,6 +217,7 @@ def main(folder):
         ["drive", "r", "bench, ratio 1000", "Table I", "difference (dB)", "bench, ratio 1",
          "eq. (21)", "bench, ratio 0.005", "low-pass result", "difference (dB)",
          "worst against eq. (21) (dB)"], ideal_rows(points)))
+    write_square_law(folder, stamp)
     plot_table1(points, folder / "table1.png", stamp)
     plot_eq17(points, folder / "eq17.png", stamp)
 
