@@ -147,6 +147,29 @@ def test_fit_refuses_a_falling_current():
         square_law.fit(GRID, square(GRID, 2e-3, 0.33)[::-1])
 
 
+# largest local k
+
+@pytest.mark.parametrize("first, second", [(1.0e-3, 2.0e-3), (2.0e-3, 1.0e-3)])
+def test_steepest_of_two_square_laws(first, second):
+    # sqrt(I_D) rises with slope sqrt(first / 2) up to 0.6 V and sqrt(second / 2) above it
+    root = np.where(GRID < 0.6, math.sqrt(first / 2) * np.clip(GRID - 0.3, 0.0, None),
+                    math.sqrt(first / 2) * 0.3 + math.sqrt(second / 2) * (GRID - 0.6))
+    k, at = square_law.steepest(GRID, root ** 2)
+    assert k == pytest.approx(max(first, second), rel=1e-6)
+    assert (at > 0.6) == (second > first)
+
+
+def test_steepest_refuses_a_single_point():
+    with pytest.raises(square_law.FitError):
+        square_law.steepest([0.5], [1e-5])
+
+
+def test_largest_local_k_of_the_finger_lies_above_the_operating_point(replica):
+    k, at = square_law.steepest(replica.sweep.gate_voltage, replica.sweep.drain_current)
+    assert 6e-3 < k < 11e-3
+    assert at > 0.6
+
+
 # hand solution
 
 def test_hand_solution_at_one_point():

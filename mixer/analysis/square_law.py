@@ -162,6 +162,19 @@ def transconductance_ratio(result):
     return float(np.interp(result.b_lo, result.gate_voltage, slope))
 
 
+def steepest(gate_voltage, drain_current):
+    """Largest local k = 2 (d sqrt(I_D) / dV_GS)^2 of a sweep, and the gate voltage it lies at."""
+    v = np.asarray(gate_voltage, dtype=float)
+    root = np.sqrt(np.clip(np.asarray(drain_current, dtype=float), 0.0, None))
+    if v.ndim != 1 or v.shape != root.shape or v.size < 2:
+        raise FitError("gate voltage and drain current must be equal 1-d arrays of two points or more")
+    if np.any(np.diff(v) <= 0):
+        raise FitError("gate voltage must rise at every point")
+    slopes = np.diff(root) / np.diff(v)
+    peak = int(np.argmax(slopes))
+    return float(2 * slopes[peak] ** 2), float((v[peak] + v[peak + 1]) / 2)
+
+
 def check(run_dir, netlists=conductance.NETLISTS):
     result = sweep(run_dir, netlists=netlists)
     law = fit(result.gate_voltage, result.drain_current)
@@ -190,8 +203,23 @@ def rows(result):
 
 def replica_rows(result):
     finger = float(np.interp(result.b_lo, result.gate_voltage, result.drain_current))
+    peak, at = steepest(result.gate_voltage, result.drain_current)
     return [["B_LO", f"{result.b_lo:.4f} V"],
             ["bias current", f"{result.current * 1e6:.2f} uA"],
             ["chain, a unit", f"{chain_resistance(result) / UNITS / 1e3:.4f} kohm"],
             [f"{FINGERS} times one finger at B_LO", f"{FINGERS * finger * 1e6:.2f} uA"],
-            ["g_m / I_D of a finger at B_LO", f"{transconductance_ratio(result):.1f} 1/V"]]
+            ["g_m / I_D of a finger at B_LO", f"{transconductance_ratio(result):.1f} 1/V"],
+            ["largest local k of a finger", f"{peak * 1e3:.2f} mA/V2 at {at:.3f} V"]]
+
+
+if __name__ == "__main__":
+    import sys
+
+    from mixer.analysis import report
+
+    # writes the table of `make analysis` alone, with the same writer and stamp
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m mixer.analysis.square_law FOLDER")
+    folder = Path(sys.argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    report.write_square_law(folder, f"revision {report.revision()}")
