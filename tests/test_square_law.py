@@ -246,7 +246,7 @@ def test_record_without_the_current(tmp_path):
 @pytest.mark.parametrize("index", [10, 1000])
 def test_current_of_the_wrong_sign(tmp_path, index):
     current = square(GRID, 2.2e-3, 0.33)
-    current[index] = -2e-9
+    current[index] = -1.1e-9
     path = write_waveform(tmp_path / "replica_iv.dat", i_d=current)
     with pytest.raises(spice.SpiceError, match=f"at {GRID[index]:.3f} V"):
         square_law.parse(OUTPUT, path)
