@@ -2,7 +2,7 @@ ideal time-varying conductance quad
 * reference for the mixer analysis, never a signed-off block
 * square = 1 for the square-wave drive; blo sets r; gk is the switch slope in S/V
 .param square=0 blo=0.42 vth=0.42 alo=0.15 gk=100u
-.param cpin=300f emf=20m flo=1.40042g frf=1.57542g
+.param cpin=300f rload=0 emf=20m flo=1.40042g frf=1.57542g
 .param tlo={1/flo}
 .param tstep=2p tsettle=5n twindow=35n
 
@@ -25,16 +25,25 @@ vrfn srcn 0 sin(0 {-emf/2} {frf})
 rsp srcp rfp 50
 rsn srcn rfn 50
 
-* if load
+* if load, a capacitor on each pin with a resistor across it when rload is set
 cifp ifp 0 {cpin}
 cifn ifn 0 {cpin}
+.if (rload > 0)
+rifp ifp 0 {rload}
+rifn ifn 0 {rload}
+.endif
 
 .csparam tstep={tstep}
 .csparam tstop={tsettle+twindow}
+.csparam rload={rload}
 
 .option method=gear reltol=1e-6 abstol=1e-18 vntol=1e-9
 
 .control
+* the step control ignores charges below chgtol, and the capacitors of the resistive load hold under 1e-22 C
+if $&rload > 0
+  option chgtol=1e-30
+end
 tran $&tstep $&tstop 0 $&tstep uic
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)

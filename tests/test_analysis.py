@@ -95,3 +95,68 @@ def test_bad_drive_fails(arguments):
 def test_core_gain_refuses_bad_conductances(g, g_inverse):
     with pytest.raises(ValueError):
         switching.core_gain(g, g_inverse, 300e-15)
+
+
+def test_square_drive_across_a_resistor_by_hand():
+    # g_T is constant, so the load only divides and moves the pole to (g_T + G_L) / C_L
+    g, g_inverse = switching.linear_switch("square")
+    g, g_inverse = g * 1e-3, g_inverse * 1e-3
+    g_load = 0.25e-3
+    c_pin = 1e-13
+    pole = (1e-3 + g_load) / c_pin
+    hand = 2 / math.pi * 1e-3 / (1e-3 + g_load) / abs(1 + 1j * 2 * math.pi * switching.F_IF / pole)
+    gain = switching.core_gain(g, g_inverse, c_pin, r_source=0.0, g_load=g_load)
+    assert gain == pytest.approx(hand, rel=1e-4)
+
+
+def test_resistive_load_brings_break_before_make_to_table1():
+    # against test_break_before_make_holds_in_the_dead_zone: R_L C of 0.1 ps empties the dead zone
+    g, g_inverse = switching.linear_switch("bbm", 0.5)
+    g_load = switching.peak_conductance("bbm", 0.5) / 1000
+    gain = switching.core_gain(g, g_inverse, 0.1e-12 * g_load, r_source=0.0, g_load=g_load)
+    assert 20 * math.log10(gain / switching.table1_closed("bbm", 0.5)) == pytest.approx(
+        -switching.divider_loss_db("bbm", 0.5, 1000), abs=0.002)
+
+
+def test_core_gain_refuses_a_negative_load():
+    g, g_inverse = switching.linear_switch("sine")
+    with pytest.raises(ValueError, match="load"):
+        switching.core_gain(g, g_inverse, 1e-13, g_load=-1e-6)
+
+
+def test_peak_conductance_of_each_drive():
+    assert switching.peak_conductance("square") == 1
+    assert switching.peak_conductance("sine") == 1
+    assert switching.peak_conductance("bbm", 0.3) == pytest.approx(0.7)
+    assert switching.peak_conductance("mbb", 0.3) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("r", [0.0, 0.3, 0.9, 0.99])
+def test_divider_loss_closed_form_matches_the_transform(r):
+    closed = -20 * math.log10(1 - switching.bbm_divider_loss(r, 1000))
+    assert closed == pytest.approx(switching.divider_loss_db("bbm", r, 1000, points=1 << 20),
+                                   abs=2e-4)
+
+
+def test_divider_loss_of_the_sine_is_pi_over_2_ratio():
+    assert switching.bbm_divider_loss(0.0, 1000) == pytest.approx(math.pi / 2000, rel=1e-12)
+
+
+def test_divider_bound_is_approached_from_below():
+    bound = switching.divider_bound_db(1000)
+    assert bound == pytest.approx(-20 * math.log10(1 - math.log(4000) / 2000), rel=1e-12)
+    losses = [-20 * math.log10(1 - switching.bbm_divider_loss(r, 1000)) for r in (0.9, 0.99, 0.9999)]
+    assert losses == sorted(losses)
+    assert bound - 0.001 < losses[-1] < bound
+
+
+def test_divider_refuses_bad_loads():
+    g, g_inverse = switching.linear_switch("sine")
+    with pytest.raises(ValueError, match="load"):
+        switching.divided_mixing(g, g_inverse, 0.0)
+    with pytest.raises(ValueError, match="0 <= r < 1"):
+        switching.bbm_divider_loss(1.0, 1000)
+    with pytest.raises(ValueError, match="R_L"):
+        switching.bbm_divider_loss(0.5, 0.5)
+    with pytest.raises(ValueError, match="R_L"):
+        switching.divider_bound_db(1.0)

@@ -4,6 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from mixer.analysis import conductance, spice, switching, tones
 
 DECK = spice.ROOT / "mixer" / "ideal.sp"
@@ -16,6 +18,17 @@ HARMONICS = 31
 
 # the square drive carries LO harmonics up to the step rate, beyond the fitted tones
 RESIDUAL_LIMIT = 0.25
+
+# resistive load, R_L = ON_RATIO / g_on from each IF pin to VSS with LOAD_TIME / R_L across it
+ON_RATIO = 1000.0
+LOAD_TIME = 0.1e-12
+RESISTIVE_R = (0.0, 0.1, 0.3, 0.5, 0.7, 0.9)
+RESISTIVE_STEPS = 512
+RESISTIVE_SETTLE = 5e-9
+
+# the divider lowers Table I by up to 0.035 dB in these cases, and the capacitive bench reads
+# up to 0.014 dB off eq. (21)
+TABLE1_TOLERANCE_DB = 0.05
 
 
 @dataclass
@@ -39,6 +52,14 @@ def cases():
             yield drive, r
 
 
+def resistive_cases():
+    yield "square", 0.0
+    yield "sine", 0.0
+    for drive in ("bbm", "mbb"):
+        for r in RESISTIVE_R:
+            yield drive, r
+
+
 def gate_bias(drive, r):
     if drive == "bbm":
         return V_TH - r * switching.A_LO
@@ -51,6 +72,16 @@ def switch_waveforms(drive, r):
     g, g_inverse = switching.linear_switch(drive, r)
     scale = SLOPE * switching.A_LO
     return g * scale, g_inverse * scale
+
+
+def load_resistance(drive, r):
+    """R_L with g_on R_L = ON_RATIO, g_on being the peak switch conductance k (B_LO + A_LO - V_th)."""
+    return ON_RATIO / (SLOPE * switching.A_LO * switching.peak_conductance(drive, r))
+
+
+def dead_zone(r):
+    """Time per half LO period with both break-before-make switches off."""
+    return 2 * math.asin(r) / (2 * math.pi * switching.F_LO)
 
 
 def deck_text(settings):
@@ -129,6 +160,47 @@ def run_point(drive, r, regime, run_root):
     return Point(name, drive, r, regime, rho, c_pin, bench, exact, limit)
 
 
+def run_resistive(drive, r, run_root):
+    """The bench with R_L from each IF pin to VSS and a capacitor small enough to follow every edge."""
+    r_load = load_resistance(drive, r)
+    c_pin = LOAD_TIME / r_load
+    settings = {"square": 1 if drive == "square" else 0, "blo": gate_bias(drive, r), "vth": V_TH,
+                "alo": switching.A_LO, "gk": SLOPE, "cpin": c_pin, "rload": r_load,
+                "tstep": 1 / switching.F_LO / RESISTIVE_STEPS, "tsettle": RESISTIVE_SETTLE,
+                "twindow": 6 / switching.F_IF}
+    name = f"{drive}_r{r:.1f}_resistive"
+    bench = simulate(name, settings, run_root)
+
+    g, g_inverse = switch_waveforms(drive, r)
+    exact = switching.core_gain(g, g_inverse, c_pin, g_load=1 / r_load)
+    return Point(name, drive, r, "resistive", switching.ratio(g, g_inverse, c_pin), c_pin, bench,
+                 exact, switching.small_limit(drive, r))
+
+
+def run_resistive_all(run_root, workers=2):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_resistive, drive, r, run_root) for drive, r in resistive_cases()]
+        return [future.result() for future in futures]
+
+
+def dead_zone_residue(waveform, r, margin, start=RESISTIVE_SETTLE):
+    """Largest |IF| inside the dead zones, at least margin from their edges, over the largest |IF|.
+
+    Time zero is a peak of the LO, as in the bench.
+    """
+    time = waveform["time"]
+    vif = np.abs(waveform["vif"])
+    after = time >= start
+    offset = np.mod(2 * math.pi * switching.F_LO * time, math.pi) - math.pi / 2
+    inside = after & (math.asin(r) - np.abs(offset) > 2 * math.pi * switching.F_LO * margin)
+    if not np.any(inside):
+        raise ValueError(f"no sample lies {margin:.3g} s inside a dead zone at r = {r}")
+    peak = vif[after].max()
+    if not peak > 0:
+        raise ValueError("the IF is zero throughout")
+    return float(vif[inside].max() / peak)
+
+
 def run_drawn(corner, sweep, run_root):
     """The bench with the swept switch of one corner, sine drive at the replica's B_LO, 300 fF per IF pin."""
     g, g_inverse = conductance.switch_waveforms(sweep)
@@ -155,3 +227,7 @@ def difference_db(measured, reference):
 
 def agrees(measured, reference, tolerance_db=TOLERANCE_DB):
     return abs(difference_db(measured, reference)) <= tolerance_db
+
+
+def reaches_table1(measured, reference):
+    return agrees(measured, reference, TABLE1_TOLERANCE_DB)

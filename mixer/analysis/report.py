@@ -127,7 +127,20 @@ def ideal_rows(points):
     return rows
 
 
-def plot_table1(points, path, stamp):
+def loads_rows(points, resistive):
+    by_name = {point.name: point for point in points}
+    rows = []
+    for point in resistive:
+        held = by_name[f"{point.drive}_r{point.r:.1f}_small"]
+        divider = switching.divider_loss_db(point.drive, point.r, ideal.ON_RATIO)
+        rows.append([switching.DRIVE_NAMES[point.drive], f"{point.r:.1f}", f"{point.limit:.4f}",
+                     f"{held.bench:.4f}", f"{ideal.difference_db(held.bench, held.limit):+.3f}",
+                     f"{point.bench:.4f}", f"{ideal.difference_db(point.bench, point.limit):+.3f}",
+                     f"{-divider:+.3f}", f"{ideal.difference_db(point.bench, point.exact):+.4f}"])
+    return rows
+
+
+def plot_table1(points, resistive, path, stamp):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     bbm = [switching.table1_closed("bbm", r) for r in R_FINE]
     mbb = [switching.table1_closed("mbb", r) for r in R_FINE]
@@ -141,6 +154,9 @@ def plot_table1(points, path, stamp):
                  if point.drive == drive and point.regime == "small"]
         axes.plot(ideal.R_VALUES, bench, "o", mfc="none", color=color,
                   label=f"{drive}, ideal bench, ratio 1000" + (", IF held" if drive == "bbm" else ""))
+        loaded = [point for point in resistive if point.drive == drive]
+        axes.plot([point.r for point in loaded], [point.bench for point in loaded], "s", ms=9,
+                  mfc="none", color=color, label=f"{drive}, ideal bench, resistive load")
     axes.set_xlabel("r = |V_th - B_LO| / A_LO")
     axes.set_ylabel("|M(f_LO)|, core gain for C_L -> 0")
     axes.set_ylim(0, 1.05)
@@ -185,6 +201,7 @@ def main(folder):
     stamp = f"revision {revision()}"
 
     points = ideal.run_all(RUNS / "ideal")
+    resistive = ideal.run_resistive_all(RUNS / "resistive")
     sweeps = conductance.sweep_corners(RUNS / "conductance")
     drawn = {corner: ideal.run_drawn(corner, sweep, RUNS / "drawn")
              for corner, sweep in sweeps.items()}
@@ -208,13 +225,17 @@ def main(folder):
         ["drive", "r", "bench, ratio 1000", "Table I", "difference (dB)", "bench, ratio 1",
          "eq. (21)", "bench, ratio 0.005", "low-pass result", "difference (dB)",
          "worst against eq. (21) (dB)"], ideal_rows(points)))
-    plot_table1(points, folder / "table1.png", stamp)
+    write(folder, "loads.rst", stamp, table(
+        ["drive", "r", "Table I", "capacitive load, ratio 1000", "difference (dB)",
+         "resistive load", "difference (dB)", "divider alone (dB)",
+         "resistive load against eq. (21) (dB)"], loads_rows(points, resistive)))
+    plot_table1(points, resistive, folder / "table1.png", stamp)
     plot_eq17(points, folder / "eq17.png", stamp)
 
-    worst = max(abs(ideal.difference_db(point.bench, point.exact))
-                for point in points + list(drawn.values()))
+    checked = points + resistive + list(drawn.values())
+    worst = max(abs(ideal.difference_db(point.bench, point.exact)) for point in checked)
     print(f"analysis: tables and plots in {folder}; the ideal bench agrees with eq. (21) within "
-          f"{worst:.4f} dB at {len(points) + len(drawn)} points")
+          f"{worst:.4f} dB at {len(checked)} points")
 
 
 if __name__ == "__main__":

@@ -117,6 +117,50 @@ def lowpass(g, g_inverse, c_pin, f_lo=F_LO, f_if=F_IF):
     return 1 / abs(1 + 1j * 2 * math.pi * f_if / pole)
 
 
+def peak_conductance(drive, r=0.0):
+    """g_on, the largest switch conductance over an LO period, in units of k A_LO."""
+    return float(overdrive(drive, 0.0, r))
+
+
+def divided_mixing(g, g_inverse, g_load):
+    """m(t) of eq. (10) as seen across a load g_load from each IF pin to VSS, with C_L = 0.
+
+    Each pin is a divider of g + g_inverse against g_load, so m(t) falls near every switching
+    edge where the switches are weak and is zero while both switches are off.
+    """
+    if not g_load > 0:
+        raise ValueError(f"the load conductance must be positive, not {g_load}")
+    return (g - g_inverse) / (g + g_inverse + g_load)
+
+
+def divider_loss_db(drive, r, on_ratio, points=POINTS):
+    """How far the divider of a load R_L = on_ratio / g_on lowers |M(f_LO)| below Table I, in dB."""
+    g, g_inverse = linear_switch(drive, r, points)
+    divided = abs(harmonic(divided_mixing(g, g_inverse, peak_conductance(drive, r) / on_ratio)))
+    return 20 * math.log10(abs(harmonic(mixing_function(g, g_inverse))) / divided)
+
+
+def bbm_divider_loss(r, on_ratio):
+    """Relative fall of |M(f_LO)| for break-before-make across R_L = on_ratio / g_on, first order in 1/on_ratio.
+
+    Most of it comes from the edges of the dead zone, where g R_L passes through one.
+    """
+    if not 0 <= r < 1:
+        raise ValueError(f"break-before-make needs 0 <= r < 1, not {r}")
+    if not on_ratio > 1:
+        raise ValueError(f"g_on R_L must be well above one, not {on_ratio}")
+    edge = math.acos(r)
+    root = math.sqrt(1 - r * r)
+    return (1 - r) / (on_ratio * root) * (edge + r / root * math.log(2 * on_ratio * root * root / (1 - r)))
+
+
+def divider_bound_db(on_ratio):
+    """The limit of bbm_divider_loss as r approaches one, ln(4 g_on R_L) / (2 g_on R_L), in dB."""
+    if not on_ratio > 1:
+        raise ValueError(f"g_on R_L must be well above one, not {on_ratio}")
+    return -20 * math.log10(1 - math.log(4 * on_ratio) / (2 * on_ratio))
+
+
 def small_limit(drive, r=0.0):
     """Core gain for a ratio of eq. (25) far above one: the C_L = 0 result of Table I."""
     return table1_closed(drive, r)
@@ -135,11 +179,11 @@ def large_limit(drive, r, g, g_inverse, c_pin, f_lo=F_LO, f_if=F_IF):
     return factor * lowpass(g, g_inverse, c_pin, f_lo, f_if)
 
 
-def core_gain(g, g_inverse, c_pin, r_source=R_SOURCE, f_lo=F_LO, f_rf=F_RF):
+def core_gain(g, g_inverse, c_pin, r_source=R_SOURCE, f_lo=F_LO, f_rf=F_RF, g_load=0.0):
     """Periodic steady state of the quad with ideal switches, by eq. (19) with the source resistance kept.
 
     g and g_inverse are the conductances of M1 and M4, and of M2 and M3, sampled at the midpoints
-    of one LO period.  The antiphase source leaves v(IFN) = -v(IFP), so one state describes the
+    of one LO period.  Each IF pin carries c_pin and g_load to VSS.  The antiphase source leaves v(IFN) = -v(IFP), so one state describes the
     quad.  The RF source is taken as exp(j w_RF t), and both the IF difference and the RF pin
     difference are exp(j w_RF t) times a function of period T_LO, whose Fourier coefficients at -1
     and 0 are the IF and RF tones.  Returns the IF over RF pin amplitude ratio.
@@ -152,11 +196,13 @@ def core_gain(g, g_inverse, c_pin, r_source=R_SOURCE, f_lo=F_LO, f_rf=F_RF):
         raise ValueError("switch conductances must be finite and not negative")
     if not np.any(g + g_inverse > 0):
         raise ValueError("the switches are never on")
+    if not (math.isfinite(g_load) and g_load >= 0):
+        raise ValueError(f"the load conductance must be finite and not negative, not {g_load}")
 
     total = g + g_inverse
     difference = g - g_inverse
     share = 1 + r_source * total
-    decay = (total + 4 * r_source * g * g_inverse) / share / c_pin
+    decay = (total + 4 * r_source * g * g_inverse) / share / c_pin + g_load / c_pin
     drive = difference / share / c_pin
 
     step = 1 / f_lo / len(g)
