@@ -40,7 +40,7 @@ Table I
 
 .. figure:: analysis/table1.png
 
-   \|M(f_LO)\| against r, closed forms, transform of m(t), and the ideal testbench at a ratio of 1000 (``make analysis``).
+   \|M(f_LO)\| against r, closed forms, transform of m(t), and the ideal testbench at a ratio of 1000 and with the resistive load (``make analysis``).
 
 Eq. (17)
 --------
@@ -60,7 +60,7 @@ The Appendix states that the C_L = 0 result holds when g_T/(2 w_LO C_L) is far a
 
 .. include:: analysis/regimes.rst
 
-Break-before-make never reaches Table I at large ratios. While both switches are off, g_T is zero, so eq. (21) holds the IF voltage on C_L, and the quad becomes a track-and-hold. Table I's entry for this drive takes m(t) = 0 in the dead zone, which needs a resistive path from the IF port that a capacitive load does not give. At a ratio of 1000 the gain is 0.18 dB (r = 0.1) to 10.9 dB (r = 0.9) above Table I and approaches one as r approaches one.
+With a load that is only capacitive, break-before-make never reaches Table I at large ratios. While both switches are off, g_T is zero, so eq. (21) holds the IF voltage on C_L, and the quad becomes a track-and-hold. Table I's entry for this drive takes m(t) = 0 in the dead zone, which needs a resistive path from the IF port that a capacitive load does not give. At a ratio of 1000 the gain is 0.18 dB (r = 0.1) to 10.9 dB (r = 0.9) above Table I and approaches one as r approaches one. The resistive load of the ideal testbench gives that path, and with it the drive reaches Table I (see Resistive load below).
 
 Ratio of the drawn switch
 -------------------------
@@ -80,11 +80,30 @@ The 50 ohm halves raise the gain referred to the RF pins by about 0.3 dB over a 
 Ideal testbench
 ---------------
 
-mixer/ideal.sp drives four behavioural current sources, I = gsw(v_gate) v_ds, in the double-balanced connection from the LO waveform. The RF source is 100 ohm differential (two 50 ohm halves) and each IF pin has its own capacitor to VSS. The switch slope is 100 uS/V with V_th = 0.42 V and A_LO = 0.15 V, so the source resistance times the largest conductance stays below 0.0015 and the RF pins follow the source. The runner (mixer/analysis/ideal.py) sets the IF capacitors from the mean g_T of each drive for ratios of 1000, 1 and 0.005, runs ngspice with Gear integration and a step of T_LO/256, and waits twelve IF time constants (at least 5 ns) before a window of six IF periods. The tone fit below reads both tones from the waveforms, with the RF frequency offset by every multiple of f_LO up to ±31 in its model.
+mixer/ideal.sp drives four behavioural current sources, I = gsw(v_gate) v_ds, in the double-balanced connection from the LO waveform. The RF source is 100 ohm differential (two 50 ohm halves) and each IF pin has its own capacitor to VSS, with a resistor across it when the parameter rload is set (see Resistive load below). The switch slope is 100 uS/V with V_th = 0.42 V and A_LO = 0.15 V, so the source resistance times the largest conductance stays below 0.0015 and the RF pins follow the source. The runner (mixer/analysis/ideal.py) sets the IF capacitors from the mean g_T of each drive for ratios of 1000, 1 and 0.005, runs ngspice with Gear integration and a step of T_LO/256, and waits twelve IF time constants (at least 5 ns) before a window of six IF periods. The tone fit below reads both tones from the waveforms, with the RF frequency offset by every multiple of f_LO up to ±31 in its model.
 
 .. include:: analysis/ideal.rst
 
 The testbench agrees with eq. (21) within 0.014 dB at all 66 points and within 0.0005 dB for the drawn switches. At a ratio of 0.005 it agrees with the low-pass result within 0.003 dB, and at a ratio of 1000 with Table I within 0.007 dB for every drive except break-before-make with r above zero, where the IF is held as described above. Those nine cases are listed misses of tests/test_ideal.py.
+
+Resistive load
+--------------
+
+With rload set, each IF pin goes to VSS through R_L with a capacitor C across it. R_L is set by g_on R_L = 1000, where g_on is the peak conductance of one switch over the LO period, k (B_LO + A_LO - V_th). That is k A_LO for the square and sinusoidal drives, k A_LO (1 - r) for break-before-make and k A_LO (1 + r) for make-before-break, so R_L runs from 35 Mohm (make-before-break, r = 0.9) to 667 Mohm (break-before-make, r = 0.9). C is set by R_L C = 0.1 ps, which gives 1.5e-22 to 2.9e-21 F. The shortest dead zone of the cases, 2 asin(r)/w_LO at r = 0.1, lasts 22.8 ps, and the IF falls to 1 % within 0.46 ps of entering it, 2 % of its length. The ratio of eq. (25) is then above 1e5, so C plays no part in the gain beyond the edges.
+
+The runner (mixer/analysis/ideal.py) runs this load for the square and sinusoidal drives and for both biased drives at r = 0, 0.1, 0.3, 0.5, 0.7 and 0.9, with a largest step of T_LO/512 (1.39 ps, 16 steps across the shortest dead zone), 5 ns of settling and a window of six IF periods. The RC of 0.1 ps is much shorter than the step, so the step control must shorten the step at every switching edge. It ignores charges below chgtol (1e-14 C by default), and the capacitors of this load hold less than 1e-22 C, so the deck sets chgtol to 1e-30 C when rload is set. A run then has 31000 (make-before-break) to 72000 (break-before-make) time points, against 28000 at a uniform step of T_LO/512. At a uniform step the edges of the dead zone would fall between time points, with an error that grows with r. The capacitive runs keep their step, their default chgtol and their figures. The 14 runs take about 21 s on two workers (the fixture of tests/test_ideal.py at 5e2ca1b).
+
+With C_L negligible, each IF pin divides the conductance of its two switches, g + g', against 1/R_L. The IF then follows m(t) (g + g') R_L / (1 + (g + g') R_L) rather than m(t), and where only one switch conducts the divider is g R_L / (1 + g R_L). It is close to one through most of the on-time and falls to zero at the edges of the dead zone, where g passes through 1/R_L. For break-before-make, to first order in 1/(g_on R_L), \|M(f_LO)\| falls by the fraction
+
+   ΔM/M = (1 - r) / (g_on R_L sin θ_0) · [θ_0 + (r / sin θ_0) ln(2 g_on R_L sin² θ_0 / (1 - r))],  θ_0 = acos r.
+
+The first term is the divider over the on-time and the logarithm comes from the edges. At r = 0 the fraction is π/(2 g_on R_L), and as r approaches one it rises to ln(4 g_on R_L)/(2 g_on R_L). At g_on R_L = 1000 these are 0.014 dB and 0.036 dB, and the fraction matches the transform of the divided m(t) within 2e-4 dB. The square wave loses 1/(1 + g_on R_L), 0.009 dB. Make-before-break loses 0.009 to 0.012 dB, because at each crossing both switches conduct and the divider stays near one.
+
+The tolerance against Table I for this load is 0.05 dB. It is the largest divider loss of the cases, 0.035 dB (break-before-make, r = 0.9), plus 0.014 dB, the largest difference between the capacitive-load testbench and eq. (21) over its 66 points, which covers the step and the tone fit. Two smaller effects raise the gain towards Table I and stay inside it, the RC, which holds the IF for about 0.1 ps at each edge, and the 50 ohm source halves. Together they make up the difference of at most 0.003 dB between the divider alone and the resistive load in the table below.
+
+The table sets both loads side by side at the same drives. The capacitive load reproduces the exact solution of eq. (21) at every ratio, the low-pass limit of eqs. (16) and (17) at a ratio of 0.005, and Table I for every drive but break-before-make with r above zero. The resistive load reproduces Table I for every drive, break-before-make included. Against Table I it reads 0.006 to 0.032 dB low, and against eq. (21) with the load it agrees within 0.001 dB (``make analysis`` at 5e2ca1b).
+
+.. include:: analysis/loads.rst
 
 Tone fit
 --------
@@ -101,8 +120,8 @@ Note that an unmodelled tone leaks through the trapezoid weights at about -50 dB
 Tests
 -----
 
-tests/test_analysis.py, tests/test_tones.py, tests/test_conductance.py and tests/test_ideal.py run under ``make test`` with pytest. They check each closed form against the transform (\|M\| for the square wave equals 2/π within 1e-4), the tone fit on synthetic non-coherent tones within 0.01 dB, IIP3 from a known cubic against its hand value, P1dB from known compression curves with the true point between two steps, and the ideal testbench against the analysis at every point above. The listed misses are shown by pytest as xfail:
+tests/test_analysis.py, tests/test_tones.py, tests/test_conductance.py and tests/test_ideal.py run under ``make test`` with pytest. They check each closed form against the transform (\|M\| for the square wave equals 2/π within 1e-4), the tone fit on synthetic non-coherent tones within 0.01 dB, IIP3 from a known cubic against its hand value, P1dB from known compression curves with the true point between two steps, and the ideal testbench against the analysis at every point above. With the resistive load, tests/test_ideal.py holds each of the 14 cases to Table I within 0.05 dB and to eq. (21) with the load within 0.1 dB, and checks that the IF inside every dead zone, a tenth of the shortest dead zone in from its edges, stays below 1 % of its peak (it stays above half its peak with the capacitive load at r = 0.1). tests/test_analysis.py checks the divider loss of the closed form above against the transform, and eq. (21) with a load against the square wave worked by hand. The listed misses are shown by pytest as xfail:
 
-- the nine break-before-make cases above;
+- the nine break-before-make cases above, with the capacitive load;
 - the conductance at 150 and 300 mV over the threshold of the machine's tool notes, which the 5 um fingers of mixer_core miss by 50 % and 32 % because their extrapolated threshold at V_ds near 0 is 0.512 V rather than 0.419 V (the full-gate conductance matches the on-resistance testbench of mixer_core within 0.1 %);
 - an unmodelled -60 dBc tone on a coarse time grid, which moves a fitted tone by 0.026 dB.
