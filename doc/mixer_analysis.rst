@@ -123,5 +123,5 @@ Tests
 tests/test_analysis.py, tests/test_tones.py, tests/test_conductance.py and tests/test_ideal.py run under ``make test`` with pytest. They check each closed form against the transform (\|M\| for the square wave equals 2/π within 1e-4), the tone fit on synthetic non-coherent tones within 0.01 dB, IIP3 from a known cubic against its hand value, P1dB from known compression curves with the true point between two steps, and the ideal testbench against the analysis at every point above. With the resistive load, tests/test_ideal.py holds each of the 14 cases to Table I within 0.05 dB and to eq. (21) with the load within 0.1 dB, and checks that the IF inside every dead zone, a tenth of the shortest dead zone in from its edges, stays below 1 % of its peak (it stays above half its peak with the capacitive load at r = 0.1). tests/test_analysis.py checks the divider loss of the closed form above against the transform, and eq. (21) with a load against the square wave worked by hand. The listed misses are shown by pytest as xfail:
 
 - the nine break-before-make cases above, with the capacitive load;
-- the conductance at 150 and 300 mV over the threshold of the machine's tool notes, which the 5 um fingers of mixer_core miss by 50 % and 32 % because their extrapolated threshold at V_ds near 0 is 0.512 V rather than 0.419 V (the full-gate conductance matches the on-resistance testbench of mixer_core within 0.1 %);
+- the conductance at 150 and 300 mV over the threshold in an earlier version of the machine's tool notes, which the 30 um switch of mixer_core misses by 50 % and 32 %. The notes have since withdrawn those figures as about twice the channel conductance near V_DS = 0, and the same sweep under ``make test`` reads 0.196, 0.521 and 1.377 mS/um at V_GS = 0.569, 0.719 and 1.08 V (mos_tt), within 0.3 % of their corrected figures, which tests/test_conductance.py holds within 2 %;
 - an unmodelled -60 dBc tone on a coarse time grid, which moves a fitted tone by 0.026 dB.

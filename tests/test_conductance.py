@@ -24,13 +24,20 @@ def per_um(siemens_per_um):
 # ngspice sweeps
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "at vds near 0 the 5 um fingers read 9.8 mS at 0.569 V and 26.0 mS at 0.719 V "
-    "(-50 % and -32 %): their extrapolated threshold is 0.512 V, 93 mV above the tool "
-    "notes' 0.419 V, though the slope agrees"))
+    "at vds near 0 the 30 um switch reads 5.88 mS at 0.569 V and 15.6 mS at 0.719 V "
+    "(-50 % and -32 %): the earlier figures of the tool notes were about twice the "
+    "channel conductance there, and the notes have since withdrawn them"))
 def test_hand_check_at_tt(corners):
     tt = corners["tt"]
     assert at(tt, 0.569) == pytest.approx(per_um(0.39e-3), rel=0.2)
     assert at(tt, 0.719) == pytest.approx(per_um(0.77e-3), rel=0.2)
+
+
+@pytest.mark.parametrize("v_gate, siemens_per_um", [(0.569, 0.196e-3), (0.719, 0.52e-3),
+                                                     (1.08, 1.38e-3)])
+def test_corrected_figures_of_the_tool_notes(corners, v_gate, siemens_per_um):
+    # 5 um fingers at 1 mV, mos_tt, source and bulk at 0
+    assert at(corners["tt"], v_gate) == pytest.approx(per_um(siemens_per_um), rel=0.02)
 
 
 def test_steepest_slope_matches_the_hand_figures(corners):
