@@ -46,18 +46,25 @@ def write_deck(corner, run_dir, netlists=NETLISTS, source=DECK):
     return path
 
 
-def parse(output, waveform):
+def read_sweep(waveform, names, stop, step):
+    """The columns of a dc sweep whose first named column is the gate, stepped from 0 to stop."""
     columns = tones.read_waveform(waveform, scale="v-sweep")
-    missing = [name for name in COLUMNS if name not in columns]
+    missing = [name for name in names if name not in columns]
     if missing:
         raise spice.SpiceError(f"{waveform} has no column {', '.join(missing)}")
-    gate_voltage = columns["v_gate"]
+    gate_voltage = columns[names[0]]
 
-    count = round(GATE_STOP / GATE_STEP) + 1
-    expected = np.linspace(0.0, GATE_STOP, count)
+    count = round(stop / step) + 1
+    expected = np.linspace(0.0, stop, count)
     if gate_voltage.size != count or not np.allclose(gate_voltage, expected, rtol=0, atol=1e-6):
-        raise spice.SpiceError(f"{waveform} does not sweep the gate from 0 to {GATE_STOP} V "
-                               f"in {GATE_STEP * 1e3:g} mV steps ({gate_voltage.size} points)")
+        raise spice.SpiceError(f"{waveform} does not sweep the gate from 0 to {stop} V "
+                               f"in {step * 1e3:g} mV steps ({gate_voltage.size} points)")
+    return columns
+
+
+def parse(output, waveform):
+    columns = read_sweep(waveform, COLUMNS, GATE_STOP, GATE_STEP)
+    gate_voltage = columns["v_gate"]
 
     v_ds = columns["v_ds"]
     if np.any(v_ds <= 0):

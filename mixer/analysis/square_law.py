@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from mixer.analysis import conductance, spice, tones
+from mixer.analysis import conductance, spice
 
 DECK = spice.ROOT / "mixer" / "replica_iv.sp"
 WAVEFORM = "replica_iv.dat"
@@ -57,17 +57,8 @@ class Check(NamedTuple):
 
 
 def parse(output, waveform):
-    columns = tones.read_waveform(waveform, scale="v-sweep")
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise spice.SpiceError(f"{waveform} has no column {', '.join(missing)}")
+    columns = conductance.read_sweep(waveform, COLUMNS, VDD, GATE_STEP)
     gate_voltage = columns["v_gs"]
-
-    count = round(VDD / GATE_STEP) + 1
-    expected = np.linspace(0.0, VDD, count)
-    if gate_voltage.size != count or not np.allclose(gate_voltage, expected, rtol=0, atol=1e-6):
-        raise spice.SpiceError(f"{waveform} does not sweep the gate from 0 to {VDD} V "
-                               f"in {GATE_STEP * 1e3:g} mV steps ({gate_voltage.size} points)")
 
     drain_current = columns["i_d"]
     worst = int(np.argmin(drain_current))
