@@ -68,6 +68,11 @@ def gate_bias(drive, r):
     return V_TH
 
 
+def drive_settings(drive, r):
+    return {"square": 1 if drive == "square" else 0, "blo": gate_bias(drive, r), "vth": V_TH,
+            "alo": switching.A_LO, "gk": SLOPE}
+
+
 def switch_waveforms(drive, r):
     g, g_inverse = switching.linear_switch(drive, r)
     scale = SLOPE * switching.A_LO
@@ -145,8 +150,7 @@ def run_point(drive, r, regime, run_root):
     rho = REGIMES[regime]
     g, g_inverse = switch_waveforms(drive, r)
     c_pin = switching.pin_capacitance(g, g_inverse, rho)
-    settings = {"square": 1 if drive == "square" else 0, "blo": gate_bias(drive, r), "vth": V_TH,
-                "alo": switching.A_LO, "gk": SLOPE, "cpin": c_pin, **timing(rho)}
+    settings = {**drive_settings(drive, r), "cpin": c_pin, **timing(rho)}
     name = f"{drive}_r{r:.1f}_{regime}"
     bench = simulate(name, settings, run_root)
 
@@ -164,8 +168,7 @@ def run_resistive(drive, r, run_root):
     """The bench with R_L from each IF pin to VSS and a capacitor small enough to follow every edge."""
     r_load = load_resistance(drive, r)
     c_pin = LOAD_TIME / r_load
-    settings = {"square": 1 if drive == "square" else 0, "blo": gate_bias(drive, r), "vth": V_TH,
-                "alo": switching.A_LO, "gk": SLOPE, "cpin": c_pin, "rload": r_load,
+    settings = {**drive_settings(drive, r), "cpin": c_pin, "rload": r_load,
                 "tstep": 1 / switching.F_LO / RESISTIVE_STEPS, "tsettle": RESISTIVE_SETTLE,
                 "twindow": 6 / switching.F_IF}
     name = f"{drive}_r{r:.1f}_resistive"

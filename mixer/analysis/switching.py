@@ -183,10 +183,11 @@ def core_gain(g, g_inverse, c_pin, r_source=R_SOURCE, f_lo=F_LO, f_rf=F_RF, g_lo
     """Periodic steady state of the quad with ideal switches, by eq. (19) with the source resistance kept.
 
     g and g_inverse are the conductances of M1 and M4, and of M2 and M3, sampled at the midpoints
-    of one LO period.  Each IF pin carries c_pin and g_load to VSS.  The antiphase source leaves v(IFN) = -v(IFP), so one state describes the
-    quad.  The RF source is taken as exp(j w_RF t), and both the IF difference and the RF pin
-    difference are exp(j w_RF t) times a function of period T_LO, whose Fourier coefficients at -1
-    and 0 are the IF and RF tones.  Returns the IF over RF pin amplitude ratio.
+    of one LO period.  Each IF pin carries c_pin and g_load to VSS.  The antiphase source leaves
+    v(IFN) = -v(IFP), so one state describes the quad.  The RF source is taken as exp(j w_RF t),
+    and both the IF difference and the RF pin difference are exp(j w_RF t) times a function of
+    period T_LO, whose Fourier coefficients at -1 and 0 are the IF and RF tones.  Returns the IF
+    over RF pin amplitude ratio.
     """
     g = np.asarray(g, dtype=float)
     g_inverse = np.asarray(g_inverse, dtype=float)
