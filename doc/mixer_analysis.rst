@@ -101,7 +101,7 @@ The first term is the divider over the on-time and the logarithm comes from the 
 
 The tolerance against Table I for this load is 0.05 dB. It is the largest divider loss of the cases, 0.035 dB (break-before-make, r = 0.9), plus 0.014 dB, the largest difference between the capacitive-load testbench and eq. (21) over its 66 points, which covers the step and the tone fit. Two smaller effects raise the gain towards Table I and stay inside it, the RC, which holds the IF for about 0.1 ps at each edge, and the 50 ohm source halves. Together they make up the difference of at most 0.003 dB between the divider alone and the resistive load in the table below.
 
-The table sets both loads side by side at the same drives. The capacitive load reproduces the exact solution of eq. (21) at every ratio, the low-pass limit of eqs. (16) and (17) at a ratio of 0.005, and Table I for every drive but break-before-make with r above zero. The resistive load reproduces Table I for every drive, break-before-make included. Against Table I it reads 0.006 to 0.032 dB low, and against eq. (21) with the load it agrees within 0.001 dB (``make analysis`` at ebacf96).
+The table sets both loads side by side at the same drives. The capacitive load reproduces the exact solution of eq. (21) at every ratio, the low-pass limit of eqs. (16) and (17) at a ratio of 0.005, and Table I for every drive but break-before-make with r above zero. The resistive load reproduces Table I for every drive, break-before-make included. Against Table I it reads 0.006 to 0.032 dB low, and against eq. (21) with the load it agrees within 0.001 dB (``make analysis`` at ce33023).
 
 .. include:: analysis/loads.rst
 
