@@ -15,7 +15,7 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -79,6 +79,13 @@ sizing: netlists $(VENV)/installed
 # tables and plots of doc/mixer_analysis.rst
 analysis: netlists $(VENV)/installed
 	$(PYTHON) -m mixer.analysis.report doc/analysis
+
+# repeated runs of the noise testbench for the spread of nf_ssb in doc/mixer_noise.rst
+NOISE_NETLIST ?= extracted
+NOISE_RECORDS ?= 4e-6
+NOISE_RUNS ?= 5
+noise-spread: all $(VENV)/installed
+	$(PYTHON) -m mixer.analysis.noise_spread --netlist $(NOISE_NETLIST) --records $(NOISE_RECORDS) --runs $(NOISE_RUNS)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -89,14 +89,14 @@ def dead_zone(r):
     return 2 * math.asin(r) / (2 * math.pi * switching.F_LO)
 
 
-def deck_text(settings):
+def deck_text(settings, deck=DECK):
     """The bench with its .param defaults replaced; each name must appear exactly once."""
-    text = DECK.read_text()
+    text = deck.read_text()
     for name, value in settings.items():
         pattern = re.compile(rf"(^\.param\b.*?\b{name}=)(\S+)", re.MULTILINE)
         text, count = pattern.subn(lambda match: match.group(1) + f"{value:.9g}", text)
         if count != 1:
-            raise ValueError(f"{DECK.name} sets .param {name} {count} times, not once")
+            raise ValueError(f"{deck.name} sets .param {name} {count} times, not once")
     return text
 
 

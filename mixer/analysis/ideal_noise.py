@@ -1,0 +1,54 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from mixer.analysis import ideal, noise, spice, switching, tones
+
+DECK = spice.ROOT / "mixer" / "ideal_noise.sp"
+GAIN_SETTLING = 2e-9
+RECORD = 16e-6
+
+# 1 mohm stands for no resistor; 50 ohm doubles the added noise of the quad
+SERIES_RESISTANCES = (1e-3, 50.0)
+TOLERANCE_DB = 0.3
+
+
+def deck_text(settings):
+    """The ideal noise bench with its defaults replaced and its control files named in full."""
+    text = ideal.deck_text(settings, DECK)
+    text, count = re.subn(r"^\.include (noise_\w+\.sp)$",
+                          lambda match: f".include {DECK.parent / match.group(1)}", text,
+                          flags=re.MULTILINE)
+    if count != 2:
+        raise ValueError(f"{DECK.name} includes {count} control files, not 2")
+    return text
+
+
+def gain(folder):
+    """IF at the IF frequency over the source EMF at the RF, fitted with the square drive's products."""
+    waves = tones.read_waveform(Path(folder) / "noise_gain.dat")
+    emf = tones.fit_tones(waves["time"], waves["vsrc"], [switching.F_RF], start=GAIN_SETTLING)
+    fit = tones.fit_tones(waves["time"], waves["vif"], ideal.tone_list(), start=GAIN_SETTLING,
+                          residual_limit=ideal.RESIDUAL_LIMIT)
+    return ideal.amplitude(fit, switching.F_IF) / float(emf.amplitudes[0])
+
+
+def run(name, series_resistance, record, run_root):
+    """One noise run of the ideal quad; the figures of the noise bench's own measurement."""
+    run_dir = Path(run_root) / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for stale in ("noise.dat", "noise_gain.dat", "noise_densities.txt"):
+        (run_dir / stale).unlink(missing_ok=True)
+    deck = run_dir / "ideal_noise.sp"
+    deck.write_text(deck_text({"rswitch": series_resistance, "tnoise": record}))
+    spice.run(deck, run_dir)
+    measured = gain(run_dir)
+    return {**noise.measure(run_dir, measured), "gain_emf_db": 20 * math.log10(measured)}
+
+
+def run_all(run_root, record=RECORD, workers=2):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {resistance: pool.submit(run, f"r{resistance:g}", resistance, record, run_root)
+                   for resistance in SERIES_RESISTANCES}
+        return {resistance: future.result() for resistance, future in futures.items()}

@@ -1,0 +1,66 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from mixer.analysis import spice
+
+CONFIG = "signoff/mixer.toml"
+FIGURE = re.compile(r"^nf_ssb_db = (\S+)$", re.MULTILINE)
+
+
+def run(netlist, record, index, out_root):
+    """One noise run through signoff sim; its nf_ssb_db from the post script's log."""
+    out = Path(out_root) / netlist / f"{record * 1e6:g}us_{index}"
+    command = ["signoff", "sim", CONFIG, "noise", "--corner", "mos_tt", "--at",
+               f"tnoise={record:g}", "--out", str(out), "-j", "1"]
+    if netlist == "schematic":
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    logs = list(out.glob("spec/noise/*/post.log"))
+    if result.returncode != 0 or len(logs) != 1:
+        raise spice.SpiceError(f"signoff sim failed for {out}: {result.stdout[-400:]}")
+    found = FIGURE.findall(logs[0].read_text())
+    if len(found) != 1:
+        raise spice.SpiceError(f"{logs[0]}: no single nf_ssb_db line")
+    return float(found[0])
+
+
+def spread(figures):
+    """Largest minus least of a list of figures, and the largest distance of one from their mean."""
+    if len(figures) < 2 or not all(math.isfinite(value) for value in figures):
+        raise ValueError(f"a spread needs at least two finite figures, not {figures}")
+    mean = sum(figures) / len(figures)
+    return max(figures) - min(figures), max(abs(value - mean) for value in figures)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m mixer.analysis.noise_spread")
+    parser.add_argument("--netlist", choices=("schematic", "extracted"), default="extracted")
+    parser.add_argument("--records", default="1e-6,2e-6,4e-6")
+    parser.add_argument("--runs", type=int, default=5)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--out", default="build/noise_spread")
+    args = parser.parse_args(argv)
+    records = [float(text) for text in args.records.split(",")]
+    jobs = [(record, index) for record in records for index in range(1, args.runs + 1)]
+    print(f"noise_spread: {len(jobs)} runs of the noise bench on the {args.netlist} netlist, "
+          f"{args.workers} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        figures = list(pool.map(lambda job: run(args.netlist, *job, args.out), jobs))
+    for record in records:
+        values = [figure for (length, _), figure in zip(jobs, figures) if length == record]
+        width, distance = spread(values)
+        print(f"{record * 1e6:g} us: " + " ".join(f"{value:.3f}" for value in values)
+              + f"  mean {sum(values) / len(values):.3f}, largest less least {width:.3f}, "
+              f"farthest from the mean {distance:.3f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

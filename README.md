@@ -2,7 +2,7 @@
 
 wentile tiles analog and RF layout for the IHP SG13G2 PDK. A few leaf cells are drawn by Tcl in Magic, and each generated cell is described by a Tcl dict that gives its devices, finger pattern, dummies and guard ring. Magic 8.3 runs the tiler in batch mode and writes the tiled layout, its netlist, GDS and LEF. The library is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and, in a later part, on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator.
 
-This release holds the mixer itself: the cell mixer, with its switch core mixer_core (four switches of 30 um) and its LO bias replica mixer_bias, laid out whole, with its conversion, two-tone, compression and LO-only testbenches at the five corners before and after R+C extraction (doc/mixer.rst), and the switch sizing that chose its width, gate bias and DC-coupled LO (doc/mixer_sizing.rst). It also holds the mixer analysis of Section III with an ideal-conductance testbench and the tone fit, the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, the antenna check, the pre-layout gate, and, as cells of the sign-off configurations, the LO coupling array mixer_lo_caps and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
+This release holds the mixer itself: the cell mixer, with its switch core mixer_core (four switches of 30 um) and its LO bias replica mixer_bias, laid out whole, with its conversion, two-tone, compression and LO-only testbenches at the five corners before and after R+C extraction (doc/mixer.rst), its noise figure at the typical corner from transient noise and from the transfer of each folded band (doc/mixer_noise.rst), and the switch sizing that chose its width, gate bias and DC-coupled LO (doc/mixer_sizing.rst). It also holds the mixer analysis of Section III with an ideal-conductance testbench and the tone fit, the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, the antenna check, the pre-layout gate, and, as cells of the sign-off configurations, the LO coupling array mixer_lo_caps and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
 
 ## Set-up
 
@@ -18,6 +18,7 @@ Further targets:
     make analysis # tables and plots of doc/mixer_analysis.rst, into doc/analysis/
     make sizing   # the switch sizing study and the tables of doc/mixer_sizing.rst, into doc/sizing/
     make leaves   # the committed leaf cells drawn again from leaf/draw.tcl
+    make noise-spread  # five runs of the noise testbench, for the spread of nf_ssb (NOISE_NETLIST=schematic for the schematic)
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) checks that the tools are on PATH, runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending.
 
@@ -82,7 +83,7 @@ signoff's LVS drops a device whose terminals all sit on one net (the VDD dummies
 
 mixer/layout.tcl, run by Magic from `make`, places mixer_bias above mixer_core, joins their guard rings with a Metal1 strap and brings the IF and RF pairs out of the core on straps, the first net of each pair on Metal4 and the second on Metal2, so that each pair keeps the core's mirror symmetry. It reads the pins of both cells from their .mag files and refuses a cell that has no pin it routes. Its LVS reference is mixer/mixer.sch, which holds the symbols of mixer_core and mixer_bias. The pins are RFP, RFN, LOP, LON, IFP, IFN, BIAS, VDD and VSS. The LO is DC-coupled to the switch gates, and BIAS gives the LO driver its common mode. doc/mixer.rst gives the pins, the testbenches and the figures, and doc/mixer_sizing.rst the sizing.
 
-The testbenches (mixer/conversion.sp, twotone.sp, compression.sp and lo_only.sp) are plain ngspice decks that signoff runs on the cell. Each writes its waveforms with `wrdata`, and mixer/analysis/post.py, which needs numpy only, fits the tones and prints the figures. `make sizing` runs mixer/sizing/study.py, which runs the same decks on a sizing model of the mixer with the switch width, B_LO and the LO coupling swept, and writes doc/sizing/. It states its run count and time before it starts, keeps each run's figures in build/sizing so that a second call only writes the tables, and is not part of `make test`.
+The testbenches (mixer/conversion.sp, twotone.sp, compression.sp, lo_only.sp, noise.sp and noise_transfer.sp) are plain ngspice decks that signoff runs on the cell. The two noise testbenches share their control files, mixer/noise_densities.sp and mixer/noise_control.sp, with mixer/ideal_noise.sp, the noise testbench on ideal conductances. Each writes its waveforms with `wrdata`, and mixer/analysis/post.py, which needs numpy only, fits the tones and prints the figures. `make sizing` runs mixer/sizing/study.py, which runs the same decks on a sizing model of the mixer with the switch width, B_LO and the LO coupling swept, and writes doc/sizing/. It states its run count and time before it starts, keeps each run's figures in build/sizing so that a second call only writes the tables, and is not part of `make test`.
 
 ## Layout check
 
