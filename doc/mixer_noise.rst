@@ -30,7 +30,7 @@ The placement leaves out:
 - the noise of the bias network (the rppd chain and the replica), which reaches the gates as common-mode noise on BIAS,
 - the thermal noise of the extracted wiring resistance, because resistors are noiseless in a transient.
 
-The switch density uses the lowest noise resistance of the on state. The figure is therefore a lower bound on the switch noise in the transitions, and the wiring adds about 9 ohm to each switch after extraction (doc/mixer_core.rst), against the 172 ohm of the noise resistance.
+The switch sources use the lowest noise resistance of the on state, so the figure understates the switch noise of the transitions. After extraction the wiring adds about 9 ohm to each switch (doc/mixer_core.rst), against a noise resistance of 172 ohm. At V_DS = 0 the channel's thermal noise is 4kT g_ds0, so the noise resistance should be 1 / g_on. The conductance sweep of one mixer_core switch (mixer/conductance.sp) gives 1 / g_on = 165.6 ohm at the same gate voltage, 0.5719 V at mos_tt, against 172.1 ohm from ``.noise``, and tests/test_noise.py holds the two within 10 %.
 
 Noise figure
 ------------

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from mixer.analysis import ideal_noise, noise, noise_spread, post, spice, tones
+from mixer.analysis import ideal_noise, noise, noise_spread, post, spice, switching, tones
 
 BOLTZMANN = 1.380649e-23
 SOURCE = 4 * BOLTZMANN * 300.15 * 50
@@ -291,3 +291,25 @@ def test_spread_of_runs(figures):
 def test_spread_needs_two_finite_figures(figures):
     with pytest.raises(ValueError):
         noise_spread.spread(figures)
+
+
+# the switch density by hand
+
+def test_switch_noise_resistance_is_one_over_its_conductance(corners, tmp_path):
+    sweep = corners["tt"]
+    gate = sweep.b_lo + switching.A_LO
+    g_on = float(np.interp(gate, sweep.gate_voltage, sweep.conductance))
+    deck = tmp_path / "switch_noise.sp"
+    deck.write_text("\n".join([
+        "one mixer_core switch at v_ds = 0, gate at the lo peak", *spice.model_lines("tt"),
+        f"vgate gate 0 dc {gate:.6f}",
+        "xswitch drain gate 0 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=1",
+        "iswitch 0 drain dc 0 ac 1",
+        ".control", "noise v(drain) iswitch lin 1 1.57542g 1.57542g",
+        "let switch_ohm = onoise_spectrum^2 / (4 * 1.380649e-23 * 300.15)", "print switch_ohm",
+        ".endc", ".end"]) + "\n")
+    ohm = spice.printed(spice.run(deck, tmp_path, models=True), ["switch_ohm"])["switch_ohm"]
+
+    # the channel's thermal noise at v_ds = 0 is 4kT g_ds0, so its noise resistance is 1 / g_on
+    assert 1 / g_on == pytest.approx(165, abs=5)
+    assert ohm * g_on == pytest.approx(1.0, abs=0.1)

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mixer.analysis import spice
+from mixer.analysis import ideal_noise, spice
 
 CONFIG = "signoff/mixer.toml"
 FIGURE = re.compile(r"^nf_ssb_db = (\S+)$", re.MULTILINE)
@@ -31,6 +31,12 @@ def run(netlist, record, index, out_root):
     return float(found[0])
 
 
+def run_ideal(resistance, record, index, out_root):
+    """One run of the ideal quad's noise testbench with a resistor in series with each switch."""
+    out = Path(out_root) / "ideal" / f"{record * 1e6:g}us_r{resistance:g}_{index}"
+    return ideal_noise.run(out.name, resistance, record, out.parent)["nf_ssb_db"]
+
+
 def spread(figures):
     """Largest minus least of a list of figures, and the largest distance of one from their mean."""
     if len(figures) < 2 or not all(math.isfinite(value) for value in figures):
@@ -41,22 +47,38 @@ def spread(figures):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m mixer.analysis.noise_spread")
-    parser.add_argument("--netlist", choices=("schematic", "extracted"), default="extracted")
+    parser.add_argument("--netlist", choices=("schematic", "extracted", "ideal"),
+                        default="extracted")
     parser.add_argument("--records", default="1e-6,2e-6,4e-6")
     parser.add_argument("--runs", type=int, default=5)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", default="build/noise_spread")
     args = parser.parse_args(argv)
     records = [float(text) for text in args.records.split(",")]
-    jobs = [(record, index) for record in records for index in range(1, args.runs + 1)]
-    print(f"noise_spread: {len(jobs)} runs of the noise bench on the {args.netlist} netlist, "
-          f"{args.workers} at a time", flush=True)
+    if args.netlist == "ideal":
+        cases = [(resistance, record) for resistance in ideal_noise.SERIES_RESISTANCES
+                 for record in records]
+    else:
+        cases = [(None, record) for record in records]
+
+    def measure(job):
+        resistance, record, index = job
+        if args.netlist == "ideal":
+            return run_ideal(resistance, record, index, args.out)
+        return run(args.netlist, record, index, args.out)
+
+    jobs = [(resistance, record, index) for resistance, record in cases
+            for index in range(1, args.runs + 1)]
+    print(f"noise_spread: {len(jobs)} runs of the noise testbench on the {args.netlist} "
+          f"netlist, {args.workers} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        figures = list(pool.map(lambda job: run(args.netlist, *job, args.out), jobs))
-    for record in records:
-        values = [figure for (length, _), figure in zip(jobs, figures) if length == record]
+        figures = list(pool.map(measure, jobs))
+    for resistance, record in cases:
+        values = [figure for (r, length, _), figure in zip(jobs, figures)
+                  if (r, length) == (resistance, record)]
         width, distance = spread(values)
-        print(f"{record * 1e6:g} us: " + " ".join(f"{value:.3f}" for value in values)
+        label = f"{record * 1e6:g} us" + (f", R = {resistance:g} ohm" if resistance else "")
+        print(f"{label}: " + " ".join(f"{value:.3f}" for value in values)
               + f"  mean {sum(values) / len(values):.3f}, largest less least {width:.3f}, "
               f"farthest from the mean {distance:.3f} dB")
     return 0
