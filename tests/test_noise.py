@@ -179,27 +179,14 @@ def test_garbled_record_fails(tmp_path):
     ("nt 4e-11\nswitch_density 2.5e-18\nsource_density eight\n", "not a number"),
     ("nt 4e-11\nswitch_density 2.5e-18\nsource_density -8.3e-19\n", "positive"),
     ("nt 4e-11\nnt 4e-11\nswitch_density 2.5e-18\nsource_density 8.3e-19\n", "twice"),
+    (f"nt {STEP:g}\nswitch_density {3 * SOURCE:.6g}\nsource_density {SOURCE / 2:.6g}\n",
+     "sourcep carries"),
+    (f"nt 2e-11\nswitch_density {3 * SOURCE:.6g}\nsource_density {SOURCE:.6g}\n", "trnoise step"),
 ])
-def test_garbled_densities_fail(tmp_path, text, match):
+def test_bad_densities_fail(tmp_path, text, match):
     synthetic_run(tmp_path, 5e-18, record=0.5e-6)
     (tmp_path / "noise_densities.txt").write_text(text)
     with pytest.raises(tones.ToneError, match=match):
-        post.noise(tmp_path)
-
-
-def test_source_of_twice_its_density_fails(tmp_path):
-    synthetic_run(tmp_path, 5e-18, record=0.5e-6)
-    (tmp_path / "noise_densities.txt").write_text(
-        f"nt {STEP:g}\nswitch_density {3 * SOURCE:.6g}\nsource_density {SOURCE / 2:.6g}\n")
-    with pytest.raises(tones.ToneError, match="sourcep carries"):
-        post.noise(tmp_path)
-
-
-def test_record_off_the_trnoise_grid_fails(tmp_path):
-    synthetic_run(tmp_path, 5e-18, record=0.5e-6)
-    (tmp_path / "noise_densities.txt").write_text(
-        f"nt 2e-11\nswitch_density {3 * SOURCE:.6g}\nsource_density {SOURCE:.6g}\n")
-    with pytest.raises(tones.ToneError, match="trnoise step"):
         post.noise(tmp_path)
 
 
