@@ -300,3 +300,14 @@ def test_switch_noise_resistance_is_one_over_its_conductance(corners, tmp_path):
     # the channel's thermal noise at v_ds = 0 is 4kT g_ds0, so its noise resistance is 1 / g_on
     assert 1 / g_on == pytest.approx(165, abs=5)
     assert ohm * g_on == pytest.approx(1.0, abs=0.1)
+
+
+def test_noise_benches_size_their_switch_as_drawn():
+    netlist = (spice.ROOT / "build" / "spice" / "mixer_core.spice").read_text()
+    drawn = re.search(r"^XM1 \S+ \S+ \S+ \S+ sg13_lv_nmos (w=\S+ l=\S+ ng=\S+)", netlist,
+                      re.MULTILINE)
+    assert drawn, "no XM1 line in build/spice/mixer_core.spice"
+    for deck in ("noise.sp", "noise_transfer.sp"):
+        bench = re.search(r"^xswitch drain gate 0 0 sg13_lv_nmos (w=\S+ l=\S+ ng=\S+)",
+                          (spice.ROOT / "mixer" / deck).read_text(), re.MULTILINE)
+        assert bench and bench.group(1) == drawn.group(1), deck
