@@ -61,7 +61,43 @@ The transfer testbench (mixer/noise_transfer.sp) measures H_k directly. It place
 Results
 -------
 
-RESULTS
+The figures are at mos_tt. The noise testbench's figure is the mean of five runs of 4 us at commit f0e4bdb (``make noise-spread``, with ``NOISE_NETLIST=schematic`` for the schematic), and the transfer testbench's figures come from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt``, with ``--schematic`` for the schematic, at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - nf_ssb, noise testbench, mean of five runs
+     - NF_SCH dB
+     - NF_EXT dB
+   * - nf_transfer, transfer testbench
+     - 9.498 dB
+     - 9.497 dB
+   * - nf_trnoise, what the noise testbench should read
+     - 9.513 dB
+     - 9.514 dB
+   * - image band, against the RF band
+     - -0.061 dB
+     - -0.038 dB
+   * - sidebands of the third LO harmonic, both together
+     - -17.11 dB
+     - -18.47 dB
+   * - sidebands of the fifth LO harmonic, both together
+     - -36.54 dB
+     - -38.57 dB
+   * - gain from the source EMF (noise testbench)
+     - -3.188 dB
+     - -3.224 dB
+   * - gain from the probe at RFP (transfer testbench)
+     - -3.169 dB
+     - -3.204 dB
+   * - switch noise resistance, 4kT / g_on over 4kT
+     - 172.07 ohm
+     - 172.02 ohm
+
+The switches add 172 ohm of noise resistance to each 50 ohm half, which by itself makes F = (1 + 172 / 50) times the band sum. The band sum is 2.00, the RF and image bands at nearly equal weight and the third harmonic adding 2 %, so F = 4.44 x 2.00 = 8.89 (9.49 dB). Extraction moves the figure by less than 0.01 dB, because the wiring resistance adds no noise in a transient and changes the weights of the bands by less than 0.1 dB. The conversion gain from the source EMF agrees with the conversion testbench (-3.222 dB extracted, doc/mixer.rst) within 0.002 dB. The probe at RFP reads 0.02 dB above the EMF's gain, because its tone is on one pin only and a small part of it reaches the IF as common mode. The fifth harmonic adds 0.02 % and lies below the resolution of the figure.
 
 Spread
 ------
@@ -71,4 +107,8 @@ SPREAD
 Second method
 -------------
 
-IDEAL
+The noise testbench was run on the four ideal conductances of the Section III analysis (mixer/ideal_noise.sp): a square LO drive, a conductance of 0.1 S at the LO peak, 1 fF on each IF pin, and a resistor in series with each switch. The noise sources and the post script are those of the mixer, and the switch sources take the density of the series resistor by ``.noise``. The trnoise step is 20 ps and the record 16 us. With a load this small the IF follows every sample of the sources, so the record holds all their bands at the full density and the reference correction of the post script reads 0.03 dB high. The expected figures are pi^2 / 4 (3.92 dB) with 1 mohm in series, and 2 pi^2 / 4 (6.93 dB) with 50 ohm.
+
+IDEAL_TABLE
+
+tests/test_noise.py runs both cases in ``make test`` and holds each within 0.3 dB of its expected figure. A factor of 2 in the density of the source halves moves the figure by 3 dB, a factor of 2 in the series resistor's by +1.76 or -1.25 dB at 50 ohm, and a reference that counted both sidebands would read 0.91 dB with no resistor, so each is caught.

@@ -269,9 +269,9 @@ def test_transfer_bench_uses_the_noise_bench_step():
 
 @pytest.mark.parametrize("figures", [[9.4, 9.7, 9.6], [9.7, 9.4, 9.6]])
 def test_spread_of_runs(figures):
-    width, distance = noise_spread.spread(figures)
+    width, deviation = noise_spread.spread(figures)
     assert width == pytest.approx(0.3)
-    assert distance == pytest.approx(9.5667 - 9.4, abs=1e-4)
+    assert deviation == pytest.approx(0.15275, abs=1e-5)
 
 
 @pytest.mark.parametrize("figures", [[9.4], [9.4, math.nan]])

@@ -38,11 +38,12 @@ def run_ideal(resistance, record, index, out_root):
 
 
 def spread(figures):
-    """Largest minus least of a list of figures, and the largest distance of one from their mean."""
+    """Largest less least of a list of figures, and their sample standard deviation."""
     if len(figures) < 2 or not all(math.isfinite(value) for value in figures):
         raise ValueError(f"a spread needs at least two finite figures, not {figures}")
     mean = sum(figures) / len(figures)
-    return max(figures) - min(figures), max(abs(value - mean) for value in figures)
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in figures) / (len(figures) - 1))
+    return max(figures) - min(figures), deviation
 
 
 def main(argv):
@@ -76,11 +77,11 @@ def main(argv):
     for resistance, record in cases:
         values = [figure for (r, length, _), figure in zip(jobs, figures)
                   if (r, length) == (resistance, record)]
-        width, distance = spread(values)
+        width, deviation = spread(values)
         label = f"{record * 1e6:g} us" + (f", R = {resistance:g} ohm" if resistance else "")
         print(f"{label}: " + " ".join(f"{value:.3f}" for value in values)
               + f"  mean {sum(values) / len(values):.3f}, largest less least {width:.3f}, "
-              f"farthest from the mean {distance:.3f} dB")
+              f"standard deviation {deviation:.3f} dB")
     return 0
 
 
