@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from mixer.analysis import ideal_noise, noise, noise_spread, post, spice, switching, tones
+from mixer.analysis import (ideal_noise, noise, noise_bench, noise_spread, post, spice, switching,
+                            tones)
 
 BOLTZMANN = 1.380649e-23
 SOURCE = 4 * BOLTZMANN * 300.15 * 50
@@ -125,7 +126,7 @@ def test_noise_figure_refuses_a_bad_input(name, value):
 def test_post_reads_known_densities(tmp_path, switch):
     expected_db = 9.4
     synthetic_run(tmp_path, reference() * 10 ** (expected_db / 10), switch=switch)
-    figures = post.noise(tmp_path)
+    figures = noise_bench.measure([tmp_path])
     assert figures["gain_emf_db"] == pytest.approx(20 * math.log10(GAIN), abs=1e-3)
     assert figures["switch_ohm"] == pytest.approx(50 * switch / SOURCE, rel=1e-5)
     assert figures["nf_ssb_db"] == pytest.approx(expected_db, abs=0.4)
@@ -133,8 +134,9 @@ def test_post_reads_known_densities(tmp_path, switch):
 
 def test_common_drift_of_the_generator_cancels(tmp_path):
     density = reference() * 10 ** 0.94
-    plain = post.noise(synthetic_run(tmp_path / "plain", density, seed=3))
-    drifted = post.noise(synthetic_run(tmp_path / "drifted", density, seed=3, scale=1.06))
+    plain = noise_bench.measure([synthetic_run(tmp_path / "plain", density, seed=3)])
+    drifted = noise_bench.measure([synthetic_run(tmp_path / "drifted", density, seed=3,
+                                                 scale=1.06)])
     assert drifted["source_scale"] == pytest.approx(1.06 * plain["source_scale"], rel=1e-9)
     assert drifted["nf_ssb_db"] == pytest.approx(plain["nf_ssb_db"], abs=1e-9)
 
@@ -151,9 +153,9 @@ def test_source_far_from_its_setting_fails(tmp_path, scale, refused):
         f"source_density {realised / scale:.6g}\n")
     if refused:
         with pytest.raises(tones.ToneError, match="sourcep carries"):
-            post.noise(folder)
+            noise_bench.measure([folder])
     else:
-        assert math.isfinite(post.noise(folder)["nf_ssb_db"])
+        assert math.isfinite(noise_bench.measure([folder])["nf_ssb_db"])
 
 
 @pytest.mark.parametrize("stale", ["noise.dat", "noise_gain.dat", "noise_densities.txt"])
@@ -161,7 +163,7 @@ def test_missing_record_fails(tmp_path, stale):
     synthetic_run(tmp_path, 5e-18, record=0.5e-6)
     (tmp_path / stale).unlink()
     with pytest.raises(tones.ToneError, match="cannot read"):
-        post.noise(tmp_path)
+        noise_bench.measure([tmp_path])
 
 
 def test_garbled_record_fails(tmp_path):
@@ -170,7 +172,7 @@ def test_garbled_record_fails(tmp_path):
     lines[100] = lines[100].replace("e", "x", 1)
     (tmp_path / "noise.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(tones.ToneError, match="not a number"):
-        post.noise(tmp_path)
+        noise_bench.measure([tmp_path])
 
 
 @pytest.mark.parametrize("text, match", [
@@ -187,11 +189,11 @@ def test_bad_densities_fail(tmp_path, text, match):
     synthetic_run(tmp_path, 5e-18, record=0.5e-6)
     (tmp_path / "noise_densities.txt").write_text(text)
     with pytest.raises(tones.ToneError, match=match):
-        post.noise(tmp_path)
+        noise_bench.measure([tmp_path])
 
 
-def test_post_script_exits_non_zero_on_a_missing_record(tmp_path, capsys):
-    assert post.main(["post", "noise", str(tmp_path)]) == 1
+def test_transfer_post_exits_non_zero_on_a_missing_record(tmp_path, capsys):
+    assert post.main(["post", "noise_transfer", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
@@ -311,3 +313,45 @@ def test_noise_benches_size_their_switch_as_drawn():
         bench = re.search(r"^xswitch drain gate 0 0 sg13_lv_nmos (w=\S+ l=\S+ ng=\S+)",
                           (spice.ROOT / "mixer" / deck).read_text(), re.MULTILINE)
         assert bench and bench.group(1) == drawn.group(1), deck
+
+
+# the command that runs the noise bench
+
+def test_bench_deck_takes_signoff_files_and_its_record_last(tmp_path):
+    text = noise_bench.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice", 2e-6)
+    lines = text.splitlines()
+    assert lines[0] == (spice.ROOT / "mixer" / "noise.sp").read_text().splitlines()[0]
+    assert lines[1:3] == [f".include {tmp_path / 'header.spice'}",
+                          f".include {tmp_path / 'cells.spice'}"]
+    assert f".include {spice.ROOT / 'mixer' / 'noise_control.sp'}" in lines
+    assert lines[-2:] == [".param tnoise=2e-06", ".end"]
+
+
+def test_bench_joins_its_runs(tmp_path):
+    density = reference() * 10 ** 0.94
+    first = synthetic_run(tmp_path / "noise_1", density, seed=5, record=2e-6)
+    second = synthetic_run(tmp_path / "noise_2", 2 * density, seed=6, record=2e-6)
+    figures = noise_bench.measure([first, second])
+    assert figures["record_ns"] == pytest.approx(2 * 1998, abs=1)
+    assert figures["nf_ssb_db"] == pytest.approx(9.4 + 10 * math.log10(1.5), abs=0.3)
+
+
+def test_bench_refuses_runs_that_drew_the_same_noise(tmp_path):
+    first = synthetic_run(tmp_path / "noise_1", 5e-18, seed=5, record=1e-6)
+    second = synthetic_run(tmp_path / "noise_2", 5e-18, seed=5, record=1e-6)
+    with pytest.raises(tones.ToneError, match="same noise"):
+        noise_bench.measure([first, second])
+
+
+def test_bench_outside_signoff_fails(capsys):
+    assert noise_bench.main({}) == 2
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_bench_with_a_missing_netlist_fails(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TNOISE": "1e-9"}
+    assert noise_bench.main(environment) == 1
+    assert "ngspice failed" in capsys.readouterr().err

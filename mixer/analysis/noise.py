@@ -1,3 +1,4 @@
+import itertools
 import math
 from pathlib import Path
 
@@ -20,6 +21,8 @@ SETTLING = 2e-9
 # realised density of the source halves, and a source is refused only when it is
 # far from its setting
 DENSITY_TOLERANCE = 0.25
+
+SAME_NOISE = 0.1
 
 DENSITY_NAMES = ("nt", "switch_density", "source_density")
 
@@ -109,8 +112,8 @@ def source_density(values, step):
     return float(2 * step * np.mean(values ** 2))
 
 
-def measure(folder, gain):
-    """Noise figures of a run folder of a noise bench, given the gain from the source EMF to the IF."""
+def record(folder):
+    """The IF density over the band and the density that the source halves realised, of one run."""
     folder = Path(folder)
     densities = read_densities(folder / "noise_densities.txt")
     waveform = tones.read_waveform(folder / "noise.dat")
@@ -132,14 +135,41 @@ def measure(folder, gain):
         if abs(realised[column] / nominal - 1) > DENSITY_TOLERANCE:
             raise tones.ToneError(f"{column} carries {realised[column]:.4g} V2/Hz where "
                                   f"{nominal:.4g} was set")
-    source = (realised["sourcep"] + realised["sourcen"]) / 2
 
-    output = band_density(waveform["vif"][keep], step, F_IF, BAND_HALF_WIDTH)
-    factor = noise_figure(output, gain, source, step)
+    return {"output": band_density(waveform["vif"][keep], step, F_IF, BAND_HALF_WIDTH),
+            "source": (realised["sourcep"] + realised["sourcen"]) / 2, "densities": densities,
+            "length": float(time[-1] - time[keep][0]), "sourcep": waveform["sourcep"][keep]}
+
+
+def figures(records, gain):
+    """Noise figures of one or more runs of a noise bench with equal records, given the gain
+    from the source EMF to the IF."""
+    if not records:
+        raise tones.ToneError("no noise record to measure")
+    densities = records[0]["densities"]
+    if any(other["densities"] != densities for other in records[1:]):
+        raise tones.ToneError("the runs were given different densities")
+
+    # runs that drew the same noise would add no statistics
+    for first, second in itertools.combinations(range(len(records)), 2):
+        size = min(records[first]["sourcep"].size, records[second]["sourcep"].size)
+        correlation = np.corrcoef(records[first]["sourcep"][:size],
+                                  records[second]["sourcep"][:size])[0, 1]
+        if not abs(correlation) < SAME_NOISE:
+            raise tones.ToneError(f"runs {first + 1} and {second + 1} drew the same noise "
+                                  f"(correlation {correlation:.3f})")
+    output = float(np.mean([one["output"] for one in records]))
+    source = float(np.mean([one["source"] for one in records]))
+    factor = noise_figure(output, gain, source, densities["nt"])
     return {"nf_ssb_db": 10 * math.log10(factor), "if_noise_nv": math.sqrt(output) * 1e9,
             "switch_ohm": 50 * densities["switch_density"] / densities["source_density"],
-            "record_ns": float(time[-1] - time[keep][0]) * 1e9,
+            "record_ns": sum(one["length"] for one in records) * 1e9,
             "source_scale": source / densities["source_density"]}
+
+
+def measure(folder, gain):
+    """Noise figures of one run folder of a noise bench."""
+    return figures([record(folder)], gain)
 
 
 def shaping(frequency, step):

@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^nf_ssb_db = (\S+)$", re.MULTILINE)
 
 
 def run(netlist, record, index, out_root):
-    """One noise run through signoff sim; its nf_ssb_db from the post script's log."""
+    """One run of the noise testbench through signoff sim; its nf_ssb_db from the command's log."""
     out = Path(out_root) / netlist / f"{record * 1e6:g}us_{index}"
     command = ["signoff", "sim", CONFIG, "noise", "--corner", "mos_tt", "--at",
                f"tnoise={record:g}", "--out", str(out), "-j", "1"]
@@ -22,7 +22,7 @@ def run(netlist, record, index, out_root):
         command.append("--schematic")
     result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
-    logs = list(out.glob("spec/noise/*/post.log"))
+    logs = list(out.glob("spec/noise/*/command.log"))
     if result.returncode != 0 or len(logs) != 1:
         raise spice.SpiceError(f"signoff sim failed for {out}: {result.stdout[-400:]}")
     found = FIGURE.findall(logs[0].read_text())

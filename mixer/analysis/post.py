@@ -149,14 +149,8 @@ def lo_only(folder):
     return {"if_offset_mv": offset * 1e3, "lo_leakage_dbm": tones.dbm_in_100_ohm(leakage)}
 
 
-def noise(folder):
-    emf, _, intermediate = one_tone(read(folder, "noise_gain.dat"))
-    return {**noise_record.measure(folder, intermediate / emf),
-            "gain_emf_db": tones.gain_db(intermediate, emf)}
-
-
 BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression,
-           "lo_only": lo_only, "noise": noise, "noise_transfer": noise_record.transfer}
+           "lo_only": lo_only, "noise_transfer": noise_record.transfer}
 
 
 def main(argv):
