@@ -82,7 +82,7 @@ analysis: netlists $(VENV)/installed
 
 # repeated runs of the noise testbench for the spread of nf_ssb in doc/mixer_noise.rst
 NOISE_NETLIST ?= extracted
-NOISE_RECORDS ?= 4e-6
+NOISE_RECORDS ?= 6e-6
 NOISE_RUNS ?= 5
 noise-spread: all $(VENV)/installed
 	$(PYTHON) -m mixer.analysis.noise_spread --netlist $(NOISE_NETLIST) --records $(NOISE_RECORDS) --runs $(NOISE_RUNS)

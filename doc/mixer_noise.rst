@@ -102,13 +102,62 @@ The switches add 172 ohm of noise resistance to each 50 ohm half, which by itsel
 Spread
 ------
 
-SPREAD
+trnoise does not repeat from run to run, so nf_ssb differs between runs of the same testbench. The spread is taken as the standard deviation sigma of nf_ssb over repeated runs, and the record is chosen so that 2 sigma, the half width that holds 95 % of the runs, is at most 0.3 dB.
+
+The record-length study ran the testbench in its first form, one ngspice run of the whole record, on the schematic at mos_tt, five runs at each length with ``make noise-spread NOISE_NETLIST=schematic NOISE_RECORDS=1e-6,2e-6,4e-6``, once at f0e4bdb and once with the same deck just before that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Runs at f0e4bdb (dB)
+     - Runs before f0e4bdb (dB)
+     - Sigma of all ten
+     - Largest less least, each set
+   * - 1 us
+     - 9.605, 9.523, 9.493, 9.653, 9.328
+     - 9.980, 9.056, 9.243, 9.674, 9.353
+     - 0.26 dB
+     - 0.33, 0.92 dB
+   * - 2 us
+     - 9.581, 9.680, 9.879, 9.478, 9.549
+     - 9.694, 9.699, 9.470, 9.413, 9.631
+     - 0.13 dB
+     - 0.40, 0.29 dB
+   * - 4 us
+     - 9.588, 9.353, 9.324, 9.223, 9.638
+     - 9.406, 9.465, 9.490, 9.623, 9.592
+     - 0.14 dB
+     - 0.42, 0.22 dB
+
+One microsecond misses the target. Two and four microseconds give about the same sigma in these runs, 0.13 and 0.14 dB, where a record twice as long should give 0.7 times the sigma, so the testbench takes 4 us, the longer of the two. ngspice's Gaussian generator is not an ideal source of independent samples, and 10 runs estimate sigma only to about 25 %, so the shorter record was not chosen on this evidence. The largest less least of five runs reaches 0.42 dB, so the narrower reading of the target, all five runs within 0.3 dB of each other, is not met at 4 us.
+
+The testbench now runs the 4 us record as two records of 2 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the post script refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt (``make noise-spread`` and ``make noise-spread NOISE_NETLIST=schematic`` at 9b189d5):
+
+FINAL_SPREAD
 
 Second method
 -------------
 
-The noise testbench was run on the four ideal conductances of the Section III analysis (mixer/ideal_noise.sp): a square LO drive, a conductance of 0.1 S at the LO peak, 1 fF on each IF pin, and a resistor in series with each switch. The noise sources and the post script are those of the mixer, and the switch sources take the density of the series resistor by ``.noise``. The trnoise step is 20 ps and the record 16 us. With a load this small the IF follows every sample of the sources, so the record holds all their bands at the full density and the reference correction of the post script reads 0.03 dB high. The expected figures are pi^2 / 4 (3.92 dB) with 1 mohm in series, and 2 pi^2 / 4 (6.93 dB) with 50 ohm.
+The noise testbench was run on the four ideal conductances of the Section III analysis (mixer/ideal_noise.sp): a square LO drive, a conductance of 0.1 S at the LO peak, 1 fF on each IF pin, and a resistor in series with each switch. The noise sources and the post script are those of the mixer, and the switch sources take the density of the series resistor by ``.noise``. The trnoise step is 20 ps and the record 16 us. With a load this small the IF follows every sample of the sources and holds every band at the full density, so the reference correction of the post script can read up to 0.03 dB high. The expected figures are pi^2 / 4 (3.92 dB) with 1 mohm in series, and 2 pi^2 / 4 (6.93 dB) with 50 ohm.
 
-IDEAL_TABLE
+.. list-table:: Five runs of 16 us each (``python3 -m mixer.analysis.noise_spread --netlist ideal --records 16e-6`` at 8abe90d)
+   :header-rows: 1
+
+   * - Series resistor
+     - Expected
+     - Runs (dB)
+     - Mean
+     - Sigma
+   * - 1 mohm
+     - 3.92 dB
+     - 3.926, 3.898, 3.972, 3.954, 3.904
+     - 3.931 dB
+     - 0.032 dB
+   * - 50 ohm
+     - 6.93 dB
+     - 6.936, 6.887, 6.945, 6.907, 7.003
+     - 6.936 dB
+     - 0.044 dB
 
 tests/test_noise.py runs both cases in ``make test`` and holds each within 0.3 dB of its expected figure. A factor of 2 in the density of the source halves moves the figure by 3 dB, a factor of 2 in the series resistor's by +1.76 or -1.25 dB at 50 ohm, and a reference that counted both sidebands would read 0.91 dB with no resistor, so each is caught.

@@ -5,7 +5,7 @@ single-sideband noise figure of the mixer
 * mixer/analysis/noise_bench.py runs two copies side by side and sets tnoise.
 .param flo=1.40042g frf=1.57542g alo=0.15 cload=300f level=-30
 .param emf={sqrt(8 * 100 * 1e-3 * pwr(10, level / 10))}
-.param nt=40p tgain=24n gstep=10p tnoise=2u
+.param nt=40p tgain=24n gstep=10p tnoise=3u
 .param source_density=0 switch_density=0
 .param source_rms={sqrt(source_density / (2 * nt))}
 .param switch_rms={sqrt(switch_density / (2 * nt))}

@@ -8,7 +8,7 @@ from pathlib import Path
 from mixer.analysis import noise, post, spice, tones
 
 DECK = spice.ROOT / "mixer" / "noise.sp"
-RECORD = 4e-6
+RECORD = 6e-6
 
 # the record is split between runs side by side, one ngspice thread each, so that
 # the bench ends in half the time on two cores
