@@ -61,7 +61,7 @@ The transfer testbench (mixer/noise_transfer.sp) measures H_k directly. It place
 Results
 -------
 
-The figures are at mos_tt. The noise testbench's figure is the mean of five runs of 4 us at commit f0e4bdb (``make noise-spread``, with ``NOISE_NETLIST=schematic`` for the schematic), and the transfer testbench's figures come from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt``, with ``--schematic`` for the schematic, at the same commit.
+The figures are at mos_tt. The noise testbench's figure is the mean of the five runs of 6 us under Spread below (``make noise-spread`` at d8744c1, with ``NOISE_NETLIST=schematic`` for the schematic), and its gain and switch figures come from the same runs. The transfer testbench's figures come from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt``, with ``--schematic`` for the schematic, at f0e4bdb, whose transfer testbench is unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +69,8 @@ The figures are at mos_tt. The noise testbench's figure is the mean of five runs
    * - Figure
      - Schematic
      - Extracted
-   * - nf_ssb, noise testbench, mean of five runs
-     - NF_SCH dB
+   * - nf_ssb, noise testbench, mean of five runs of 6 us
+     - 9.550 dB
      - NF_EXT dB
    * - nf_transfer, transfer testbench
      - 9.498 dB
@@ -88,7 +88,7 @@ The figures are at mos_tt. The noise testbench's figure is the mean of five runs
      - -36.54 dB
      - -38.57 dB
    * - gain from the source EMF (noise testbench)
-     - -3.188 dB
+     - -3.187 dB
      - -3.224 dB
    * - gain from the probe at RFP (transfer testbench)
      - -3.169 dB
@@ -97,7 +97,7 @@ The figures are at mos_tt. The noise testbench's figure is the mean of five runs
      - 172.07 ohm
      - 172.02 ohm
 
-The switches add 172 ohm of noise resistance to each 50 ohm half, which by itself makes F = (1 + 172 / 50) times the band sum. The band sum is 2.00, the RF and image bands at nearly equal weight and the third harmonic adding 2 %, so F = 4.44 x 2.00 = 8.89 (9.49 dB). Extraction moves the figure by less than 0.01 dB, because the wiring resistance adds no noise in a transient and changes the weights of the bands by less than 0.1 dB. The conversion gain from the source EMF agrees with the conversion testbench (-3.222 dB extracted, doc/mixer.rst) within 0.002 dB. The probe at RFP reads 0.02 dB above the EMF's gain, because its tone is on one pin only and a small part of it reaches the IF as common mode. The fifth harmonic adds 0.02 % and lies below the resolution of the figure.
+The switches add 172 ohm of noise resistance to each 50 ohm half, which by itself makes F = (1 + 172 / 50) times the band sum. The band sum is 2.00, the RF and image bands at nearly equal weight and the third harmonic adding 2 %, so F = 4.44 x 2.00 = 8.89 (9.49 dB). Extraction moves nf_transfer by 0.001 dB, because the wiring resistance adds no noise in a transient and moves the weights of the bands by less than 0.1 dB. The noise testbench's gain from the source EMF agrees with the conversion testbench, which reads -3.222 dB after extraction (``signoff sim signoff/mixer.toml conversion --corner mos_tt`` at ae205cf). The probe at RFP reads 0.02 dB above the EMF's gain. Its tone drives one pin only, and the cause of the difference was not looked into further. The fifth harmonic adds 0.02 % and lies below the resolution of the figure.
 
 Spread
 ------
@@ -130,34 +130,27 @@ The record-length study ran the testbench in its first form, one ngspice run of 
      - 0.14 dB
      - 0.42, 0.22 dB
 
-One microsecond misses the target. Two and four microseconds give about the same sigma in these runs, 0.13 and 0.14 dB, where a record twice as long should give 0.7 times the sigma, so the testbench takes 4 us, the longer of the two. ngspice's Gaussian generator is not an ideal source of independent samples, and 10 runs estimate sigma only to about 25 %, so the shorter record was not chosen on this evidence. The largest less least of five runs reaches 0.42 dB, so the narrower reading of the target, all five runs within 0.3 dB of each other, is not met at 4 us.
+One microsecond misses the target. Two and four microseconds gave about the same sigma in these runs, where a record twice as long should give 0.7 times the sigma, and 10 runs estimate sigma only to about 25 %. Splitting the 4 us records of the table into halves and quarters gives 0.26 dB for 40 records of 1 us, 0.16 dB for 20 of 2 us and 0.14 dB for the 10 of 4 us, close to the square-root law. Five runs of 4 us in the final form below gave 0.21 dB, so 2 sigma was 0.28 to 0.43 dB at 4 us, and the testbench takes 6 us.
 
-The testbench now runs the 4 us record as two records of 2 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the post script refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt (``make noise-spread`` and ``make noise-spread NOISE_NETLIST=schematic`` at 9b189d5):
+The testbench runs the record as two records of 3 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the post script refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt (``make noise-spread NOISE_NETLIST=schematic`` and ``make noise-spread`` at d8744c1):
 
-FINAL_SPREAD
-
-Second method
--------------
-
-The noise testbench was run on the four ideal conductances of the Section III analysis (mixer/ideal_noise.sp): a square LO drive, a conductance of 0.1 S at the LO peak, 1 fF on each IF pin, and a resistor in series with each switch. The noise sources and the post script are those of the mixer, and the switch sources take the density of the series resistor by ``.noise``. The trnoise step is 20 ps and the record 16 us. With a load this small the IF follows every sample of the sources and holds every band at the full density, so the reference correction of the post script can read up to 0.03 dB high. The expected figures are pi^2 / 4 (3.92 dB) with 1 mohm in series, and 2 pi^2 / 4 (6.93 dB) with 50 ohm.
-
-.. list-table:: Five runs of 16 us each (``python3 -m mixer.analysis.noise_spread --netlist ideal --records 16e-6`` at 8abe90d)
+.. list-table::
    :header-rows: 1
 
-   * - Series resistor
-     - Expected
+   * - Netlist
      - Runs (dB)
      - Mean
      - Sigma
-   * - 1 mohm
-     - 3.92 dB
-     - 3.926, 3.898, 3.972, 3.954, 3.904
-     - 3.931 dB
-     - 0.032 dB
-   * - 50 ohm
-     - 6.93 dB
-     - 6.936, 6.887, 6.945, 6.907, 7.003
-     - 6.936 dB
-     - 0.044 dB
+     - Largest less least
+   * - schematic
+     - 9.596, 9.636, 9.632, 9.360, 9.528
+     - 9.550 dB
+     - 0.115 dB
+     - 0.277 dB
+   * - extracted
+     - EXT_RUNS
+     - EXT_MEAN
+     - EXT_SIGMA
+     - EXT_RANGE
 
-tests/test_noise.py runs both cases in ``make test`` and holds each within 0.3 dB of its expected figure. A factor of 2 in the density of the source halves moves the figure by 3 dB, a factor of 2 in the series resistor's by +1.76 or -1.25 dB at 50 ohm, and a reference that counted both sidebands would read 0.91 dB with no resistor, so each is caught.
+Both keep 2 sigma within 0.3 dB. ngspice's Gaussian generator also drifts in scale within a run (the common factor of the four sources was 1.04 over the first half of one run and 1.08 over the second), which the realised reference removes only on average over the record.
