@@ -67,8 +67,13 @@ def configuration(path=CONFIG):
     if not binding:
         raise YieldError(f"{path} has no binding row on a bench")
     used = list(dict.fromkeys(row["bench"] for row in binding))
-    return {"benches": {name: benches[name] for name in used}, "corners": corners,
-            "rows": binding}
+
+    # signoff runs a bench without mismatch only when one of its rows, stretch rows
+    # included, has no samples
+    nominal = {name: any("samples" not in row for row in rows
+                         if row.get("figure", "").partition(".")[0] == name) for name in used}
+    return {"benches": {name: benches[name] for name in used}, "nominal": nominal,
+            "corners": corners, "rows": binding}
 
 
 def signoff_command(bench, corner, samples, out, cores, netlist, config=CONFIG):
@@ -98,8 +103,9 @@ def probe(netlist, folder=RUNS / "probe"):
             raise YieldError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout}"
                              f"{result.stderr}")
         decks = list((out / "spec" / bench).glob("*/run.sp"))
-        if len(decks) != PROBE_SAMPLES + 1:
-            raise YieldError(f"{out}: {len(decks)} runs, not {PROBE_SAMPLES + 1}")
+        expected = PROBE_SAMPLES + config["nominal"][bench]
+        if len(decks) != expected:
+            raise YieldError(f"{out}: {len(decks)} runs, not {expected}")
         setup = min(deck.stat().st_mtime for deck in decks) - start
         figures[bench] = (round(setup, 1), round((stop - start - setup) / len(decks), 1))
         print(f"{netlist} {bench}: {setup:.1f} s set-up, "
