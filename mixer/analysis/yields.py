@@ -19,6 +19,10 @@ NETLISTS = ("extracted", "schematic")
 PROBE_CORNER = "mos_tt"
 PROBE_SAMPLES = 2
 
+# signoff sim exits 1 when a row is missed or a run gave no figure; the run
+# folders decide which
+SIM_EXITS = (0, 1)
+
 
 class YieldError(RuntimeError):
     pass
@@ -99,7 +103,7 @@ def probe(netlist, folder=RUNS / "probe"):
         result = subprocess.run(command, cwd=ROOT, env=environment(), capture_output=True,
                                 text=True)
         stop = time.time()
-        if result.returncode != 0:
+        if result.returncode not in SIM_EXITS:
             raise YieldError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout}"
                              f"{result.stderr}")
         decks = list((out / "spec" / bench).glob("*/run.sp"))
