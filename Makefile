@@ -15,7 +15,7 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis yield signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -75,6 +75,14 @@ prelayout: all
 # run count and time first, and a second run reads back the runs kept in build/sizing
 sizing: netlists $(VENV)/installed
 	$(PYTHON) -m mixer.sizing.study report
+
+# mismatch yield of the binding rows at 200 samples a corner, into doc/mixer_yield.rst;
+# hours long, so it stays out of make test. nproc follows OMP_NUM_THREADS, so an empty
+# CORES leaves the count to the runner, which takes every core of its affinity
+NETLIST ?= extracted
+CORES ?=
+yield: all $(VENV)/installed
+	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.yields run --netlist $(NETLIST) $(if $(CORES),--cores $(CORES))
 
 # tables and plots of doc/mixer_analysis.rst
 analysis: netlists $(VENV)/installed

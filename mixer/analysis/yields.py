@@ -1,7 +1,9 @@
+import argparse
 import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -13,15 +15,37 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "mixer.toml"
 RUNS = ROOT / "build" / "yield"
-PAGE = ROOT / "doc" / "mixer_yield.rst"
+PAGES = {"extracted": ROOT / "doc" / "mixer_yield.rst",
+         "schematic": ROOT / "doc" / "mixer_yield_schematic.rst"}
+NETLISTS = tuple(PAGES)
 SAMPLES = 200
-NETLISTS = ("extracted", "schematic")
+RESULTS = "figures.json"
 PROBE_CORNER = "mos_tt"
 PROBE_SAMPLES = 2
 
 # signoff sim exits 1 when a row is missed or a run gave no figure; the run
 # folders decide which
 SIM_EXITS = (0, 1)
+
+# seconds of set-up and of one run of each bench on one core, from probe() at d81c5b5
+# (two samples and the nominal run at mos_tt, now "python -m mixer.analysis.yields probe
+# --netlist NETLIST"). A second probe of the extracted twotone read 46.6 s a run, so these
+# hold to about 20 % on a shared machine
+TIMES = {
+    "extracted": {"conversion": (2.2, 6.7), "twotone": (2.6, 38.1),
+                  "compression": (3.1, 36.7), "lo_only": (2.4, 2.7)},
+    "schematic": {"conversion": (0.7, 1.5), "twotone": (0.6, 5.8),
+                  "compression": (0.6, 4.9), "lo_only": (0.8, 0.7)},
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+NUMBER_TEXT = re.compile(rf"^\s*{NUMBER}\s*$")
+REFUSAL = re.compile(r"^post: (.+)$")
+SIMULATOR_ERROR = re.compile(r"^\s*error\b.*", re.IGNORECASE)
+RANGE = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
+VALUE = re.compile(rf"(\w+)=({NUMBER})(?=,|$)")
+FAILED_RUNS = re.compile(r"^(\d+) of (\d+) runs failed")
 
 
 class YieldError(RuntimeError):
@@ -65,6 +89,8 @@ def configuration(path=CONFIG):
             continue
         if "min" not in row and "max" not in row:
             raise YieldError(f"row {row['name']} has neither min nor max")
+        if row.get("statistic") not in (None, "3sigma"):
+            raise YieldError(f"row {row['name']}: statistic {row['statistic']!r} is not handled")
         binding.append({"name": row["name"], "bench": bench, "figure": figure,
                         "min": row.get("min"), "max": row.get("max"), "unit": row.get("unit", ""),
                         "statistic": row.get("statistic")})
@@ -80,6 +106,263 @@ def configuration(path=CONFIG):
             "corners": corners, "rows": binding}
 
 
+def figures_of(config, bench):
+    return list(dict.fromkeys(row["figure"] for row in config["rows"] if row["bench"] == bench))
+
+
+# count and time
+
+def run_count(config, samples=SAMPLES):
+    return sum((samples + config["nominal"][bench]) * len(config["corners"])
+               for bench in config["benches"])
+
+
+def part_seconds(config, bench, netlist, cores, samples=SAMPLES, times=TIMES):
+    """Set-up, then the runs in waves of one run a core."""
+    if cores < 1:
+        raise YieldError(f"{cores} cores")
+    try:
+        setup, run = times[netlist][bench]
+    except KeyError:
+        raise YieldError(f"no measured time of bench {bench} on the {netlist} netlist; "
+                         f"run 'python -m mixer.analysis.yields probe'") from None
+    return setup + math.ceil((samples + config["nominal"][bench]) / cores) * run
+
+
+def estimate(config, parts, netlist, cores, samples=SAMPLES, times=TIMES):
+    return sum(part_seconds(config, bench, netlist, cores, samples, times) for bench, _ in parts)
+
+
+def plan(config, netlist, times=TIMES):
+    """Every bench and corner, the quickest bench first, so that a stopped run keeps the most rows."""
+    order = sorted(config["benches"], key=lambda bench: times.get(netlist, {}).get(bench, (0, 0))[1])
+    return [(bench, corner) for bench in order for corner in config["corners"]]
+
+
+def duration(seconds):
+    minutes = round(seconds / 60)
+    if minutes < 60:
+        return f"{minutes} min"
+    return f"{minutes // 60} h {minutes % 60:02d} min"
+
+
+# one run folder
+
+def first_error(log):
+    for line in log.read_text(errors="replace").splitlines():
+        if SIMULATOR_ERROR.match(line):
+            return line.strip()
+    return None
+
+
+def read_run(folder, figures, post=True):
+    """Figures of one run, or {'failed': reason} for a run that the bench or the simulator refused."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise YieldError(f"{folder}: no run.log, so the run did not finish")
+    record = folder / "post.log" if post else log
+    if not record.is_file():
+        reason = first_error(log)
+        if reason is None:
+            raise YieldError(f"{folder}: no post.log, and run.log shows no simulator error")
+        return {"failed": f"ngspice: {reason}"}
+
+    lines = record.read_text(errors="replace").splitlines()
+    found = {}
+    for number, line in enumerate(lines, 1):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in figures:
+            continue
+        name, value = match.groups()
+        if not NUMBER_TEXT.match(value) or not math.isfinite(float(value)):
+            raise YieldError(f"{record}:{number}: cannot read {name} from '{line.strip()}'")
+        if name in found:
+            raise YieldError(f"{record}:{number}: {name} is printed twice")
+        found[name] = float(value)
+    if len(found) == len(figures):
+        return found
+    if found:
+        missing = [name for name in figures if name not in found]
+        raise YieldError(f"{record}: {', '.join(missing)} missing beside {', '.join(found)}")
+
+    # a run without figures must carry the post script's refusal or a simulator error;
+    # anything else, such as a traceback, is a fault of the bench and stops the corner
+    if not post or not lines:
+        reason = first_error(log)
+        if reason is not None:
+            return {"failed": f"ngspice: {reason}"}
+    refusals = [match.group(1) for match in map(REFUSAL.match, lines) if match]
+    if post and refusals:
+        return {"failed": refusals[-1]}
+    raise YieldError(f"{record}: no figure of {', '.join(figures)} and no refusal")
+
+
+def read_part(out, bench, corner, figures, samples, nominal, post=True):
+    base = Path(out) / "spec" / bench
+    if not base.is_dir():
+        raise YieldError(f"{base}: no run folders")
+    names = {f"{corner}_sample_{sample}": sample for sample in range(1, samples + 1)}
+    if nominal:
+        names[corner] = 0
+    found = {path.name for path in base.iterdir() if path.is_dir()}
+    extra = sorted(found - set(names))
+    if extra:
+        raise YieldError(f"{base}: unexpected run folder {extra[0]}")
+    missing = sorted(names[name] for name in set(names) - found)
+    if missing:
+        raise YieldError(f"{bench} at {corner}: sample {missing[0]} has no run folder"
+                         + (f" ({len(missing)} samples missing)" if len(missing) > 1 else ""))
+    runs = {}
+    for name, sample in names.items():
+        try:
+            runs[sample] = read_run(base / name, figures, post)
+        except YieldError as error:
+            which = "the nominal run" if sample == 0 else f"sample {sample}"
+            raise YieldError(f"{bench} at {corner}, {which}: {error}") from None
+    return {"nominal": runs.get(0), "samples": [runs[sample] for sample in range(1, samples + 1)]}
+
+
+def close(value, printed, relative):
+    return abs(value - printed) <= 1e-4 + relative * abs(printed)
+
+
+def check_printed(output, bench, corner, part, figures, rows=()):
+    """The ranges that signoff printed for the samples, its nominal figures and its mean - 3 sigma
+    and mean + 3 sigma of each three-sigma row must agree with the run folders."""
+    prefix = f"{bench} {corner} mismatch: "
+    lines = [line[len(prefix):] for line in output.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise YieldError(f"signoff printed {len(lines)} mismatch lines of {bench} at {corner}, "
+                         f"not one")
+    failed = [sample for sample, run in enumerate(part["samples"], 1) if "failed" in run]
+    count = FAILED_RUNS.match(lines[0])
+    if count:
+        if (int(count.group(1)), int(count.group(2))) != (len(failed), len(part["samples"])):
+            raise YieldError(f"{bench} at {corner}: signoff counts {count.group(1)} of "
+                             f"{count.group(2)} runs failed, the run folders {len(failed)} of "
+                             f"{len(part['samples'])}")
+    else:
+        if failed:
+            raise YieldError(f"{bench} at {corner}: sample {failed[0]} gave no figure, but signoff "
+                             f"printed no failed run")
+        ranges = {match.group(1): tuple(map(float, match.group(2, 3, 4)))
+                  for match in RANGE.finditer(lines[0])}
+        for name in figures:
+            if name not in ranges:
+                raise YieldError(f"{bench} at {corner}: signoff printed no range of {name}")
+            values = np.array([run[name] for run in part["samples"]])
+            least, greatest, sigma = ranges[name]
+            if not (close(values.min(), least, 1e-4) and close(values.max(), greatest, 1e-4)
+                    and close(values.std(ddof=1), sigma, 1e-2)):
+                raise YieldError(f"{bench} at {corner}: {name} of the run folders spans "
+                                 f"{values.min():g} to {values.max():g} (sigma "
+                                 f"{values.std(ddof=1):.3g}), signoff printed {least:g} to "
+                                 f"{greatest:g} (sigma {sigma:g})")
+        for row in rows:
+            if row["statistic"] != "3sigma":
+                continue
+            pattern = re.compile(rf"^row {row['name']}, .*3sigma of (\d+) samples; 2 values from "
+                                 rf"({NUMBER}) to ({NUMBER})", re.MULTILINE)
+            match = pattern.search(output)
+            if not match:
+                raise YieldError(f"{bench} at {corner}: signoff printed no three-sigma values of "
+                                 f"row {row['name']}")
+            values = np.array([run[row["figure"]] for run in part["samples"]])
+            low = values.mean() - 3 * values.std(ddof=1)
+            high = values.mean() + 3 * values.std(ddof=1)
+            count, printed_low, printed_high = match.groups()
+            if not (int(count) == len(values) and close(low, float(printed_low), 1e-3)
+                    and close(high, float(printed_high), 1e-3)):
+                raise YieldError(f"{bench} at {corner}: row {row['name']} spans {low:g} to "
+                                 f"{high:g} over {len(values)} samples, signoff printed "
+                                 f"{printed_low} to {printed_high} over {count}")
+
+    if part["nominal"] is None:
+        return
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):] for line in output.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise YieldError(f"signoff printed {len(lines)} nominal lines of {bench} at {corner}, "
+                         f"not one")
+    printed = {match.group(1): float(match.group(2)) for match in VALUE.finditer(lines[0])}
+    for name in figures:
+        if "failed" in part["nominal"]:
+            if name in printed:
+                raise YieldError(f"{bench} at {corner}: signoff printed a nominal {name}, but the "
+                                 f"run folder gives none")
+        elif name not in printed or not close(part["nominal"][name], printed[name], 1e-4):
+            raise YieldError(f"{bench} at {corner}: nominal {name} is {part['nominal'][name]:g} "
+                             f"in the run folder, {printed.get(name, 'nothing')} printed")
+
+
+# stored parts
+
+def store(path, record):
+    """Write the record beside its place, then rename it, so that a stopped run never leaves half
+    a record."""
+    path = Path(path)
+    temporary = path.with_name(path.name + ".partial")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(temporary, path)
+
+
+def valid_run(run, figures):
+    if not isinstance(run, dict):
+        return False
+    if "failed" in run:
+        return isinstance(run["failed"], str)
+    return all(isinstance(run.get(name), (int, float)) and math.isfinite(run[name])
+               for name in figures)
+
+
+def load(path, bench, corner, netlist, figures, samples, nominal):
+    """A stored part, or None when there is none or it does not belong to this run."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict):
+        return None
+    same = (record.get("bench"), record.get("corner"), record.get("netlist"),
+            record.get("samples_per_corner")) == (bench, corner, netlist, samples)
+    runs = record.get("samples")
+    if not same or not isinstance(runs, list) or len(runs) != samples:
+        return None
+    if not all(valid_run(run, figures) for run in runs):
+        return None
+    if nominal != (record.get("nominal") is not None):
+        return None
+    if nominal and not valid_run(record["nominal"], figures):
+        return None
+    return record
+
+
+def part_folder(netlist, bench, corner, root=RUNS):
+    return Path(root) / netlist / f"{bench}_{corner}"
+
+
+def stored_parts(config, netlist, samples=SAMPLES, root=RUNS):
+    found = {}
+    for bench, corner in plan(config, netlist):
+        record = load(part_folder(netlist, bench, corner, root) / RESULTS, bench, corner, netlist,
+                      figures_of(config, bench), samples, config["nominal"][bench])
+        if record is not None:
+            found[(bench, corner)] = record
+    return found
+
+
+def revision():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
+
+
+# simulation
+
 def signoff_command(bench, corner, samples, out, cores, netlist, config=CONFIG):
     if netlist not in NETLISTS:
         raise YieldError(f"netlist {netlist!r} is neither {' nor '.join(NETLISTS)}")
@@ -92,20 +375,53 @@ def environment():
     return {**os.environ, "OMP_NUM_THREADS": "1"}
 
 
+def simulate(command):
+    """Run signoff in its own process group, and take the group down with it if stopped."""
+    process = subprocess.Popen(command, cwd=ROOT, env=environment(), stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        output, _ = process.communicate()
+    except BaseException:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait()
+        raise
+    if process.returncode not in SIM_EXITS:
+        raise YieldError(f"{' '.join(command)} exited {process.returncode}:\n{output}")
+    return output
+
+
+def run_part(config, bench, corner, netlist, cores, started_at, samples=SAMPLES, root=RUNS):
+    out = part_folder(netlist, bench, corner, root)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figures = figures_of(config, bench)
+    start = time.time()
+    output = simulate(signoff_command(bench, corner, samples, out, cores, netlist))
+    seconds = time.time() - start
+    (out / "signoff.log").write_text(output)
+    part = read_part(out, bench, corner, figures, samples, config["nominal"][bench],
+                     "post" in config["benches"][bench])
+    check_printed(output, bench, corner, part, figures,
+                  [row for row in config["rows"] if row["bench"] == bench])
+    record = {"bench": bench, "corner": corner, "netlist": netlist,
+              "samples_per_corner": samples, "revision": started_at, "cores": cores,
+              "seconds": round(seconds, 1), **part}
+    store(out / RESULTS, record)
+
+    # about 2 GB of waveforms over a full run; the figures are kept
+    for waveform in out.glob("spec/*/*/*.dat"):
+        waveform.unlink()
+    return record
+
+
 def probe(netlist, folder=RUNS / "probe"):
     """Seconds of set-up and of one run of each bench, from one short run on a single core."""
     config = configuration()
     figures = {}
     for bench in config["benches"]:
         out = Path(folder) / netlist / bench
-        command = signoff_command(bench, PROBE_CORNER, PROBE_SAMPLES, out, 1, netlist)
         start = time.time()
-        result = subprocess.run(command, cwd=ROOT, env=environment(), capture_output=True,
-                                text=True)
+        simulate(signoff_command(bench, PROBE_CORNER, PROBE_SAMPLES, out, 1, netlist))
         stop = time.time()
-        if result.returncode not in SIM_EXITS:
-            raise YieldError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout}"
-                             f"{result.stderr}")
         decks = list((out / "spec" / bench).glob("*/run.sp"))
         expected = PROBE_SAMPLES + config["nominal"][bench]
         if len(decks) != expected:
@@ -115,3 +431,308 @@ def probe(netlist, folder=RUNS / "probe"):
         print(f"{netlist} {bench}: {setup:.1f} s set-up, "
               f"{(stop - start - setup) / len(decks):.1f} s a run", flush=True)
     return figures
+
+
+# yield
+
+def meets(value, row):
+    return ((row["min"] is None or value >= row["min"])
+            and (row["max"] is None or value <= row["max"]))
+
+
+def statistic(row):
+    """What a three-sigma row holds: mean + 3 sigma against a max, mean - 3 sigma against a min,
+    and |mean| + 3 sigma against a symmetric pair."""
+    if row["min"] is not None and row["max"] is not None:
+        if row["min"] != -row["max"]:
+            raise YieldError(f"{row['name']}: the limits {row['min']} and {row['max']} are not "
+                             f"symmetric, so |mean| + 3 sigma does not apply")
+        return "|mean| + 3 sigma", row["max"]
+    if row["max"] is not None:
+        return "mean + 3 sigma", row["max"]
+    return "mean - 3 sigma", row["min"]
+
+
+def three_sigma(values, row):
+    if len(values) < 2:
+        raise YieldError(f"{row['name']}: {len(values)} samples give no sigma")
+    label, limit = statistic(row)
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    if label.startswith("|"):
+        value = abs(mean) + 3 * sigma
+    else:
+        value = mean + (3 if label.endswith("+ 3 sigma") else -3) * sigma
+    met = value >= limit if label.startswith("mean - ") else value <= limit
+    return {"value": value, "limit": limit, "met": met, "mean": mean, "sigma": sigma}
+
+
+def row_yield(row, runs):
+    """Samples that meet the row; a run that gave no figure misses it."""
+    values = [run[row["figure"]] for run in runs if "failed" not in run]
+    failed = [sample for sample, run in enumerate(runs, 1) if "failed" in run]
+    met = sum(meets(value, row) for value in values)
+    result = {"met": met, "samples": len(runs), "failed": failed, "values": values}
+    if row["statistic"] == "3sigma":
+        result["spread"] = None if failed else three_sigma(values, row)
+    return result
+
+
+def worst_corner(results, corners):
+    """The corner of least yield; a tie goes to the first in the configuration's order."""
+    worst = None
+    for corner in corners:
+        if corner not in results:
+            continue
+        share = results[corner]["met"] / results[corner]["samples"]
+        if worst is None or share < results[worst]["met"] / results[worst]["samples"]:
+            worst = corner
+    return worst
+
+
+def table(headers, rows):
+    cells = [headers] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(headers))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(headers, widths)).rstrip(),
+             rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+              for row in cells[1:]]
+    return "\n".join(lines + [rule]) + "\n"
+
+
+def limit_text(row):
+    if row["min"] is not None and row["max"] is not None:
+        return f"{row['min']:g} to {row['max']:g} {row['unit']}"
+    if row["max"] is not None:
+        return f"at most {row['max']:g} {row['unit']}"
+    return f"at least {row['min']:g} {row['unit']}"
+
+
+def remaining_seconds(config, missing, parts, netlist, cores, samples):
+    """Time of the missing parts at the rate that each bench ran here, or at the probe's rate for
+    a bench that has not run."""
+    total = 0.0
+    for bench, corner in missing:
+        done = [record for (name, _), record in parts.items() if name == bench]
+        if done:
+            total += sum(record["seconds"] * record["cores"] for record in done) / len(done) / cores
+        else:
+            total += part_seconds(config, bench, netlist, cores, samples)
+    return total
+
+
+def page(config, parts, netlist, cores, samples=SAMPLES, failures=None):
+    """The text of the yield page from the stored parts."""
+    if not parts:
+        raise YieldError(f"no part of the {netlist} run is stored in {RUNS / netlist}")
+    corners = config["corners"]
+    order = plan(config, netlist)
+    missing = [part for part in order if part not in parts]
+    revisions = sorted({record["revision"] for record in parts.values()})
+    used = sorted({record["cores"] for record in parts.values()})
+    seconds = sum(record["seconds"] for record in parts.values())
+    runs = sum(samples + config["nominal"][bench] for bench, _ in parts)
+    command = "make yield" + (" NETLIST=schematic" if netlist == "schematic" else "")
+    sampled = ", ".join(bench for bench in config["benches"] if not config["nominal"][bench])
+
+    text = ["Mismatch yield", "==============", "",
+            f".. generated by ``{command}`` (mixer/analysis/yields.py) at {revision()}; do not "
+            f"edit", ""]
+    text.append(
+        f"The binding rows of the specification that a bench measures are run here at "
+        f"{samples} mismatch samples a corner, on the {netlist} netlist of the cell mixer. Every "
+        f"bench and corner is one call of ``signoff sim signoff/mixer.toml BENCH --corner CORNER "
+        f"--samples {samples}``"
+        + (" with ``--schematic``" if netlist == "schematic" else "")
+        + f", which draws the samples with seeds 1 to {samples} from the kit's mismatch "
+        f"sections and adds a run without mismatch (the nominal run) for every bench but "
+        f"{sampled}. The figure of each sample is read from its own run folder and must agree "
+        f"with the range and sigma that signoff prints. The same run on the "
+        + ("extracted netlist is ``make yield`` and writes doc/mixer_yield.rst."
+           if netlist == "schematic" else
+           "schematic netlist is ``make yield NETLIST=schematic`` and writes "
+           "doc/mixer_yield_schematic.rst."))
+    text.append("")
+    text.append(
+        "A sample meets a row when its figure lies within the row's limits in "
+        "signoff/mixer.limits.toml, the limit itself included, and the yield is the share of "
+        "the samples that meet it. A run that the bench or the simulator refused prints no "
+        "figure. It is counted as a sample that misses every row of its bench and is listed "
+        "under Failed runs, and the three-sigma figure of a corner with such a run is not "
+        "given. A run folder that is missing or holds a figure that cannot be read stops its "
+        "bench and corner, which is then not stored and is listed as missing. The worst corner "
+        "of a row is the corner of least yield, and a tie goes to the first tied corner in the "
+        f"order of the configuration ({', '.join(corners)}).")
+    text += ["", "Run", "---", ""]
+    facts = [["command", f"``{command}``"],
+             ["commit of the runs", ", ".join(revisions)],
+             ["netlist", netlist],
+             ["samples", f"{samples} a corner, seeds 1 to {samples}"],
+             ["ngspice runs", f"{runs} of {run_count(config, samples)}"],
+             ["cores", ", ".join(map(str, used))],
+             ["wall-clock time", f"{duration(seconds)}, the sum of the signoff calls"]]
+    text.append(table(["item", "value"], facts))
+    if missing:
+        rows = sorted({row["name"] for row in config["rows"]
+                       for bench, _ in missing if row["bench"] == bench})
+        need = remaining_seconds(config, missing, parts, netlist, max(used), samples)
+        text.append(
+            f"The run is partial. {len(missing)} of {len(order)} bench and corner pairs are "
+            f"missing, which leaves out rows {', '.join(rows)} at the corners below. They need "
+            f"about {duration(need)} more on {max(used)} cores, at the rate measured here for "
+            f"benches that ran and at the probe's rate for the others.")
+        text.append("")
+        listed = [[bench, corner, (failures or {}).get((bench, corner), "not run")]
+                  for bench, corner in missing]
+        text.append(table(["bench", "corner", "state"], listed))
+
+    text += ["Yield", "-----", ""]
+    text.append(f"Each entry gives the samples that meet the row, of {samples}.")
+    text.append("")
+    results = {}
+    rows = []
+    for row in config["rows"]:
+        results[row["name"]] = {corner: row_yield(row, parts[(row["bench"], corner)]["samples"])
+                                for corner in corners if (row["bench"], corner) in parts}
+        found = results[row["name"]]
+        entries = [f"{found[corner]['met']} ({100 * found[corner]['met'] / samples:.1f} %)"
+                   if corner in found else "--" for corner in corners]
+        worst = worst_corner(found, corners)
+        if worst is not None and len(found) < len(corners):
+            worst += f" of {len(found)}"
+        rows.append([row["name"], limit_text(row), *entries, worst or "--"])
+    text.append(table(["row", "limit", *corners, "worst corner"], rows))
+    if any(len(found) < len(corners) for found in results.values()):
+        text.append("A worst corner marked \"of N\" is the worst of the N corners that finished.")
+        text.append("")
+
+    text += ["Three-sigma rows", "----------------", ""]
+    text.append(f"The statistic of each three-sigma row over the {samples} samples, with sigma "
+                f"taken with N - 1, against the row's limit.")
+    text.append("")
+    rows = []
+    for row in config["rows"]:
+        if row["statistic"] != "3sigma":
+            continue
+        found = results[row["name"]]
+        entries = []
+        for corner in corners:
+            if corner not in found:
+                entries.append("--")
+            elif found[corner]["spread"] is None:
+                entries.append(f"none ({len(found[corner]['failed'])} failed)")
+            else:
+                entries.append(f"{found[corner]['spread']['value']:.3f}")
+        label, limit = statistic(row)
+        rows.append([row["name"], f"{label} ({row['unit']})", f"{limit:g}", *entries])
+    text.append(table(["row", "statistic", "limit", *corners], rows))
+
+    text += ["Figures", "-------", ""]
+    text.append(f"The spread of each row's figure over the {samples} samples, with the nominal "
+                f"run where the bench has one.")
+    text.append("")
+    rows = []
+    for row in config["rows"]:
+        for corner in corners:
+            if corner not in results[row["name"]]:
+                continue
+            values = np.array(results[row["name"]][corner]["values"])
+            nominal = parts[(row["bench"], corner)]["nominal"]
+            if nominal is None:
+                shown = "--"
+            elif "failed" in nominal:
+                shown = "failed"
+            else:
+                shown = f"{nominal[row['figure']]:.3f}"
+            spread = ([f"{values.min():.3f}", f"{values.mean():.3f}", f"{values.max():.3f}",
+                       f"{values.std(ddof=1):.3f}"] if len(values) > 1 else ["--"] * 4)
+            rows.append([row["name"], corner, row["unit"], shown, *spread])
+    text.append(table(["row", "corner", "unit", "nominal", "least", "mean", "greatest", "sigma"],
+                      rows))
+
+    text += ["Failed runs", "-----------", ""]
+    failed = []
+    for bench, corner in order:
+        if (bench, corner) not in parts:
+            continue
+        record = parts[(bench, corner)]
+        if record["nominal"] is not None and "failed" in record["nominal"]:
+            failed.append([bench, corner, "nominal", record["nominal"]["failed"]])
+        failed += [[bench, corner, str(sample), run["failed"]]
+                   for sample, run in enumerate(record["samples"], 1) if "failed" in run]
+    if failed:
+        text.append(table(["bench", "corner", "sample", "reason"], failed))
+    else:
+        text.append("Every stored run printed its figures.")
+        text.append("")
+    return "\n".join(text).rstrip() + "\n"
+
+
+# commands
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mixer.analysis.yields")
+    parser.add_argument("action", choices=("run", "plan", "report", "probe"))
+    parser.add_argument("--netlist", choices=NETLISTS, default="extracted")
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+    netlist, cores = arguments.netlist, arguments.cores
+    if cores < 1:
+        parser.error(f"--cores {cores}")
+
+    try:
+        if arguments.action == "probe":
+            print(json.dumps(probe(netlist)))
+            return 0
+        config = configuration()
+        order = plan(config, netlist)
+        parts = stored_parts(config, netlist)
+        left = [part for part in order if part not in parts]
+        print(f"yield: {netlist} netlist, {len(config['benches'])} benches x "
+              f"{len(config['corners'])} corners x ({SAMPLES} samples + nominal where a bench has "
+              f"one) = {run_count(config)} ngspice runs; {len(parts)} of {len(order)} bench and "
+              f"corner pairs stored, {len(left)} to run, about "
+              f"{duration(estimate(config, left, netlist, cores))} on {cores} cores", flush=True)
+        if arguments.action == "plan":
+            return 0
+
+        failures = {}
+        if arguments.action == "run":
+            # the benches and the design are read as they stood when the run began
+            started_at = revision()
+            # a stop by kill must reach the simulations as well
+            signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
+            for index, (bench, corner) in enumerate(left, 1):
+                started = time.time()
+                try:
+                    record = run_part(config, bench, corner, netlist, cores, started_at)
+                except YieldError as error:
+                    failures[(bench, corner)] = "failed: " + str(error).splitlines()[0][:160]
+                    print(f"yield: {bench} at {corner} FAILED: {error}", file=sys.stderr,
+                          flush=True)
+                    continue
+                parts[(bench, corner)] = record
+                refused = sum("failed" in run for run in record["samples"])
+                print(f"yield: [{index}/{len(left)}] {bench} at {corner}: {SAMPLES} samples, "
+                      f"{refused} failed runs, {time.time() - started:.0f} s", flush=True)
+
+        path = PAGES[netlist]
+        path.write_text(page(config, parts, netlist, cores, failures=failures))
+        missing = [part for part in order if part not in parts]
+        print(f"yield: {path.relative_to(ROOT)} written from {len(parts)} of {len(order)} bench "
+              f"and corner pairs", flush=True)
+        if failures:
+            print(f"yield: {len(failures)} bench and corner pairs failed", file=sys.stderr)
+        if missing:
+            print(f"yield: the table is partial; {len(missing)} bench and corner pairs are "
+                  f"missing", file=sys.stderr)
+            return 1
+        return 0
+    except YieldError as error:
+        print(f"yield: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,6 +18,7 @@ Further targets:
     make analysis # tables and plots of doc/mixer_analysis.rst, into doc/analysis/
     make sizing   # the switch sizing study and the tables of doc/mixer_sizing.rst, into doc/sizing/
     make leaves   # the committed leaf cells drawn again from leaf/draw.tcl
+    make yield    # binding bench rows at 200 mismatch samples a corner, extracted (or NETLIST=schematic) on CORES cores, into doc/mixer_yield.rst
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) checks that the tools are on PATH, runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending.
 
