@@ -360,10 +360,11 @@ def test_estimate_refuses_no_cores():
         yields.part_seconds(CONFIG, "twotone", "extracted", 0)
 
 
-def test_plan_runs_the_quickest_bench_first():
-    order = [bench for bench, _ in yields.plan(CONFIG, "extracted")]
-    assert order[0] == "lo_only" and order[-1] == "twotone"
-    assert [corner for bench, corner in yields.plan(CONFIG, "extracted")[:5]] == CORNERS
+def test_plan_runs_one_corner_at_a_time_the_quickest_bench_first():
+    order = yields.plan(CONFIG, "extracted")
+    assert order[:4] == [("lo_only", "mos_tt"), ("conversion", "mos_tt"),
+                         ("compression", "mos_tt"), ("twotone", "mos_tt")]
+    assert [corner for _, corner in order[::4]] == CORNERS
 
 
 def test_duration():

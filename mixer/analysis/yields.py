@@ -134,9 +134,10 @@ def estimate(config, parts, netlist, cores, samples=SAMPLES, times=TIMES):
 
 
 def plan(config, netlist, times=TIMES):
-    """Every bench and corner, the quickest bench first, so that a stopped run keeps the most rows."""
+    """Every bench and corner, one corner at a time and the quickest bench first, so that a
+    stopped run holds every row at the corners that it finished."""
     order = sorted(config["benches"], key=lambda bench: times.get(netlist, {}).get(bench, (0, 0))[1])
-    return [(bench, corner) for bench in order for corner in config["corners"]]
+    return [(bench, corner) for corner in config["corners"] for bench in order]
 
 
 def duration(seconds):
