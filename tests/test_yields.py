@@ -531,3 +531,30 @@ def test_page_of_a_partial_run_with_a_refused_sample():
 def test_page_of_nothing_fails():
     with pytest.raises(YieldError, match="no part"):
         yields.page(CONFIG, {}, "extracted", 5)
+
+
+# commands
+
+def test_plan_prints_the_count_and_the_estimate(monkeypatch, capsys):
+    monkeypatch.setattr(yields, "stored_parts", lambda config, netlist: {})
+    assert yields.main(["plan", "--cores", "5"]) == 0
+    printed_line = capsys.readouterr().out
+    assert "= 4015 ngspice runs" in printed_line
+    assert f"about {yields.duration(yields.estimate(CONFIG, yields.plan(CONFIG, 'extracted'), 'extracted', 5))} on 5 cores" in printed_line
+
+
+def test_a_failed_corner_fails_the_run_and_names_the_sample(tmp_path, monkeypatch, capsys):
+    parts = full_parts(samples=200)
+    del parts[("conversion", "mos_fs")]
+
+    def run_part(config, bench, corner, netlist, cores, started_at):
+        raise YieldError(f"{bench} at {corner}, sample 17: {tmp_path}/post.log:1: cannot read "
+                         f"gain_db from 'gain_db = -2.5.8'")
+
+    monkeypatch.setattr(yields, "stored_parts", lambda config, netlist: dict(parts))
+    monkeypatch.setattr(yields, "run_part", run_part)
+    monkeypatch.setattr(yields, "PAGES", {"extracted": tmp_path / "yield.rst"})
+    assert yields.main(["run", "--cores", "5"]) == 1
+    assert "conversion at mos_fs FAILED: conversion at mos_fs, sample 17" in capsys.readouterr().err
+    text = (tmp_path / "yield.rst").read_text()
+    assert "conversion  mos_fs  failed: conversion at mos_fs, sample 17" in text

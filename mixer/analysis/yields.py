@@ -721,7 +721,7 @@ def main(argv=None):
         path = PAGES[netlist]
         path.write_text(page(config, parts, netlist, cores, failures=failures))
         missing = [part for part in order if part not in parts]
-        print(f"yield: {path.relative_to(ROOT)} written from {len(parts)} of {len(order)} bench "
+        print(f"yield: {os.path.relpath(path, ROOT)} written from {len(parts)} of {len(order)} bench "
               f"and corner pairs", flush=True)
         if failures:
             print(f"yield: {len(failures)} bench and corner pairs failed", file=sys.stderr)
