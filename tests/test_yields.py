@@ -505,7 +505,7 @@ def full_parts(samples=4, refused=None):
 
 
 def test_page_of_a_whole_run():
-    text = yields.page(CONFIG, full_parts(), "extracted", 5, samples=4)
+    text = yields.page(CONFIG, full_parts(), "extracted", samples=4)
     assert "``make yield``" in text and "seeds 1 to 4" in text
     gain = next(line for line in text.splitlines() if line.startswith("conversion_gain "))
     assert gain.split()[5:] == ["4", "(100.0", "%)"] * 5 + ["mos_tt"]
@@ -516,7 +516,7 @@ def test_page_of_a_whole_run():
 def test_page_of_a_partial_run_with_a_refused_sample():
     parts = full_parts(refused=("compression", "mos_ff"))
     del parts[("twotone", "mos_fs")]
-    text = yields.page(CONFIG, parts, "extracted", 5, samples=4,
+    text = yields.page(CONFIG, parts, "extracted", samples=4,
                        failures={("twotone", "mos_fs"): "failed: sample 3 has no run folder"})
     assert "The run is partial. 1 of 20 bench and corner pairs are missing" in text
     assert "rows iip3 at the corners below" in text
@@ -530,7 +530,7 @@ def test_page_of_a_partial_run_with_a_refused_sample():
 
 def test_page_of_nothing_fails():
     with pytest.raises(YieldError, match="no part"):
-        yields.page(CONFIG, {}, "extracted", 5)
+        yields.page(CONFIG, {}, "extracted")
 
 
 # commands
