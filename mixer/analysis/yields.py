@@ -448,23 +448,24 @@ def statistic(row):
         if row["min"] != -row["max"]:
             raise YieldError(f"{row['name']}: the limits {row['min']} and {row['max']} are not "
                              f"symmetric, so |mean| + 3 sigma does not apply")
-        return "|mean| + 3 sigma", row["max"]
+        return "|mean| + 3 sigma", row["max"], "both"
     if row["max"] is not None:
-        return "mean + 3 sigma", row["max"]
-    return "mean - 3 sigma", row["min"]
+        return "mean + 3 sigma", row["max"], "max"
+    return "mean - 3 sigma", row["min"], "min"
 
 
 def three_sigma(values, row):
     if len(values) < 2:
         raise YieldError(f"{row['name']}: {len(values)} samples give no sigma")
-    label, limit = statistic(row)
+    _, limit, side = statistic(row)
     mean = float(np.mean(values))
     sigma = float(np.std(values, ddof=1))
-    if label.startswith("|"):
-        value = abs(mean) + 3 * sigma
+    if side == "min":
+        value = mean - 3 * sigma
+        met = value >= limit
     else:
-        value = mean + (3 if label.endswith("+ 3 sigma") else -3) * sigma
-    met = value >= limit if label.startswith("mean - ") else value <= limit
+        value = (abs(mean) if side == "both" else mean) + 3 * sigma
+        met = value <= limit
     return {"value": value, "limit": limit, "met": met, "mean": mean, "sigma": sigma}
 
 
@@ -570,7 +571,7 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
         f"order of the configuration ({', '.join(corners)}).")
     text += ["", "Run", "---", ""]
     facts = [["command", f"``{command}``"],
-             ["commit of the runs", ", ".join(f"{name} ({count} pairs)"
+             ["commit of the runs", ", ".join(f"{name} ({count} pair{'s' if count > 1 else ''})"
                                              for name, count in sorted(revisions.items()))],
              ["netlist", netlist],
              ["samples", f"{samples} a corner, seeds 1 to {samples}"],
@@ -629,7 +630,8 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
                 entries.append(f"none ({len(found[corner]['failed'])} failed)")
             else:
                 entries.append(f"{found[corner]['spread']['value']:.4g}")
-        label, limit = statistic(row)
+        label, limit, _ = statistic(row)
+        label = label.replace("|", "\\|")
         rows.append([row["name"], f"{label} ({row['unit']})", f"{limit:g}", *entries])
     text.append(table(["row", "statistic", "limit", *corners], rows))
 
