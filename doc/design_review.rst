@@ -43,7 +43,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - high
      - lo_only runs for 1 ns plus 10 LO periods, the two tones are 50 MHz apart (40 ns window), and P1dB is bracketed in at most six runs. Switch fingers are about 5 um wide. The noise row runs at mos_tt only and the transistor-level record at one corner for 256 clocks. CI sets OMP_NUM_THREADS=1. The budget is replaced by measured times.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the time recorded in each closing note that changes a bench.
-     - Partly covered. ``taskset -c 0,1 bash .ci/run`` on a clean clone took 43 min 28 s at d8744c1, of which the mixer's testbenches took 27 minutes and its faults 9 minutes (doc/mixer.rst, Run time). The noise testbench at mos_tt takes the two cores for its last 12 minutes or so, as two runs of 3 us side by side. twotone needs 80 ns after its settling rather than 40 ns, because the tone fit resolves tones 50 MHz apart only over four periods of their spacing. The modulator's testbenches are not built yet.
+     - Partly covered. ``taskset -c 0,1 bash .ci/run`` on a clean clone took 43 min 28 s at d8744c1, of which the mixer's testbenches took 27 minutes and its faults 9 minutes (doc/mixer.rst, Run time). The noise testbench at mos_tt ran for 17 min 28 s of the testbenches, as two runs of 3 us side by side that shared the two cores with the other testbenches. twotone needs 80 ns after its settling rather than 40 ns, because the tone fit resolves tones 50 MHz apart only over four periods of their spacing. The modulator's testbenches are not built yet.
    * - R5
      - With the layouts left out, signoff fails every row of a cell that has no layout. Six rows stay pending for good, so no release can be cut, and the drc and lvs faults of that variant cannot fail.
      - high
