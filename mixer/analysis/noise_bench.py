@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -76,13 +75,7 @@ def main(environment=os.environ):
     except (spice.SpiceError, tones.ToneError, OSError) as error:
         print(f"noise_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"noise_bench: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.report(values, "noise_bench")
 
 
 if __name__ == "__main__":

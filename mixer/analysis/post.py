@@ -153,6 +153,17 @@ BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compress
            "lo_only": lo_only, "noise_transfer": noise_record.transfer}
 
 
+def report(figures, prefix):
+    """Print every figure as 'name = value', or none of them when one is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{prefix}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: python3 -m mixer.analysis.post {{{'|'.join(BENCHES)}}} [FOLDER]",
@@ -167,13 +178,7 @@ def main(argv):
     except (tones.ToneError, OSError) as error:
         print(f"post: {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"post: {argv[1]}: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report(figures, f"post: {argv[1]}")
 
 
 if __name__ == "__main__":
