@@ -213,25 +213,17 @@ def test_a_part_is_read_whole(tmp_path):
     assert part["nominal"] == {"gain_db": -2.58}
 
 
-def test_a_missing_sample_names_it(tmp_path):
-    base = write_part(tmp_path, "conversion", "mos_ss", 200, gains(200))
-    shutil.rmtree(base / "mos_ss_sample_137")
-    with pytest.raises(YieldError, match="sample 137 has no run folder"):
-        yields.read_part(tmp_path, "conversion", "mos_ss", ["gain_db"], 200, True)
-
-
-def test_a_garbled_sample_names_it(tmp_path):
-    base = write_part(tmp_path, "conversion", "mos_ss", 200, gains(200))
-    (base / "mos_ss_sample_64" / "post.log").write_text("gain_db = -2.5.8\n")
-    with pytest.raises(YieldError, match="sample 64: .*cannot read gain_db"):
-        yields.read_part(tmp_path, "conversion", "mos_ss", ["gain_db"], 200, True)
-
-
-def test_a_missing_nominal_run_fails(tmp_path):
-    base = write_part(tmp_path, "conversion", "mos_ss", 3, gains(3))
-    shutil.rmtree(base / "mos_ss")
-    with pytest.raises(YieldError, match="sample 0 has no run folder"):
-        yields.read_part(tmp_path, "conversion", "mos_ss", ["gain_db"], 3, True)
+@pytest.mark.parametrize("samples, spoil, match", [
+    (200, lambda base: shutil.rmtree(base / "mos_ss_sample_137"), "sample 137 has no run folder"),
+    (200, lambda base: (base / "mos_ss_sample_64" / "post.log").write_text("gain_db = -2.5.8\n"),
+     "sample 64: .*cannot read gain_db"),
+    (3, lambda base: shutil.rmtree(base / "mos_ss"), "sample 0 has no run folder"),
+], ids=["missing_sample", "garbled_sample", "missing_nominal"])
+def test_a_spoiled_part_names_its_sample(tmp_path, samples, spoil, match):
+    base = write_part(tmp_path, "conversion", "mos_ss", samples, gains(samples))
+    spoil(base)
+    with pytest.raises(YieldError, match=match):
+        yields.read_part(tmp_path, "conversion", "mos_ss", ["gain_db"], samples, True)
 
 
 def test_an_unexpected_run_folder_fails(tmp_path):
