@@ -48,15 +48,15 @@ with R_w = 1 / g_on. For the ideal commutator (square drive, negligible IF load)
 Measurement
 -----------
 
-ngspice draws one Gaussian sample of each trnoise source every NT = 40 ps and joins the samples by straight lines, so a source's density falls as sinc^4(f NT) from its setting: to 0.974 at the RF, 0.984 at the image, 0.82 to 0.84 at the sidebands of the third LO harmonic and 0.57 to 0.60 at those of the fifth. The noise run writes the IF and the voltage across each source at every NT. The post script (mixer/analysis/noise.py) then:
+ngspice draws one Gaussian sample of each trnoise source every NT = 40 ps and joins the samples by straight lines, so a source's density falls as sinc^4(f NT) from its setting: to 0.974 at the RF, 0.984 at the image, 0.82 to 0.84 at the sidebands of the third LO harmonic and 0.57 to 0.60 at those of the fifth. The noise run writes the IF and the voltage across each source at every NT. The noise command (mixer/analysis/noise_bench.py, with mixer/analysis/noise.py) then:
 
 1. takes the density that each source realised over the record, 2 NT times its mean square, and refuses a source more than 25 % from its setting,
-2. estimates the IF density by Welch's method (Hann windows of 50 ns, overlapped by half) and averages it over 175 +- 150 MHz, where it is flat, so a linear tilt across the band cancels,
+2. estimates the IF density by Welch's method (Hann windows of 50 ns, overlapped by half) and averages it over 175 +- 150 MHz, where it is flat within about 5 % on the schematic, so a linear tilt across the band cancels,
 3. divides by G^2 times the realised density of the two source halves times sinc^4(f_RF NT), the density injected at the RF.
 
 ngspice's Gaussian generator drifts in scale over a run, by the same factor in every source: the four sources of one run agreed within 0.5 %, while the common factor reached 1.06 over 800 000 samples. Taking the realised density of the source halves as the reference removes that drift from the figure.
 
-The transfer testbench (mixer/noise_transfer.sp) measures H_k directly. It places a 1 mV tone in series with the RFP pin, where the switch noise source stands, at each sideband of the LO and of its third and fifth harmonics, each landing 10 MHz from the next at the IF, and fits them over 400 ns. It prints the figure of the formula above (nf_transfer_db), and the figure that the noise testbench should read with its sinc^4 shaping and its reference at the RF (nf_trnoise_db). Its figure has no spread. The project's stretch row nf_transfer prints it beside nf_ssb.
+The transfer testbench (mixer/noise_transfer.sp) measures H_k directly. It places a 1 mV tone in series with the RFP pin, where the switch noise source stands, at each sideband of the LO and of its third and fifth harmonics, each landing 10 MHz from the next at the IF, and fits them over 400 ns. It prints the figure of the formula above (nf_transfer_db), and the figure that the noise testbench should read with its sinc^4 shaping and its reference at the RF (nf_trnoise_db). Its figure has no spread. The project's stretch row nf_transfer prints it beside nf_ssb. The two figures differ by 0.015 dB (below), which is what the sinc^4 shaping of NT = 40 ps costs, because the bands that it cuts most, at the third and fifth harmonics, carry 2 % of the noise.
 
 Results
 -------
