@@ -71,7 +71,7 @@ The figures are at mos_tt. The noise testbench's figure is the mean of the five 
      - Extracted
    * - nf_ssb, noise testbench, mean of five runs of 6 us
      - 9.550 dB
-     - NF_EXT dB
+     - 9.453 dB
    * - nf_transfer, transfer testbench
      - 9.498 dB
      - 9.497 dB
@@ -132,7 +132,7 @@ The record-length study ran the testbench in its first form, one ngspice run of 
 
 One microsecond misses the target. Two and four microseconds gave about the same sigma in these runs, where a record twice as long should give 0.7 times the sigma, and 10 runs estimate sigma only to about 25 %. Splitting the 4 us records of the table into halves and quarters gives 0.26 dB for 40 records of 1 us, 0.16 dB for 20 of 2 us and 0.14 dB for the 10 of 4 us, close to the square-root law. Five runs of 4 us in the final form below gave 0.21 dB, so 2 sigma was 0.28 to 0.43 dB at 4 us, and the testbench takes 6 us.
 
-The testbench runs the record as two records of 3 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the post script refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt (``make noise-spread NOISE_NETLIST=schematic`` and ``make noise-spread`` at d8744c1):
+The testbench runs the record as two records of 3 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the post script refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt, at d8744c1: on the schematic from ``make noise-spread NOISE_NETLIST=schematic``, and after extraction four from ``make noise-spread`` and the fifth from a second call of the same command for one run, read from its command.log, because the first call's fifth run would have ended too late for this release:
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,9 @@ The testbench runs the record as two records of 3 us side by side, each in its o
      - 0.115 dB
      - 0.277 dB
    * - extracted
-     - EXT_RUNS
-     - EXT_MEAN
-     - EXT_SIGMA
-     - EXT_RANGE
+     - 9.457, 9.570, 9.459, 9.420, 9.360
+     - 9.453 dB
+     - 0.076 dB
+     - 0.210 dB
 
-Both keep 2 sigma within 0.3 dB. ngspice's Gaussian generator also drifts in scale within a run (the common factor of the four sources was 1.04 over the first half of one run and 1.08 over the second), which the realised reference removes only on average over the record.
+Both keep 2 sigma within 0.3 dB, and in these sets all five runs also lie within 0.3 dB of each other. ngspice's Gaussian generator also drifts in scale within a run (the common factor of the four sources was 1.04 over the first half of one run and 1.08 over the second), which the realised reference removes only on average over the record.
