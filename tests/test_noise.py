@@ -343,6 +343,13 @@ def test_bench_refuses_runs_that_drew_the_same_noise(tmp_path):
         noise_bench.measure([first, second])
 
 
+def test_bench_refuses_runs_of_other_densities(tmp_path):
+    first = synthetic_run(tmp_path / "noise_1", 5e-18, seed=5, record=1e-6)
+    second = synthetic_run(tmp_path / "noise_2", 5e-18, seed=6, record=1e-6, switch=2 * SOURCE)
+    with pytest.raises(tones.ToneError, match="different densities"):
+        noise_bench.measure([first, second])
+
+
 def test_bench_outside_signoff_fails(capsys):
     assert noise_bench.main({}) == 2
     assert "SIGNOFF_HEADER" in capsys.readouterr().err

@@ -11,7 +11,7 @@ F_RF = 1.57542e9
 F_IF = F_RF - F_LO
 
 # the if noise is averaged over 150 mhz on each side of the if, where the
-# output density is flat, so a linear tilt across the band cancels
+# output density is flat within about 5 %, so a linear tilt across the band cancels
 BAND_HALF_WIDTH = 150e6
 SEGMENT = 50e-9
 SETTLING = 2e-9
@@ -22,16 +22,17 @@ SETTLING = 2e-9
 # far from its setting
 DENSITY_TOLERANCE = 0.25
 
+# runs whose source records correlate this much drew the same noise
 SAME_NOISE = 0.1
 
 DENSITY_NAMES = ("nt", "switch_density", "source_density")
+NOISE_COLUMNS = ("vif", "sourcep", "sourcen", "switchp", "switchn")
 
 # the transfer bench's tones: lo harmonic, sideband and the if frequency each lands on
 PROBE = 1e-3
 TRANSFER_TONES = ((1, 1, 175e6), (1, -1, 165e6), (3, 1, 185e6), (3, -1, 195e6),
                   (5, 1, 205e6), (5, -1, 215e6))
 LO_HARMONICS = 5
-NOISE_COLUMNS = ("vif", "sourcep", "sourcen", "switchp", "switchn")
 
 
 def read_densities(path):
@@ -142,8 +143,7 @@ def record(folder):
 
 
 def figures(records, gain):
-    """Noise figures of one or more runs of a noise bench with equal records, given the gain
-    from the source EMF to the IF."""
+    """Noise figures of the runs of a noise bench, given the gain from the source EMF to the IF."""
     if not records:
         raise tones.ToneError("no noise record to measure")
     densities = records[0]["densities"]
