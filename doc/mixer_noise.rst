@@ -54,14 +54,14 @@ ngspice draws one Gaussian sample of each trnoise source every NT = 40 ps and jo
 2. estimates the IF density by Welch's method (Hann windows of 50 ns, overlapped by half) and averages it over 175 +- 150 MHz, where it is flat within about 5 % on the schematic, so a linear tilt across the band cancels,
 3. divides by G^2 times the realised density of the two source halves times sinc^4(f_RF NT), the density injected at the RF.
 
-ngspice's Gaussian generator drifts in scale over a run, by the same factor in every source: the four sources of one run agreed within 0.5 %, while the common factor reached 1.06 over 800 000 samples. Taking the realised density of the source halves as the reference removes that drift from the figure.
+ngspice's Gaussian generator drifts in scale over a run, by the same factor in every source: in trial runs of the ideal quad with NT = 5 ps, before the testbench was committed, the four sources of one run agreed within 0.5 %, while the common factor reached 1.06 over 800 000 samples. Taking the realised density of the source halves as the reference removes that drift from the figure.
 
 The transfer testbench (mixer/noise_transfer.sp) measures H_k directly. It places a 1 mV tone in series with the RFP pin, where the switch noise source stands, at each sideband of the LO and of its third and fifth harmonics, each landing 10 MHz from the next at the IF, and fits them over 400 ns. It prints the figure of the formula above (nf_transfer_db), and the figure that the noise testbench should read with its sinc^4 shaping and its reference at the RF (nf_trnoise_db). Its figure has no spread. The project's stretch row nf_transfer prints it beside nf_ssb. The two figures differ by 0.015 dB (below), which is what the sinc^4 shaping of NT = 40 ps costs, because the bands that it cuts most, at the third and fifth harmonics, carry 2 % of the noise.
 
 Results
 -------
 
-The figures are at mos_tt. The noise testbench's figure is the mean of the five runs of 6 us under Spread below (``make noise-spread`` at d8744c1, with ``NOISE_NETLIST=schematic`` for the schematic), and its gain and switch figures come from the same runs. The transfer testbench's figures come from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt``, with ``--schematic`` for the schematic, at f0e4bdb, whose transfer testbench is unchanged since.
+The figures are at mos_tt. The noise testbench's figure is the mean of the five runs of 6 us under Spread below, at d8744c1, and its gain and switch figures come from the same runs. The transfer testbench's figures come from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt``, with ``--schematic`` for the schematic, at f0e4bdb, whose transfer testbench is unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ Spread
 
 trnoise does not repeat from run to run, so nf_ssb differs between runs of the same testbench. The spread is taken as the standard deviation sigma of nf_ssb over repeated runs, and the record is chosen so that 2 sigma, the half width that holds 95 % of the runs, is at most 0.3 dB.
 
-The record-length study ran the testbench in its first form, one ngspice run of the whole record, on the schematic at mos_tt, five runs at each length with ``make noise-spread NOISE_NETLIST=schematic NOISE_RECORDS=1e-6,2e-6,4e-6``, once at f0e4bdb and once with the same deck just before that commit:
+The record-length study ran the testbench in its first form, one ngspice run of the whole record, on the schematic at mos_tt, five runs at each length with ``python3 -m mixer.analysis.noise_spread --netlist schematic --records 1e-6,2e-6,4e-6``, once at f0e4bdb and once with the same deck just before that commit:
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +130,9 @@ The record-length study ran the testbench in its first form, one ngspice run of 
      - 0.14 dB
      - 0.42, 0.22 dB
 
-One microsecond misses the target. Two and four microseconds gave about the same sigma in these runs, where a record twice as long should give 0.7 times the sigma, and 10 runs estimate sigma only to about 25 %. Splitting the 4 us records of the table into halves and quarters gives 0.26 dB for 40 records of 1 us, 0.16 dB for 20 of 2 us and 0.14 dB for the 10 of 4 us, close to the square-root law. Five runs of 4 us in the final form below gave 0.21 dB, so 2 sigma was 0.28 to 0.43 dB at 4 us, and the testbench takes 6 us.
+One microsecond misses the target. Two and four microseconds gave about the same sigma in these runs, where a record twice as long should give 0.7 times the sigma, and 10 runs estimate sigma only to about 25 %. Splitting the 4 us records of the table into halves and quarters gives 0.26 dB for 40 records of 1 us, 0.16 dB for 20 of 2 us and 0.14 dB for the 10 of 4 us, close to the square-root law. Five runs of 4 us in the final form below, at 9b189d5, gave 0.21 dB, so 2 sigma was 0.28 to 0.43 dB at 4 us, and the testbench takes 6 us.
 
-The testbench runs the record as two records of 3 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the post script refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt, at d8744c1: on the schematic from ``make noise-spread NOISE_NETLIST=schematic``, and after extraction four from ``make noise-spread`` and the fifth from a second call of the same command for one run, read from its command.log, because the first call's fifth run would have ended too late for this release:
+The testbench runs the record as two records of 3 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the noise command refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt, at d8744c1: on the schematic from ``python3 -m mixer.analysis.noise_spread --netlist schematic --records 6e-6 --runs 5``, and after extraction four from the same command with ``--netlist extracted`` and the fifth from a second call for one run, read from its command.log, because the first call's fifth run would have ended too late for this release:
 
 .. list-table::
    :header-rows: 1
@@ -153,4 +153,4 @@ The testbench runs the record as two records of 3 us side by side, each in its o
      - 0.076 dB
      - 0.210 dB
 
-Both keep 2 sigma within 0.3 dB, and in these sets all five runs also lie within 0.3 dB of each other. ngspice's Gaussian generator also drifts in scale within a run (the common factor of the four sources was 1.04 over the first half of one run and 1.08 over the second), which the realised reference removes only on average over the record.
+Both keep 2 sigma within 0.3 dB, and in these sets all five runs also lie within 0.3 dB of each other. ngspice's Gaussian generator also drifts in scale within a run (in a trial run of the ideal quad with NT = 5 ps, before the testbench was committed, the common factor of the four sources was 1.04 over the first half of the record and 1.08 over the second), which the realised reference removes only on average over the record.
