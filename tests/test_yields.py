@@ -428,7 +428,9 @@ def test_run_part_stores_the_figures(tmp_path, monkeypatch):
             shutil.rmtree(out)
         base = write_part(out, "conversion", "mos_sf", 4, values)
         (base / "mos_sf_sample_1" / "conversion.dat").write_text("time vsrc\n")
-        return printed("conversion", "mos_sf", values)
+        (base / "mos_sf_sample_2" / "conversion.dat").write_text("time vsrc\n")
+        (base / "mos_sf_sample_2" / "post.log").write_text("post: conversion: refused\n")
+        return printed("conversion", "mos_sf", values, failed=1)
 
     monkeypatch.setattr(yields, "simulate", simulate)
     record = yields.run_part(CONFIG, "conversion", "mos_sf", "extracted", 5, "abc1234",
@@ -436,7 +438,8 @@ def test_run_part_stores_the_figures(tmp_path, monkeypatch):
     folder = yields.part_folder("extracted", "conversion", "mos_sf", tmp_path)
     assert yields.load(folder / yields.RESULTS, "conversion", "mos_sf", "extracted", ["gain_db"],
                        4, True) == record
-    assert not list(folder.glob("spec/*/*/*.dat"))
+    assert [path.parent.name for path in folder.glob("spec/*/*/*.dat")] == ["mos_sf_sample_2"]
+    assert record["samples"][1] == {"failed": "conversion: refused"}
 
 
 def test_run_part_stores_nothing_when_a_sample_is_missing(tmp_path, monkeypatch):

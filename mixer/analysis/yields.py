@@ -408,9 +408,12 @@ def run_part(config, bench, corner, netlist, cores, started_at, samples=SAMPLES,
               "seconds": round(seconds, 1), **part}
     store(out / RESULTS, record)
 
-    # about 2 GB of waveforms over a full run; the figures are kept
+    # about 2 GB of waveforms over a full run; the figures are kept, and so are the
+    # waveforms of a refused run
     for waveform in out.glob("spec/*/*/*.dat"):
-        waveform.unlink()
+        if (waveform.parent / "post.log").is_file() and "failed" not in read_run(
+                waveform.parent, figures, "post" in config["benches"][bench]):
+            waveform.unlink()
     return record
 
 
