@@ -61,7 +61,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - medium
      - The windows are short. ``make yield`` states its run count and time before it starts, runs on every core, resumes per corner and bench, and stays out of CI.
      - One full ``make yield`` run, with its run count, time and yield recorded.
-     - Partly covered. ``make yield`` (mixer/analysis/yields.py) states its run count of 4015 and its estimate, runs every bench and corner through ``signoff sim --samples 200`` on the cores given, stores each finished bench and corner, and resumes from them. One extracted run on 5 cores finished mos_tt and mos_ss in 2 h 46 min of signoff calls, every sample meeting every binding row (doc/mixer_yield.rst). The other three corners need about 4 h more, so no full run is recorded.
+     - Partly covered. ``make yield`` (mixer/analysis/yields.py) states its run count of 4015 and its estimate, runs every bench and corner through ``signoff sim --samples 200`` on the cores given, stores each finished bench and corner, and resumes from them. One extracted run on 5 cores was stopped after 3 h 20 min of signoff calls with 11 of the 20 bench and corner pairs (mos_tt, mos_ss, and mos_ff but for twotone), every sample meeting every binding row (doc/mixer_yield.rst). The rest needs about 3 h 19 min more, so no full run is recorded.
    * - R8
      - kT/C of 83 fF at an oversampling ratio of 64 is 56 uV rms in band. With a swing-limited reference of 0.32 V the loop is near 65 dB, while the noiseless model gives about 70 dB.
      - medium
