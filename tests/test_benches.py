@@ -66,6 +66,31 @@ def test_p1db_of_a_cubic(tmp_path):
     assert figures["p1db_dbm"] == pytest.approx(dbm(math.sqrt(squared)), abs=0.1)
 
 
+# the fixed levels end at -10 dBm of available power, -3.98 dBm at the pins of the
+# behavioural mixer, whose inputs see the emf
+TOP_PIN_DBM = -10 + 10 * math.log10(4)
+
+
+def cubic_for_p1db(pin_dbm):
+    squared = 200e-3 * 10 ** (pin_dbm / 10)
+    return (1 - 10 ** (-1 / 20)) / (0.75 * squared)
+
+
+@pytest.mark.parametrize("past, records", [(-1.0, 6), (-0.3, 7), (0.3, 7)])
+def test_p1db_near_the_top_level(tmp_path, past, records):
+    # a gain drop of 1 to 1.25 dB at the top level adds one level, which the fit reads past
+    target = TOP_PIN_DBM + past
+    figures = run("compression", multiplier(1.0, cubic_for_p1db(target)), tmp_path)
+    assert figures["p1db_dbm"] == pytest.approx(target, abs=0.1)
+    assert len(post.numbered(tmp_path, "compression")) == records
+
+
+def test_p1db_out_of_reach_of_the_extra_levels(tmp_path):
+    with pytest.raises(tones.ToneError, match=r"no compression found in range: .* up to 4\.0\d* dBm"):
+        run("compression", multiplier(1.0, cubic_for_p1db(TOP_PIN_DBM + 9)), tmp_path)
+    assert len(post.numbered(tmp_path, "compression")) == 10
+
+
 def test_leakage_and_offset_of_a_coupling_capacitor(tmp_path):
     figures = run("lo_only", leaky(100, 3), tmp_path)
     product = 2 * math.pi * post.F_LO * 100e-15 * 50
