@@ -111,10 +111,41 @@ def test_three_sigma_of_one_sample_refuses():
         yields.three_sigma([1.0], ROWS["lo_leakage"])
 
 
-# worst corner
+# worst sample and worst corner
 
-def counted(met):
-    return {"met": met, "samples": 200}
+@pytest.mark.parametrize("name, value, expected", [
+    ("conversion_gain", -2.5, 3.5), ("conversion_gain", -6.5, -0.5),
+    ("lo_leakage", -75.0, 35.0), ("lo_leakage", -39.0, -1.0),
+    ("if_offset", 0.5, 9.5), ("if_offset", -0.5, 9.5), ("if_offset", -10.5, -0.5),
+])
+def test_margin_to_the_nearest_limit(name, value, expected):
+    assert yields.margin(value, ROWS[name]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values, sample", [([-2.4, -2.7, -2.5], 2), ([-2.7, -2.4, -2.5], 1),
+                                            ([-2.5, -2.4, -2.7], 3)])
+def test_worst_sample_in_any_order(values, sample):
+    found = yields.row_yield(ROWS["conversion_gain"], [{"gain_db": value} for value in values])
+    assert found["worst"]["sample"] == sample
+    assert found["worst"]["value"] == -2.7
+    assert found["worst"]["margin"] == pytest.approx(3.3)
+
+
+def test_worst_sample_of_a_two_sided_row():
+    runs = [{"if_offset_mv": value} for value in (0.3, -0.6, 0.5)]
+    found = yields.row_yield(ROWS["if_offset"], runs)
+    assert (found["worst"]["sample"], found["worst"]["margin"]) == (2, pytest.approx(9.4))
+
+
+def test_a_failed_run_is_the_worst_sample():
+    runs = [{"gain_db": -7.0}, {"failed": "post: no fit"}, {"gain_db": -2.0}]
+    found = yields.row_yield(ROWS["conversion_gain"], runs)
+    assert found["worst"] == {"sample": 2, "value": None, "margin": -math.inf}
+    assert found["met"] == 1
+
+
+def counted(met, margin=1.0):
+    return {"met": met, "samples": 200, "worst": {"sample": 1, "value": 0.0, "margin": margin}}
 
 
 @pytest.mark.parametrize("first, second, worst", [
@@ -125,7 +156,22 @@ def test_worst_corner_in_both_orders(first, second, worst):
     assert yields.worst_corner(results, CORNERS) == worst
 
 
-def test_worst_corner_tie_goes_to_the_configuration_order():
+@pytest.mark.parametrize("first, second, worst", [
+    (1.48, 1.52, "mos_tt"), (1.52, 1.48, "mos_ss"),
+])
+def test_equal_yields_go_to_the_worst_sample(first, second, worst):
+    results = {"mos_tt": counted(200, first), "mos_ss": counted(200, second),
+               "mos_ff": counted(200, 2.0)}
+    assert yields.worst_corner(results, CORNERS) == worst
+    assert yields.worst_corner(results, list(reversed(CORNERS))) == worst
+
+
+def test_lower_yield_outranks_a_nearer_worst_sample():
+    results = {"mos_tt": counted(200, 0.01), "mos_ss": counted(199, -0.5), "mos_ff": counted(198, 3.0)}
+    assert yields.worst_corner(results, CORNERS) == "mos_ff"
+
+
+def test_exact_tie_goes_to_the_configuration_order():
     results = {"mos_fs": counted(190), "mos_ss": counted(190), "mos_tt": counted(200)}
     assert yields.worst_corner(results, CORNERS) == "mos_ss"
     assert yields.worst_corner(results, list(reversed(CORNERS))) == "mos_fs"
@@ -517,6 +563,8 @@ def test_page_of_a_partial_run_with_a_refused_sample():
     assert "rows iip3 at the corners below" in text
     assert "twotone  mos_fs  failed: sample 3 has no run folder" in text
     assert "compression  mos_ff  2       compression: no compression found in range" in text
+    assert "p1db             mos_ff  2       failed   --" in text
+    assert "lo_leakage       mos_tt  4       -57 dBm  17 dB" in text
     p1db = next(line for line in text.splitlines() if line.startswith("p1db "))
     assert "3 (75.0 %)" in p1db and p1db.endswith("mos_ff")
     iip3 = next(line for line in text.splitlines() if line.startswith("iip3 "))

@@ -472,26 +472,47 @@ def three_sigma(values, row):
     return {"value": value, "limit": limit, "met": met, "mean": mean, "sigma": sigma}
 
 
+def margin(value, row):
+    """Distance of a figure inside the row's nearest limit; negative past it."""
+    distances = []
+    if row["min"] is not None:
+        distances.append(value - row["min"])
+    if row["max"] is not None:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
 def row_yield(row, runs):
-    """Samples that meet the row; a run that gave no figure misses it."""
+    """Samples that meet the row, and the sample nearest its limit; a run that gave no figure
+    misses the row and is the worst sample of its corner."""
     values = [run[row["figure"]] for run in runs if "failed" not in run]
     failed = [sample for sample, run in enumerate(runs, 1) if "failed" in run]
     met = sum(meets(value, row) for value in values)
-    result = {"met": met, "samples": len(runs), "failed": failed, "values": values}
+    if failed:
+        worst = {"sample": failed[0], "value": None, "margin": -math.inf}
+    else:
+        margins = [margin(run[row["figure"]], row) for run in runs]
+        index = int(np.argmin(margins))
+        worst = {"sample": index + 1, "value": runs[index][row["figure"]],
+                 "margin": margins[index]}
+    result = {"met": met, "samples": len(runs), "failed": failed, "values": values,
+              "worst": worst}
     if row["statistic"] == "3sigma":
         result["spread"] = None if failed else three_sigma(values, row)
     return result
 
 
 def worst_corner(results, corners):
-    """The corner of least yield; a tie goes to the first in the configuration's order."""
-    worst = None
+    """The corner of least yield; among corners of equal yield, the one whose worst sample lies
+    nearest its limit or furthest past it, and then the first in the configuration's order."""
+    worst, worst_key = None, None
     for corner in corners:
         if corner not in results:
             continue
-        share = results[corner]["met"] / results[corner]["samples"]
-        if worst is None or share < results[worst]["met"] / results[worst]["samples"]:
-            worst = corner
+        found = results[corner]
+        key = (found["met"] / found["samples"], found["worst"]["margin"])
+        if worst is None or key < worst_key:
+            worst, worst_key = corner, key
     return worst
 
 
@@ -570,8 +591,10 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
         "under Failed runs, and the three-sigma figure of a corner with such a run is not "
         "given. A run folder that is missing or holds a figure that cannot be read stops its "
         "bench and corner, which is then not stored and is listed as missing. The worst corner "
-        "of a row is the corner of least yield, and a tie goes to the first tied corner in the "
-        f"order of the configuration ({', '.join(corners)}).")
+        "of a row is the corner of least yield. Among corners of equal yield it is the one "
+        "whose worst sample lies nearest the row's limit, or furthest past it, and a corner "
+        "with a failed run counts as furthest past it. Only an exact tie of both goes to the "
+        f"first tied corner in the order of the configuration ({', '.join(corners)}).")
     text += ["", "Run", "---", ""]
     facts = [["command", f"``{command}``"],
              ["commit of the runs", ", ".join(f"{name} ({count} pair{'s' if count > 1 else ''})"
@@ -615,6 +638,26 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
     if any(len(found) < len(corners) for found in results.values()):
         text.append("A worst corner marked \"of N\" is the worst of the N corners that finished.")
         text.append("")
+
+    text += ["Worst samples", "-------------", ""]
+    text.append("The sample of each row and corner whose figure lies nearest the row's limit, "
+                "and its margin, the distance inside the nearest limit (negative past it).")
+    text.append("")
+    rows = []
+    for row in config["rows"]:
+        for corner in corners:
+            if corner not in results[row["name"]]:
+                continue
+            worst = results[row["name"]][corner]["worst"]
+            if worst["value"] is None:
+                rows.append([row["name"], corner, worst["sample"], "failed", "--"])
+            else:
+                # a margin between two dBm figures is in dB
+                difference = "dB" if row["unit"] == "dBm" else row["unit"]
+                rows.append([row["name"], corner, worst["sample"],
+                             f"{worst['value']:.4g} {row['unit']}",
+                             f"{worst['margin']:.4g} {difference}"])
+    text.append(table(["row", "corner", "sample", "figure", "margin"], rows))
 
     text += ["Three-sigma rows", "----------------", ""]
     text.append(f"The statistic of each three-sigma row over the {samples} samples, with sigma "
