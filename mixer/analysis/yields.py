@@ -548,6 +548,14 @@ def remaining_seconds(config, missing, parts, netlist, cores, samples):
     return total
 
 
+def measured(config, results):
+    """Each row and corner that has results, in the configuration's order."""
+    for row in config["rows"]:
+        for corner in config["corners"]:
+            if corner in results[row["name"]]:
+                yield row, corner, results[row["name"]][corner]
+
+
 def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None):
     """The text of the yield page from the stored parts."""
     if not parts:
@@ -644,19 +652,16 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
                 "and its margin, the distance inside the nearest limit (negative past it).")
     text.append("")
     rows = []
-    for row in config["rows"]:
-        for corner in corners:
-            if corner not in results[row["name"]]:
-                continue
-            worst = results[row["name"]][corner]["worst"]
-            if worst["value"] is None:
-                rows.append([row["name"], corner, worst["sample"], "failed", "--"])
-            else:
-                # a margin between two dBm figures is in dB
-                difference = "dB" if row["unit"] == "dBm" else row["unit"]
-                rows.append([row["name"], corner, worst["sample"],
-                             f"{worst['value']:.4g} {row['unit']}",
-                             f"{worst['margin']:.4g} {difference}"])
+    for row, corner, found in measured(config, results):
+        worst = found["worst"]
+        if worst["value"] is None:
+            rows.append([row["name"], corner, worst["sample"], "failed", "--"])
+        else:
+            # a margin between two dBm figures is in dB
+            difference = "dB" if row["unit"] == "dBm" else row["unit"]
+            rows.append([row["name"], corner, worst["sample"],
+                         f"{worst['value']:.4g} {row['unit']}",
+                         f"{worst['margin']:.4g} {difference}"])
     text.append(table(["row", "corner", "sample", "figure", "margin"], rows))
 
     text += ["Three-sigma rows", "----------------", ""]
@@ -686,21 +691,18 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
                 f"run where the bench has one.")
     text.append("")
     rows = []
-    for row in config["rows"]:
-        for corner in corners:
-            if corner not in results[row["name"]]:
-                continue
-            values = np.array(results[row["name"]][corner]["values"])
-            nominal = parts[(row["bench"], corner)]["nominal"]
-            if nominal is None:
-                shown = "--"
-            elif "failed" in nominal:
-                shown = "failed"
-            else:
-                shown = f"{nominal[row['figure']]:.4g}"
-            spread = ([f"{values.min():.4g}", f"{values.mean():.4g}", f"{values.max():.4g}",
-                       f"{values.std(ddof=1):.4g}"] if len(values) > 1 else ["--"] * 4)
-            rows.append([row["name"], corner, row["unit"], shown, *spread])
+    for row, corner, found in measured(config, results):
+        values = np.array(found["values"])
+        nominal = parts[(row["bench"], corner)]["nominal"]
+        if nominal is None:
+            shown = "--"
+        elif "failed" in nominal:
+            shown = "failed"
+        else:
+            shown = f"{nominal[row['figure']]:.4g}"
+        spread = ([f"{values.min():.4g}", f"{values.mean():.4g}", f"{values.max():.4g}",
+                   f"{values.std(ddof=1):.4g}"] if len(values) > 1 else ["--"] * 4)
+        rows.append([row["name"], corner, row["unit"], shown, *spread])
     text.append(table(["row", "corner", "unit", "nominal", "least", "mean", "greatest", "sigma"],
                       rows))
 
