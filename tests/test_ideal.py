@@ -76,11 +76,13 @@ def test_drawn_switch_agrees_with_eq21_and_the_source(drawn, corners):
         assert below < point.rho < above
 
 
+# the analysis tables print these differences to 0.001 dB, so the cases stand that far
+# either side of each tolerance
 @pytest.mark.parametrize("measured, reference, expected", [
-    (10 ** (0.0999 / 20), 1.0, True),
-    (10 ** (0.1001 / 20), 1.0, False),
-    (1.0, 10 ** (0.0999 / 20), True),
-    (1.0, 10 ** (0.1001 / 20), False),
+    (10 ** (0.099 / 20), 1.0, True),
+    (10 ** (0.101 / 20), 1.0, False),
+    (1.0, 10 ** (0.099 / 20), True),
+    (1.0, 10 ** (0.101 / 20), False),
 ])
 def test_tolerance_just_inside_and_past(measured, reference, expected):
     assert ideal.agrees(measured, reference) is expected
@@ -127,10 +129,10 @@ def test_table1_tolerance_covers_the_divider():
 
 
 @pytest.mark.parametrize("measured, reference, expected", [
-    (10 ** (0.0499 / 20), 1.0, True),
-    (10 ** (0.0501 / 20), 1.0, False),
-    (1.0, 10 ** (0.0499 / 20), True),
-    (1.0, 10 ** (0.0501 / 20), False),
+    (10 ** (0.049 / 20), 1.0, True),
+    (10 ** (0.051 / 20), 1.0, False),
+    (1.0, 10 ** (0.049 / 20), True),
+    (1.0, 10 ** (0.051 / 20), False),
 ])
 def test_table1_tolerance_just_inside_and_past(measured, reference, expected):
     assert ideal.reaches_table1(measured, reference) is expected

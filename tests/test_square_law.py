@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -83,29 +84,38 @@ def spiked(index, worst):
     return v, i, k, v_th, i[2:-2][index]
 
 
+# the error prints to 0.1 %, so these cases stand one printed step either side of the limit.
+# at 1.005 times the limit it read 10.0 or 10.1 %, depending on the BLAS kernel
+
 @pytest.mark.parametrize("index", [0, -1])
 def test_worst_error_inside_the_limit(index):
-    v, i, k, v_th, spike = spiked(index, square_law.WORST_ERROR * 0.995)
+    v, i, k, v_th, spike = spiked(index, square_law.WORST_ERROR * 0.99)
     law = square_law.fit(v, i)
     assert law.k == pytest.approx(k, rel=1e-9)
     assert law.v_th == pytest.approx(v_th, abs=1e-9)
-    assert law.worst == pytest.approx(square_law.WORST_ERROR * 0.995, rel=1e-6)
+    assert law.worst == pytest.approx(square_law.WORST_ERROR * 0.99, rel=1e-6)
     assert law.worst_current == pytest.approx(spike, rel=1e-12)
     assert law.points == 41
 
 
 @pytest.mark.parametrize("index", [0, -1])
 def test_worst_error_just_past_the_limit(index):
-    v, i, _, _, _ = spiked(index, square_law.WORST_ERROR * 1.005)
-    with pytest.raises(square_law.FitError, match="misses I_D by 10.1 %"):
+    v, i, _, _, _ = spiked(index, square_law.WORST_ERROR * 1.01)
+    with pytest.raises(square_law.FitError, match=r"misses I_D by \d+\.\d % at") as refusal:
         square_law.fit(v, i)
+    printed = float(re.search(r"by (\S+) %", str(refusal.value)).group(1))
+    assert printed > 100 * square_law.WORST_ERROR
 
 
 def test_sweep_reaching_the_top_of_the_range():
+    # the sweep tops out at 562.5 uA, which prints as 562 or 563, so the case asks for 1 % more
     i = square(GRID, 2e-3, 0.33)
     square_law.fit(GRID, i, high=i.max())
-    with pytest.raises(square_law.FitError, match="short of the fit range"):
-        square_law.fit(GRID, i, high=i.max() * 1.001)
+    with pytest.raises(square_law.FitError, match="short of the fit range") as refusal:
+        square_law.fit(GRID, i, high=i.max() * 1.01)
+    reached, asked = re.search(r"reaches (\S+) uA, short of the fit range's (\S+) uA",
+                               str(refusal.value)).groups()
+    assert float(reached) < float(asked)
 
 
 def test_fewest_points():

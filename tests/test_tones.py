@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -96,9 +97,12 @@ def test_residual_limit_edges():
     residual = tones.fit_tones(time, values, FREQUENCIES, residual_limit=1.0).residual
     assert 1e-3 < residual < 1e-2
 
+    # the ratio prints to three figures, so the case past the limit stands 2 % beyond it
     tones.fit_tones(time, values, FREQUENCIES, residual_limit=residual * 1.001)
-    with pytest.raises(ToneError, match="does not model"):
-        tones.fit_tones(time, values, FREQUENCIES, residual_limit=residual * 0.999)
+    with pytest.raises(ToneError, match="does not model") as refusal:
+        tones.fit_tones(time, values, FREQUENCIES, residual_limit=residual * 0.98)
+    printed, limit = re.search(r"ratio (\S+) exceeds (\S+):", str(refusal.value)).groups()
+    assert float(printed) > float(limit)
 
 
 def test_span_leaves_out_start_up():
