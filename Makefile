@@ -4,6 +4,7 @@ endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
+VENV_PYTHON ?= python3
 PYTHON ?= $(CURDIR)/$(VENV)/bin/python
 export PDK_ROOT
 
@@ -15,7 +16,7 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield signoff clean
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield signoff clean FORCE
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -62,10 +63,19 @@ check-antenna: $(foreach cell,$(ANTENNA_CELLS),build/gds/$(cell).gds) $(VENV)/in
 
 # the python packages of the analysis and the tests, pinned in requirements.txt;
 # pip needs PyPI the first time
-$(VENV)/installed: requirements.txt
-	rm -rf $(VENV) && python3 -m venv $(VENV)
+$(VENV)/installed: requirements.txt $(VENV).interpreter
+	rm -rf $(VENV) && $(VENV_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# path and version of VENV_PYTHON, rewritten only when they change, so that naming
+# another interpreter makes the venv again
+$(VENV).interpreter: FORCE
+	@mkdir -p $(@D)
+	@$(VENV_PYTHON) -c 'import sys; print(sys.executable, sys.version.split()[0])' > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+FORCE:
 
 # binding rows of the specification on the schematic netlists
 prelayout: all

@@ -11,7 +11,15 @@ Two commands set the project up and test it on a fresh machine:
     make          # every layout and netlist, from source, into build/
     make test     # the project's own tests, make prelayout, then signoff run on every configuration
 
-Both read the kit from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make` needs magic (8.3) and xschem on PATH. `make test` needs in addition make, tclsh (8.6), python3 (3.11, with its venv module), netgen, klayout, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. The first `make test` also reaches PyPI: it makes a virtual environment in build/venv with the packages pinned in requirements.txt (numpy, scipy, matplotlib and pytest), and runs the analysis, the antenna check and the tests with it. The environment is made again whenever requirements.txt changes. `make test PYTHON=...` runs them with another interpreter that already has those packages.
+Both read the kit from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make` needs magic (8.3) and xschem on PATH. `make test` needs in addition make, tclsh (8.6), python3 with its venv module and numpy, netgen, klayout, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. Python 3.11 and 3.13 are supported.
+
+The first `make test` also reaches PyPI: it makes a virtual environment in build/venv from python3 with the packages pinned in requirements.txt (numpy, scipy, matplotlib and pytest), and runs the analysis, the antenna check and the tests with it. The environment is made again whenever requirements.txt changes, or when the interpreter that made it changes its path or version. Another interpreter is chosen with VENV_PYTHON, and VENV keeps its environment apart from build/venv:
+
+    make test VENV_PYTHON=/usr/bin/python3.13 VENV=build/venv-3.13
+
+`make test PYTHON=...` runs the analysis and the tests with an interpreter that already has those packages.
+
+signoff runs the post script of each testbench and the noise testbench as `python3 -m ...`, with the first python3 on PATH and not the virtual environment. These scripts need numpy alone, so on Debian the python3-numpy package is enough.
 
 Further targets:
 
