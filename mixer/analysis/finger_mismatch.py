@@ -185,6 +185,8 @@ def report(currents, probes, steps):
     low, high = band(count)
     lines = [f"samples of each form: {count}",
              f"gm/I of one finger: {estimated['gm_over_i']:.3f} 1/V",
+             "terms of one finger: " + ", ".join(f"{name} {100 * estimated[name]:.3f} %" for name in
+                                                ("threshold", "mobility", "length", "width")),
              "form       sigma(I)/I %   estimate %"]
     for form in FORMS:
         lines.append(f"{form:10} {100 * sampled[form]:12.3f} {100 * estimated[form]:12.3f}")
