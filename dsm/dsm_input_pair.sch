@@ -10,10 +10,10 @@ C {opin.sym} -320 -40 0 0 {name=p3 lab=OUTP}
 C {opin.sym} -320 0 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -320 40 0 0 {name=p5 lab=TAIL}
 C {iopin.sym} -320 80 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1[1:8]
 l=0.25u
-w=32u
-ng=8
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -22,10 +22,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2[1:8]
 l=0.25u
-w=32u
-ng=8
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

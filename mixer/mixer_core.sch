@@ -34,34 +34,34 @@ C {ipin.sym} -300 0 0 0 {name=p4 lab=LON}
 C {opin.sym} -320 40 0 0 {name=p5 lab=IFP}
 C {opin.sym} -320 80 0 0 {name=p6 lab=IFN}
 C {iopin.sym} -320 120 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1[1:6]
 l=0.13u
-w=30u
-ng=6
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2[1:6]
 l=0.13u
-w=30u
-ng=6
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M4[1:6]
 l=0.13u
-w=30u
-ng=6
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3[1:6]
 l=0.13u
-w=30u
-ng=6
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -103,10 +103,10 @@ test netlist_compare-input-5 {a device line without a model} -body {
 # built netlists
 test netlist_compare-built-1 {the schematic and dict netlists match} -body {
     run_compare [built_netlist spice] [built_netlist dict]
-} -result {0 {match: 6 devices}}
+} -result {0 {match: 26 devices}}
 
 # every other generated cell, with the device count of its schematic
-foreach {cell count} {mixer_bias 18 mixer_lo_caps 2 dsm_input_pair 3 dsm_comparator_pair 3 dsm_load_mirror 4} {
+foreach {cell count} {mixer_bias 18 mixer_lo_caps 2 dsm_input_pair 17 dsm_comparator_pair 17 dsm_load_mirror 11} {
     test netlist_compare-built-$cell "the schematic and dict netlists of $cell match" -body {
         run_compare [built_netlist spice $cell] [built_netlist dict $cell]
     } -result [list 0 "match: $count devices"]
@@ -123,8 +123,8 @@ test netlist_compare-built-2 {a changed copy of the dict netlist fails} -setup {
     set channel [open [built_netlist dict]]
     set text [read $channel]
     close $channel
-    if {![regsub -line {^(XM2\s.*\sng=)6(\s|$)} $text {\15\2} text]} {
-        error "no XM2 with ng=6 in build/dict/mixer_core.spice"
+    if {![regsub -line {^(XM2\[1\]\s.*\sw=)5u(\s|$)} $text {\12.5u\2} text]} {
+        error "no XM2\[1\] with w=5u in build/dict/mixer_core.spice"
     }
     set channel [file tempfile copy mixer_core.spice]
     puts -nonewline $channel $text
@@ -134,6 +134,6 @@ test netlist_compare-built-2 {a changed copy of the dict netlist fails} -setup {
     if {$copy ne ""} {
         file delete $copy
     }
-} -result {1 {XM2 ng: reference 6, other 5}}
+} -result {1 {XM2[1] w: reference 5u, other 2.5u}}
 
 cleanupTests

@@ -305,14 +305,20 @@ def test_switch_noise_resistance_is_one_over_its_conductance(corners, tmp_path):
 
 
 def test_noise_benches_size_their_switch_as_drawn():
+    # the schematic draws M1 one instance per finger, and the benches as one instance
+    # of the same width, length and finger count
     netlist = (spice.ROOT / "build" / "spice" / "mixer_core.spice").read_text()
-    drawn = re.search(r"^XM1 \S+ \S+ \S+ \S+ sg13_lv_nmos (w=\S+ l=\S+ ng=\S+)", netlist,
-                      re.MULTILINE)
-    assert drawn, "no XM1 line in build/spice/mixer_core.spice"
+    fingers = re.findall(r"^XM1(?:\[\d+\])? \S+ \S+ \S+ \S+ sg13_lv_nmos w=(\S+)u l=(\S+) ng=(\d+) ",
+                         netlist, re.MULTILINE)
+    assert fingers, "no XM1 line in build/spice/mixer_core.spice"
+    assert len({length for _, length, _ in fingers}) == 1
+    drawn = (sum(float(width) for width, _, _ in fingers), fingers[0][1],
+             sum(int(count) for _, _, count in fingers))
     for deck in ("noise.sp", "noise_transfer.sp"):
-        bench = re.search(r"^xswitch drain gate 0 0 sg13_lv_nmos (w=\S+ l=\S+ ng=\S+)",
+        bench = re.search(r"^xswitch drain gate 0 0 sg13_lv_nmos w=(\S+)u l=(\S+) ng=(\d+) ",
                           (spice.ROOT / "mixer" / deck).read_text(), re.MULTILINE)
-        assert bench and bench.group(1) == drawn.group(1), deck
+        assert bench, deck
+        assert (float(bench.group(1)), bench.group(2), int(bench.group(3))) == drawn, deck
 
 
 # the command that runs the noise bench

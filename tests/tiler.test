@@ -423,6 +423,11 @@ test tiler-bias-2 {the dict netlist holds the chain in series} -body {
     lsearch -all -inline [split [contents [file join $work build dict small_bias.spice]] \n] XR*
 } -result {{XR1[1] VDD R1_chain[1] VSS rppd w=0.5u l=2u m=1 b=0} {XR1[2] R1_chain[1] R1_chain[2] VSS rppd w=0.5u l=2u m=1 b=0} {XR1[3] R1_chain[2] BIAS VSS rppd w=0.5u l=2u m=1 b=0}}
 
+test tiler-bias-4 {a cell of one device keeps it one instance} -body {
+    lassign [build_case small_bias] status work
+    lsearch -all -inline [split [contents [file join $work build dict small_bias.spice]] \n] XM1*
+} -result {{XM1 BIAS BIAS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=1}}
+
 test tiler-bias-3 {the bias mirror passes the layout check} -body {
     lassign [build_case small_bias] status work
     layout_check $work
@@ -461,16 +466,17 @@ test tiler-accept-2 {the small quad writes all four outputs} -body {
     return $missing
 } -result {}
 
-test tiler-accept-3 {the dict netlist holds four devices of two fingers and the end dummies} -body {
+test tiler-accept-3 {the dict netlist holds each finger of the four devices and the end dummies} -body {
     set netlist [contents [file join [lindex [build_case small_quad] 1] build dict small_quad.spice]]
     set devices {}
     foreach line [split $netlist \n] {
         if {[string match X* $line]} {
-            lappend devices [list [lindex $line 0] {*}[lsearch -all -inline -regexp $line {^(w|ng)=}]]
+            set words [split $line]
+            lappend devices [join [list [lindex $words 0] {*}[lsearch -all -inline -regexp $words {^(w|ng)=}]]]
         }
     }
     lsort $devices
-} -result {{XM1 w=10u ng=2} {XM2 w=10u ng=2} {XM3 w=10u ng=2} {XM4 w=10u ng=2} {XMD_IFP w=20u ng=4}}
+} -result {{XM1[1] w=5u ng=1} {XM1[2] w=5u ng=1} {XM2[1] w=5u ng=1} {XM2[2] w=5u ng=1} {XM3[1] w=5u ng=1} {XM3[2] w=5u ng=1} {XM4[1] w=5u ng=1} {XM4[2] w=5u ng=1} {XMD_IFP w=20u ng=4}}
 
 test tiler-accept-4 {the small quad places eight fingers and a dummy at each row end} -body {
     instances [file join [lindex [build_case small_quad] 1] build mag small_quad.mag] nfet_w5_l0p13*

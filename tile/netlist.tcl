@@ -29,10 +29,20 @@ proc tile::write_netlist {cell source path} {
             }
         }
     } else {
+        # the kit draws mismatch once per instance, so the devices of a matched group
+        # are written one instance per finger, as the extraction sees them
+        set matched [expr {[dict size [dict get $cell devices]] > 1}]
         dict for {letter device} [dict get $cell devices] {
             dict with device {
-                set width [format %g [expr {$W * $fingers}]]
-                lappend lines "X$name $d $g $s $b [model [dict get $cell leaf]] w=${width}u l=${L}u ng=$fingers m=1"
+                set model [model [dict get $cell leaf]]
+                if {$matched} {
+                    for {set k 1} {$k <= $fingers} {incr k} {
+                        lappend lines "X$name\[$k\] $d $g $s $b $model w=[format %g $W]u l=${L}u ng=1 m=1"
+                    }
+                } else {
+                    set width [format %g [expr {$W * $fingers}]]
+                    lappend lines "X$name $d $g $s $b $model w=${width}u l=${L}u ng=$fingers m=1"
+                }
             }
         }
 

@@ -53,7 +53,7 @@ A caparray dict holds two capacitors, each `{name units W L top bot}` with W and
 
 ## Layout
 
-Fingers are placed as leaf instances named by letter (A_1, A_2 and so on). The dummies (dummy_N) continue the row's diffusion at the row's pitch, at both ends and wherever the pattern holds a -. A dummy's gate is strapped up to the grounded shield above the gate rails, and its outer diffusion column lands on the rail of the neighbouring column's terminal, so both its diffusions sit on one net and it carries no current. The dict netlist lists the dummies as one device for each net they sit on (XMD_IFP and so on), and the schematics list them alike.
+Fingers are placed as leaf instances named by letter (A_1, A_2 and so on). The dummies (dummy_N) continue the row's diffusion at the row's pitch, at both ends and wherever the pattern holds a -. A dummy's gate is strapped up to the grounded shield above the gate rails, and its outer diffusion column lands on the rail of the neighbouring column's terminal, so both its diffusions sit on one net and it carries no current. The dict netlist lists the dummies as one device for each net they sit on (XMD_IFP and so on), and the schematics list them alike. In a cell of two or more devices, the dict netlist and the schematic give every finger of a device its own instance (XM1[1] to XM1[6] in mixer_core, each with ng=1), because the kit draws mismatch once for each instance and the extracted netlist holds one device for each finger. A cell of one device, such as mixer_bias, lists it as one instance of all its fingers.
 
 Every device terminal has its own route cell (NAME_route_Ad and so on), which holds the whole route from the device to the pin: one Metal2 rail per row, doubled by Metal3 over the row, a Via1 on each diffusion column of that terminal or a Metal1 strap and Via1 on each gate, the five Via2 where the rail lands on its trunk, and the trunk from there to the pin. A rail runs from the far edge of the row to the outer edge of its trunk. The rails of a row are stacked letter by letter in the dict's order, and neighbouring letters meet on the same terminal, so in mixer_core each RF rail lies beside one IFP and one IFN rail, and the stack ends on RFP at the bottom and RFN at the top. Every row has the same order, so a trunk reaches each rail of one letter over the same total length. Grounded Metal2 and Metal3 shields lie below the stack, above it (between the source and drain rails and the gate rails) and above the gate rails, all at the same spacing, and are tied to the ring on both sides. A rail on the ring net lands on the ring through a Via1 where it crosses it.
 
