@@ -82,7 +82,7 @@ signoff's LVS drops a device whose terminals all sit on one net (the VDD dummies
 
 ## Mixer
 
-mixer/layout.tcl, run by Magic from `make`, places mixer_bias above mixer_core, joins their guard rings with a Metal1 strap and brings the IF and RF pairs out of the core on straps, the first net of each pair on Metal4 and the second on Metal2, so that each pair keeps the core's mirror symmetry. It reads the pins of both cells from their .mag files and refuses a cell that has no pin it routes. Its LVS reference is mixer/mixer.sch, which holds the symbols of mixer_core and mixer_bias. The pins are RFP, RFN, LOP, LON, IFP, IFN, BIAS, VDD and VSS. The LO is DC-coupled to the switch gates, and BIAS gives the LO driver its common mode. doc/mixer.rst gives the pins, the testbenches and the figures, and doc/mixer_sizing.rst the sizing.
+mixer/layout.tcl, run by Magic from `make`, places mixer_bias above mixer_core, joins their guard rings with a Metal1 strap and brings the IF and RF pairs out of the core on straps, the first net of each pair on Metal4 and the second on Metal2, so that each pair keeps the core's mirror symmetry. It reads the pins of both cells from their .mag files and refuses a cell that has no pin it routes. Its LVS reference is mixer/mixer.sch, which holds the symbols of mixer_core and mixer_bias. The pins are RFP, RFN, LOP, LON, IFP, IFN, BIAS, VDD and VSS. The LO is DC-coupled to the switch gates, and BIAS gives the LO driver its common mode. doc/mixer.rst gives the pins, the testbenches and the figures, doc/mixer_sizing.rst the sizing, and doc/mixer_mismatch.rst the mismatch of the switches as the schematic and the extracted netlist draw it.
 
 The testbenches (mixer/conversion.sp, twotone.sp, compression.sp, lo_only.sp, noise.sp and noise_transfer.sp) are plain ngspice decks that signoff runs on the cell. signoff runs the noise testbench through a command, mixer/analysis/noise_bench.py, which runs noise.sp twice side by side and joins the two records. The noise testbenches share their control files, mixer/noise_densities.sp and mixer/noise_control.sp, with mixer/ideal_noise.sp, the noise testbench on ideal conductances. Each writes its waveforms with `wrdata`, and mixer/analysis/post.py, which needs numpy only, fits the tones and prints the figures. `make sizing` runs mixer/sizing/study.py, which runs the same decks on a sizing model of the mixer with the switch width, B_LO and the LO coupling swept, and writes doc/sizing/. It states its run count and time before it starts, keeps each run's figures in build/sizing so that a second call only writes the tables, and is not part of `make test`.
 
