@@ -27,15 +27,15 @@ PROBE_SAMPLES = 2
 # folders decide which
 SIM_EXITS = (0, 1)
 
-# seconds of set-up and of one run of each bench on one core, from probe() at d81c5b5
-# (two samples and the nominal run at mos_tt, now "python -m mixer.analysis.yields probe
-# --netlist NETLIST"). A second probe of the extracted twotone read 46.6 s a run, so these
-# hold to about 20 % on a shared machine
+# seconds of set-up and of one run of each bench on one core, from "python -m
+# mixer.analysis.yields probe --netlist NETLIST" at 059f287 (two samples and the nominal
+# run at mos_tt) while a yield ran on five other cores; the schematic's one instance per
+# switch finger about doubled its times
 TIMES = {
-    "extracted": {"conversion": (2.2, 6.7), "twotone": (2.6, 38.1),
-                  "compression": (3.1, 36.7), "lo_only": (2.4, 2.7)},
-    "schematic": {"conversion": (0.7, 1.5), "twotone": (0.6, 5.8),
-                  "compression": (0.6, 4.9), "lo_only": (0.8, 0.7)},
+    "extracted": {"conversion": (4.7, 11.1), "twotone": (4.4, 63.6),
+                  "compression": (2.9, 55.1), "lo_only": (4.2, 3.8)},
+    "schematic": {"conversion": (1.0, 2.7), "twotone": (1.1, 15.0),
+                  "compression": (0.8, 12.7), "lo_only": (1.3, 2.0)},
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
