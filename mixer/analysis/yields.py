@@ -597,7 +597,12 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
         "the samples that meet it. A run that the bench or the simulator refused prints no "
         "figure. It is counted as a sample that misses every row of its bench and is listed "
         "under Failed runs, and the three-sigma figure of a corner with such a run is not "
-        "given. A run folder that is missing or holds a figure that cannot be read stops its "
+        "given. "
+        + ("The compression testbench adds up to four levels 2 dB above its fixed ones, to -2 "
+           "dBm of available power, while the gain has fallen less than 1.25 dB, so a sample that "
+           "compresses late still gets a figure, and one that has not compressed by then is "
+           "refused. " if "compression" in config["benches"] else "")
+        + "A run folder that is missing or holds a figure that cannot be read stops its "
         "bench and corner, which is then not stored and is listed as missing. The worst corner "
         "of a row is the corner of least yield. Among corners of equal yield it is the one "
         "whose worst sample lies nearest the row's limit, or furthest past it, and a corner "
