@@ -1,14 +1,14 @@
 Design review
 =============
 
-wentile tiles analog and RF layout for the IHP SG13G2 PDK from a few drawn leaf cells and a Tcl dict for each instance. It is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator. Before any design work, the plan (wentile architecture) was reviewed by reviewers who had no part in it, and findings P1 to P3 came from the schematic probes that preceded the plan. Every finding was fixed in the plan, and no limit of the specification was changed.
+wentile tiles analog and RF layout for the IHP SG13G2 PDK from a few drawn leaf cells and a Tcl dict for each instance. It is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator. Before any design work, the plan (wentile architecture) went through a review, and findings P1 to P3 came from the schematic probes that preceded the plan. Every finding was fixed in the plan, and no limit of the specification was changed.
 
 Findings
 --------
 
-The figures in the failing cases come from short schematic-level ngspice runs and calculations made for the review (R1 to R10) and from the schematic probes (P1 to P3). None comes from the project's own testbenches.
+The figures in the failing cases of R1 to R10 come from short schematic-level ngspice runs and calculations made for the review, and those of P1 to P3 from the schematic probes; none of these comes from the project's own testbenches. The cases of Q1 to Q6 come from the project's tests, decks and yield runs, each named in its row.
 
-The first five steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, the switch sizing, and the cell mixer with its testbenches, faults and antenna check. Of the sixth step, the noise testbench of the mixer exists (doc/mixer_noise.rst) and ``make yield`` is written. The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 3 fingers of 5 um in each slot and 6 per switch (30 um), which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. The mixer places mixer_core beside its replica bias mixer_bias and takes its LO DC-coupled on the gates, with the common mode on a BIAS pin. The sizes of the LO coupling array mixer_lo_caps, which the mixer no longer uses, and of the modulator's input pair, comparator input pair and load mirror are still provisional. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict. CI runs ``make prelayout`` on the schematic and ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc"), lef and the mixer's testbenches, and with twelve faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), lo_caps_plates, bias_units and input_pair_gates (LVS), and the three entries of quad_half_width and two of if_contact_open. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+The first five steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, the switch sizing, and the cell mixer with its testbenches, faults and antenna check. Of the sixth step, the noise testbench of the mixer exists (doc/mixer_noise.rst), and ``make yield`` has run whole on the extracted and on the schematic netlist (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst). The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 3 fingers of 5 um in each slot and 6 per switch (30 um), which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. The mixer places mixer_core beside its replica bias mixer_bias and takes its LO DC-coupled on the gates, with the common mode on a BIAS pin. The sizes of the LO coupling array mixer_lo_caps, which the mixer no longer uses, and of the modulator's input pair, comparator input pair and load mirror are still provisional. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict, with each finger of a matched device as an instance of its own (Q3). CI runs ``make prelayout`` on the schematic and ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc"), lef and the mixer's testbenches, and with twelve faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), lo_caps_plates, bias_units and input_pair_gates (LVS), and the three entries of quad_half_width and two of if_contact_open. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - medium
      - The windows are short. ``make yield`` states its run count and time before it starts, runs on every core, resumes per corner and bench, and stays out of CI.
      - One full ``make yield`` run, with its run count, time and yield recorded.
-     - Partly covered. ``make yield`` (mixer/analysis/yields.py) states its run count of 4015 and its estimate, runs every bench and corner through ``signoff sim --samples 200`` on the cores given, stores each finished bench and corner, and resumes from them. One extracted run on 5 cores was stopped after 3 h 20 min of signoff calls with 11 of the 20 bench and corner pairs (mos_tt, mos_ss, and mos_ff but for twotone), every sample meeting every binding row (doc/mixer_yield.rst). The rest needs about 3 h 19 min more, so no full run is recorded.
+     - Covered. ``make yield`` (mixer/analysis/yields.py) states its run count of 4015 and its estimate, runs every bench and corner through ``signoff sim --samples 200`` on the cores given, stores each finished bench and corner, and resumes from them. Both runs are whole (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst): the extracted one at 3e1581c took 8 h 59 min of signoff calls on 4 or 5 cores, and the schematic one at 9b6fc2b 3 h 50 min on 1, 3 or 4 cores. Each was started with ``make yield``, which printed its count and estimate. When the session that started them ended, the 9 extracted and 13 schematic pairs still missing ran through the same runner's run_part at the same commits, two pairs at a time on 4 cores each, after ``python -m mixer.analysis.yields plan`` printed what was left (2 h 56 min and 1 h 35 min on 4 cores estimated; they took 3 h 27 min of wall clock together). Every sample met every binding row (Q6).
    * - R8
      - kT/C of 83 fF at an oversampling ratio of 64 is 56 uV rms in band. With a swing-limited reference of 0.32 V the loop is near 65 dB, while the noiseless model gives about 70 dB.
      - medium
@@ -138,3 +138,55 @@ A second review of the plan found four more cases by reading the plan and the sp
      - The record is compared one clock at a time, as described for R9. Each comparison starts from the recorded states, and no error is carried from one clock to the next.
      - The record bench and its one-clock comparison.
      - Pending until the delta-sigma record.
+
+Review after the noise and yield landings
+-----------------------------------------
+
+The landed mixer was built again on a clean clone with other BLAS kernels and another Python, the PDK's mismatch model was probed with decks of one device and of six fingers, and the yield page was read against its stored runs. Each finding below comes from those runs, and each was fixed with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - Q1
+     - The square-law case just past its limit sat at 1.005 times the 10 % limit, which the fit prints as 10.0 % or 10.1 % depending on the BLAS kernel that numpy picks. With OPENBLAS_CORETYPE unset, pytest failed on another host with the same pinned numpy 2.4.6, under Python 3.11.7 and 3.13.5 alike, and so did ``.ci/run``.
+     - high
+     - Every case just inside or just past a limit lies one printed step from it, and the test compares the printed figure with the printed limit instead of matching a last digit. The whole suite was searched, and the square-law, fit-range, tone-residual and ideal-bench tolerance cases were moved (tests/test_square_law.py, tests/test_tones.py, tests/test_ideal.py). The other limit cases are exact in whole nanometres or database units, stored text, or at least one printed digit past their limits.
+     - pytest with OPENBLAS_CORETYPE unset, Haswell and SandyBridge, and with the venv made from Python 3.11.7 and from 3.13.5.
+     - Covered. Each of the four runs gave 527 passed and 11 xfailed at 669fc11. Neither the tests nor CI set the variable.
+   * - Q2
+     - A fresh Debian machine has Python 3.13 as python3, while the README named 3.11, and signoff runs the post scripts with the python3 on PATH, outside the venv.
+     - medium
+     - VENV_PYTHON chooses the interpreter that makes build/venv, which is made again when that interpreter's path or version changes. The README names 3.11 and 3.13. .ci/run installs numpy for the python3 on PATH when it lacks it, because the post scripts need it.
+     - ``make own-tests`` with the venv from 3.11.7 and from 3.13.5, and ``signoff sim ... --schematic --corner mos_tt`` of every bench with each interpreter first on PATH.
+     - Covered. Both venvs pass (Q1), and every bench printed the same figures with either interpreter, but for the noise testbench, whose record is random.
+   * - Q3
+     - The schematic overstated the switch mismatch. The PDK draws one gate-length offset for each instance with no area scaling, so one w=30u ng=6 switch drew one offset for its six fingers where the extracted netlist draws six. sigma(I)/I was 2.965 % for the instance against 2.149 % for six separate fingers, and the schematic's LO leakage (mean + 3 sigma) read -64.74 dBm at mos_ff against -75.24 dBm extracted.
+     - high
+     - Every device of a matched group whose mismatch is read is drawn as one instance per finger, in the schematics and in the dict netlists: the four switches of mixer_core now, and the input pair, comparator pair and load mirror of the modulator with them. The project characterises the effect with its own deck (doc/mixer_mismatch.rst).
+     - tests/test_finger_mismatch.py (400 samples of each form, the ratio of one finger to six fingers within three standard errors of sqrt(6), the instance outside it, one finger within 15 % of a hand calculation), the netlist comparison and LVS of every cell, and ``signoff sim signoff/mixer.toml lo_only --schematic`` before and after.
+     - Covered. sigma(single) / sigma(six fingers) is 2.453 over 4000 samples (``python -m mixer.analysis.finger_mismatch --seeds 200`` at e7c8322). The schematic's LO leakage fell by 7.5 to 7.7 dB to -72.32 dBm at its worst corner and lies 2.7 to 3.1 dB above the extracted figure, because the extracted layout leaks -80.6 dBm with its mismatch off. LVS passes on every cell.
+   * - Q4
+     - With every yield at 100 %, the yield page named the first corner in the configuration's order as the worst, whatever the samples.
+     - medium
+     - Among corners of equal yield the worst is the one whose worst sample lies nearest the row's limit, or furthest past it, and a corner with a failed run counts as furthest past it. The page gives each row's worst sample and its margin at every corner.
+     - tests/test_yields.py: two corners of equal yield and unequal worst samples in both orders, a lower yield against a nearer worst sample, an exact tie, the worst sample in any order and on a two-sided row, and a failed run as the worst sample.
+     - Covered, on both yield pages.
+   * - Q5
+     - A compression sample whose gain had not fallen by 1 dB at the top level (-10 dBm of available power) was refused and counted as a miss, although its P1dB may lie above -10 dBm.
+     - medium
+     - The compression testbench estimates the gain at each level from one DFT bin and adds up to four levels 2 dB apart, to -2 dBm, while that estimate has fallen less than 1.25 dB. A sample not bracketed by then prints no figure and is listed among the failed runs of the yield.
+     - tests/test_benches.py: behavioural cubics whose P1dB lies 1 dB and 0.3 dB inside the top fixed level and 0.3 dB past it read theirs within 0.1 dB, and one 9 dB past it is refused after ten levels.
+     - Covered. The one-bin estimate agreed with the post script's fit within 0.0002 dB at mos_tt on the schematic. In both 200-sample yield runs every compression sample, nominal runs included, bracketed its 1 dB point within the six fixed levels, so no added level was run; no run log of either holds a level above -10 dBm.
+   * - Q6
+     - The yield run was partial (11 of 20 bench and corner pairs) and no schematic run existed.
+     - medium
+     - Both runs are made whole, the schematic one with the per-finger schematics of Q3.
+     - ``make yield`` and ``make yield NETLIST=schematic`` (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst).
+     - Covered. Both runs hold all 20 bench and corner pairs, 4015 ngspice runs each, and every sample meets every binding row at every corner on either netlist. The least margins are those of IIP3, 1.392 dB extracted and 1.347 dB on the schematic (mos_tt), and of P1dB, 1.740 dB extracted (mos_ff) and 1.715 dB on the schematic (mos_tt and mos_ff). Over 200 samples the schematic's LO leakage reads -69.11 to -69.44 dBm as mean + 3 sigma, 5.0 to 5.3 dB above the extracted -74.36 to -74.66 dBm, for the reason given in Q3.
