@@ -16,10 +16,10 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield signoff clean FORCE
+.PHONY: all layouts netlists model leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield signoff model-check model-cards model-page clean FORCE
 .DELETE_ON_ERROR:
 
-all: layouts netlists
+all: layouts netlists model
 
 layouts: $(foreach cell,$(CELLS),build/mag/$(cell).mag) build/mag/mixer.mag
 netlists: $(foreach cell,$(SCHEMATICS),build/spice/$(cell).spice)
@@ -41,11 +41,16 @@ build/mag/mixer.mag build/gds/mixer.gds build/lef/mixer.lef &: mixer/layout.tcl 
 build/spice/%.spice: dsm/%.sch mixer/netlist.sh
 	mixer/netlist.sh $< $@
 
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: model/mixer.va
+	mkdir -p $(@D) && openvaf $< -o $@
+
 # the leaves are committed; this target draws them again
 leaves:
 	mkdir -p build && $(MAGIC) leaf/draw.tcl > build/leaves.log 2>&1 || { cat build/leaves.log >&2; exit 1; }
 
-test: own-tests prelayout signoff
+test: own-tests prelayout signoff model-check
 
 own-tests: all check-layout check-parasitics check-antenna $(VENV)/installed
 	tclsh tests/all.tcl
@@ -109,6 +114,23 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# the model's conversion gain against the extracted figure of the last signoff run
+model-check: model $(VENV)/installed
+	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.model check --workers 2
+
+# characterisation of the drawn switch on the extracted netlists of the last signoff
+# run, into model/mixer_corners.lib; MODEL_SOURCE names that run in the cards
+MODEL_SOURCE ?=
+model-cards: model $(VENV)/installed
+	@test -n "$(MODEL_SOURCE)" || { echo "model-cards: name the signoff run in MODEL_SOURCE" >&2; exit 1; }
+	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.model cards --source "$(MODEL_SOURCE)"
+
+# doc/mixer_model.rst from the cards and the extracted figures; EXTRACTED_RUN names the run
+EXTRACTED_RUN ?=
+model-page: model $(VENV)/installed
+	@test -n "$(EXTRACTED_RUN)" || { echo "model-page: name the signoff run in EXTRACTED_RUN" >&2; exit 1; }
+	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.model page --extracted-run "$(EXTRACTED_RUN)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,537 @@
+import argparse
+import csv
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from mixer.analysis import conductance, post, spice, tones
+
+ROOT = spice.ROOT
+OSDI = ROOT / "build" / "model" / "mixer.osdi"
+CARDS = ROOT / "model" / "mixer_corners.lib"
+FIT = ROOT / "model" / "mixer_corners.json"
+PAGE = ROOT / "doc" / "mixer_model.rst"
+EXTRACTED = ROOT / "build" / "signoff" / "mixer" / "netlists"
+VALUES = ROOT / "build" / "signoff" / "mixer" / "spec" / "values.csv"
+LIMITS = ROOT / "signoff" / "mixer.limits.toml"
+RUNS = ROOT / "build" / "model"
+CAPS_DECK = ROOT / "mixer" / "switch_caps.sp"
+BIAS_DECK = ROOT / "mixer" / "bias_output.sp"
+CHANNEL_DECK = ROOT / "mixer" / "channel_conductance.sp"
+MODULE = "passive_mixer"
+PINS = "RFP RFN LOP LON IFP IFN BIAS VDD VSS"
+
+TRACKING_DB = 1.0
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+# the fit covers the lo swing about b_lo with room for the rf swing at compression
+FIT_BELOW = 0.2
+FIT_ABOVE = 0.35
+FIT_FLOOR = 1e-6
+CHANNELS = (-0.1, 0.0, 0.1)
+
+CAPS = ("c_lop_ff", "c_lop_rfp_ff", "c_lop_ifp_ff", "c_rfp_ff", "c_ifp_ff")
+BIAS = ("b_lo", "i_supply_ua", "r_bias")
+PARAMETERS = ("vth", "beta", "slope", "body", "theta", "temp_volt", "c_gate_rf", "c_gate_if", "c_rf",
+              "c_if", "c_lo", "b_lo", "r_bias", "r_supply")
+BENCHES = {"conversion": post.conversion, "twotone": post.twotone, "compression": post.compression}
+FIGURES = {"conversion": "gain_db", "twotone": "iip3_dbm", "compression": "p1db_dbm"}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def corner_conditions(path=LIMITS):
+    """vdd and temperature of each corner of the specification."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    conditions = {}
+    for corner in limits.get("corner", []):
+        name = corner.get("name", "")
+        if not name.startswith("mos_"):
+            raise ModelError(f"{path}: corner {name!r} is not a mos corner")
+        conditions[name[len("mos_"):]] = (float(corner["vdd"]), float(corner["temp"]))
+    if set(conditions) != set(spice.CORNERS):
+        raise ModelError(f"{path} names corners {sorted(conditions)}, not {sorted(spice.CORNERS)}")
+    return conditions
+
+
+def with_netlist(source, corner, netlists, cell, settings=None):
+    """A characterisation deck with the corner's models and one extracted netlist under its title."""
+    netlist = Path(netlists) / f"{cell}.spice"
+    if not netlist.is_file():
+        raise ModelError(f"{netlist} is missing; run signoff on the mixer first")
+    lines = Path(source).read_text().splitlines()
+    text = "\n".join([lines[0], *spice.model_lines(corner), f".include {netlist.resolve()}", *lines[1:]])
+    for name, value in (settings or {}).items():
+        text, count = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", lambda m: m.group(1) + f"{value:.9g}",
+                              text, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError(f"{Path(source).name} sets .param {name} {count} times, not once")
+    return text + "\n"
+
+
+def run_printed(text, run_dir, names, name):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / name
+    deck.write_text(text)
+    return spice.printed(spice.run(deck, run_dir, models=True), names)
+
+
+def switch_law(gate_voltage, channel_voltage, vth, beta, slope, body, theta, temp_volt):
+    """On-conductance of the model's channel law with both channel ends at channel_voltage."""
+    x = (np.asarray(gate_voltage, dtype=float) - vth - body * channel_voltage) / (2 * slope * temp_volt)
+    charge = 2 * slope * temp_volt * np.logaddexp(0.0, x)
+    share = 0.5 * (1 + np.tanh(x / 2))
+    return beta * charge * share / (1 + theta * charge)
+
+
+def fit_switch(sweeps, b_lo, temp_volt):
+    """vth, beta, slope, body and theta fitted in log measure to conductance sweeps at each
+    channel voltage, over gate voltages about b_lo shifted with the channel."""
+    if len(sweeps) < 2:
+        raise ModelError("the fit needs sweeps at two channel voltages or more")
+    gates, channels, values = [], [], []
+    for channel, (gate_voltage, conductance_s) in sorted(sweeps.items()):
+        v = np.asarray(gate_voltage, dtype=float)
+        g = np.asarray(conductance_s, dtype=float)
+        window = (v >= b_lo + channel - FIT_BELOW) & (v <= b_lo + channel + FIT_ABOVE)
+        if window.sum() < 8:
+            raise ModelError(f"{window.sum()} sweep points at {channel:g} V lie within the fitted "
+                             f"window; the fit needs eight or more")
+        if np.any(g[window] <= FIT_FLOOR * g[window].max()):
+            raise ModelError(f"the swept conductance at {channel:g} V is not positive over the window")
+        gates.append(v[window])
+        channels.append(np.full(window.sum(), float(channel)))
+        values.append(g[window])
+    v, channel, g = np.concatenate(gates), np.concatenate(channels), np.concatenate(values)
+
+    def residual(p):
+        return np.log(switch_law(v, channel, *p, temp_volt) / g)
+
+    start = [b_lo, g.max() / (FIT_ABOVE + 0.1), 1.3, 1.1, 0.5]
+    result = least_squares(residual, start, bounds=([0.0, 1e-6, 1.0, 1.0, 0.0], [1.0, 10.0, 4.0, 4.0, 50.0]),
+                           x_scale=[0.1, start[1], 0.3, 0.3, 0.5], xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ModelError(f"the switch fit did not converge: {result.message}")
+    law = dict(zip(("vth", "beta", "slope", "body", "theta"), (float(value) for value in result.x)))
+    law["fit_error_pct"] = 100 * (math.exp(float(np.max(np.abs(residual(result.x))))) - 1)
+    return law
+
+
+def channel_sweep(corner, channel, run_dir, netlists):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    waveform = run_dir / "channel_conductance.dat"
+    waveform.unlink(missing_ok=True)
+    deck = run_dir / CHANNEL_DECK.name
+    deck.write_text(with_netlist(CHANNEL_DECK, corner, netlists, "mixer_core", {"vchannel": channel}))
+    spice.run(deck, run_dir, models=True)
+    columns = conductance.read_sweep(waveform, conductance.COLUMNS, conductance.GATE_STOP,
+                                     conductance.GATE_STEP)
+    if np.any(columns["v_ds"] <= 0):
+        raise ModelError(f"{waveform} has a drain voltage that is not positive")
+    return columns["v_gate"], columns["i_ifp"] / columns["v_ds"]
+
+
+def characterise(corner, run_dir, netlists=EXTRACTED, conditions=None):
+    conditions = conditions or corner_conditions()
+    vdd, temperature = conditions[corner]
+    run_dir = Path(run_dir)
+    temp_volt = BOLTZMANN_OVER_Q * (temperature + 273.15)
+
+    bias = run_printed(with_netlist(BIAS_DECK, corner, netlists, "mixer_bias", {"vdd": vdd}),
+                       run_dir / "bias", BIAS, BIAS_DECK.name)
+    sweeps = {channel: channel_sweep(corner, channel, run_dir / f"channel_{channel:+.2f}", netlists)
+              for channel in CHANNELS}
+    law = fit_switch(sweeps, bias["b_lo"], temp_volt)
+    caps = run_printed(with_netlist(CAPS_DECK, corner, netlists, "mixer_core", {"vgate": bias["b_lo"]}),
+                       run_dir / "caps", CAPS, CAPS_DECK.name)
+    return parameters(law, caps, bias, vdd, temp_volt)
+
+
+def parameters(law, caps, bias, vdd, temp_volt):
+    """Model parameters from the fitted law, the capacitances at b_lo and the bias output."""
+    femto = 1e-15
+    c_gate_rf = caps["c_lop_rfp_ff"] * femto
+    c_gate_if = caps["c_lop_ifp_ff"] * femto
+
+    # each rf and if pin meets two switches, each lo pin two switches at both ends
+    values = {
+        **{name: law[name] for name in ("vth", "beta", "slope", "body", "theta")},
+        "temp_volt": temp_volt,
+        "c_gate_rf": c_gate_rf,
+        "c_gate_if": c_gate_if,
+        "c_rf": caps["c_rfp_ff"] * femto - 2 * c_gate_rf,
+        "c_if": caps["c_ifp_ff"] * femto - 2 * c_gate_if,
+        "c_lo": caps["c_lop_ff"] * femto - 2 * (c_gate_rf + c_gate_if),
+        "b_lo": bias["b_lo"],
+        "r_bias": bias["r_bias"],
+        "r_supply": vdd / (bias["i_supply_ua"] * 1e-6),
+    }
+    values["fit_error_pct"] = law["fit_error_pct"]
+    negative = [name for name, value in values.items() if not (math.isfinite(value) and value >= 0)]
+    if negative:
+        raise ModelError(f"parameters {', '.join(negative)} are negative or not finite")
+    return values
+
+
+def cards_text(table, source):
+    lines = [f"* {MODULE} model cards of the five corners, written by "
+             f"python -m mixer.analysis.model cards from {source}"]
+    for corner in spice.CORNERS:
+        values = table[corner]
+        body = " ".join(f"{name}={values[name]:.6g}" for name in PARAMETERS)
+        lines.append(f".model {MODULE}_{corner} {MODULE} {body}")
+    return "\n".join(lines) + "\n"
+
+
+def read_cards(path=CARDS):
+    """The parameters of each corner's card; every corner and every parameter must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    table = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".model"):
+            continue
+        fields = line.split()
+        match = re.fullmatch(rf"{MODULE}_(\w+)", fields[1])
+        if not match or fields[2] != MODULE:
+            raise ModelError(f"{path}: card {fields[1]} is not a {MODULE} card")
+        values = {}
+        for field in fields[3:]:
+            name, _, text = field.partition("=")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise ModelError(f"{path}: {fields[1]} has {field!r}") from None
+        missing = [name for name in PARAMETERS if name not in values]
+        if missing:
+            raise ModelError(f"{path}: {fields[1]} has no {', '.join(missing)}")
+        table[match.group(1)] = values
+    absent = [corner for corner in spice.CORNERS if corner not in table]
+    if absent:
+        raise ModelError(f"{path} has no card for {', '.join(absent)}")
+    return table
+
+
+def bench_deck(bench, corner, conditions, cards=CARDS):
+    """The mixer's own bench deck with the model in place of the mixer's netlist."""
+    vdd, temperature = conditions[corner]
+    source = (ROOT / "mixer" / f"{bench}.sp").read_text().splitlines()
+    wrapper = [f".param vdd={vdd:g}", f".temp {temperature:g}", f".include {Path(cards).resolve()}",
+               f".subckt mixer {PINS}", f"N1 {PINS} {MODULE}_{corner}", ".ends"]
+    return "\n".join([source[0], *wrapper, *source[1:]]) + "\n"
+
+
+def run_bench(bench, corner, run_dir, conditions, cards=CARDS, osdi=None):
+    osdi = osdi or OSDI
+    if not Path(osdi).is_file():
+        raise ModelError(f"{osdi} is missing; run make first, which compiles it with openvaf")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.dat"):
+        old.unlink()
+    (run_dir / ".spiceinit").write_text(
+        f"set ngbehavior=hsa\nset num_threads=1\nosdi '{Path(osdi).resolve()}'\n")
+    deck = run_dir / f"{bench}.sp"
+    deck.write_text(bench_deck(bench, corner, conditions, cards))
+    result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=run_dir,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run_dir / "ngspice.log").write_text(output)
+    bad = [line for line in output.splitlines() if spice.ERROR_LINE.match(line)]
+    if result.returncode != 0 or bad:
+        raise ModelError(f"ngspice failed on the model's {bench} bench at {corner}: "
+                         f"{bad[0].strip() if bad else result.returncode}")
+    return BENCHES[bench](run_dir)[FIGURES[bench]]
+
+
+def extracted_figures(path, row="conversion_gain"):
+    """The extracted figure of one row at each corner from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing; run signoff on the mixer first")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = {"row", "where", "value", "netlist"}
+        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+            raise ModelError(f"{path} has no columns {', '.join(sorted(needed))}")
+        figures = {}
+        for record in reader:
+            if record["row"] != row:
+                continue
+            where = record["where"].strip()
+            corner = where[len("mos_"):] if where.startswith("mos_") else where
+            if corner not in spice.CORNERS:
+                raise ModelError(f"{path}: {row} at {where!r} is not at a corner")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ModelError(f"{path}: {row} at {where} has the value {record['value']!r}") from None
+            if not math.isfinite(value):
+                raise ModelError(f"{path}: {row} at {where} is not finite")
+            if corner in figures:
+                raise ModelError(f"{path}: {row} at {where} is given twice")
+            figures[corner] = value
+    return figures
+
+
+def compare(model, extracted, limit=TRACKING_DB):
+    """One line per corner and the corners that miss; the printed difference is what is judged."""
+    lines, misses = [], []
+    for corner in spice.CORNERS:
+        ours, theirs = model.get(corner), extracted.get(corner)
+        if ours is None or theirs is None or not (math.isfinite(ours) and math.isfinite(theirs)):
+            lines.append(f"mos_{corner}: model {ours}, extracted {theirs}: a figure is missing")
+            misses.append(corner)
+            continue
+        difference = round(ours - theirs, 2)
+        verdict = "met" if abs(difference) <= limit else "missed"
+        lines.append(f"mos_{corner}: model {ours:.2f} dB, extracted {theirs:.2f} dB, "
+                     f"difference {difference:+.2f} dB against {limit:.2f} dB: {verdict}")
+        if verdict == "missed":
+            misses.append(corner)
+    return lines, misses
+
+
+def each_corner(job, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {corner: pool.submit(job, corner) for corner in spice.CORNERS}
+        return {corner: future.result() for corner, future in futures.items()}
+
+
+def command_cards(args):
+    conditions = corner_conditions()
+    table = each_corner(lambda corner: characterise(corner, args.runs / "cards" / corner,
+                                                    args.netlists, conditions), args.workers)
+    source = args.source or str(args.netlists)
+    CARDS.write_text(cards_text(table, source))
+    FIT.write_text(json.dumps({"source": source, "corners": table}, indent=1) + "\n")
+    for corner in spice.CORNERS:
+        values = table[corner]
+        print(f"mos_{corner}: vth {values['vth']:.4f} V, beta {values['beta'] * 1e3:.3f} mA/V2, "
+              f"slope {values['slope']:.3f}, body {values['body']:.3f}, theta {values['theta']:.3f} 1/V, "
+              f"fit within {values['fit_error_pct']:.1f} %")
+    return 0
+
+
+def command_check(args):
+    conditions = corner_conditions()
+    extracted = extracted_figures(args.values)
+    model = each_corner(lambda corner: run_bench("conversion", corner, args.runs / "check" / corner,
+                                                 conditions), args.workers)
+    lines, misses = compare(model, extracted)
+    print("\n".join(f"model: {line}" for line in lines))
+    if misses:
+        print(f"model: conversion gain tracks the extracted figure within {TRACKING_DB:g} dB at "
+              f"{len(spice.CORNERS) - len(misses)} of {len(spice.CORNERS)} corners")
+        return 1
+    print(f"model: conversion gain tracks the extracted figure within {TRACKING_DB:g} dB "
+          f"at every corner")
+    return 0
+
+
+def revision():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
+
+
+def list_table(headers, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headers, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+PAGE_PARAMETERS = (
+    ("vth", "V", 1, "{:.4f}", "threshold of the channel law"),
+    ("beta", "mA/V2", 1e3, "{:.2f}", "conductance slope of one switch, six fingers of 5 um"),
+    ("slope", "", 1, "{:.3f}", "subthreshold slope factor"),
+    ("body", "", 1, "{:.3f}", "shift of the gate voltage per volt on the channel"),
+    ("theta", "1/V", 1, "{:.3f}", "fall of the conductance with channel charge"),
+    ("c_gate_rf", "fF", 1e15, "{:.2f}", "gate to the RF end of one switch"),
+    ("c_gate_if", "fF", 1e15, "{:.2f}", "gate to the IF end of one switch"),
+    ("c_rf", "fF", 1e15, "{:.2f}", "each RF pin to VSS"),
+    ("c_if", "fF", 1e15, "{:.2f}", "each IF pin to VSS, the dummy included"),
+    ("c_lo", "fF", 1e15, "{:.2f}", "each LO pin to VSS"),
+    ("b_lo", "V", 1, "{:.4f}", "open-circuit voltage of BIAS"),
+    ("r_bias", "ohm", 1, "{:.0f}", "output resistance of BIAS"),
+    ("r_supply", "kohm", 1e-3, "{:.2f}", "VDD over the supply current of the bias"),
+    ("fit_error_pct", "%", 1, "{:.1f}", "greatest error of the fitted conductance (not a parameter)"),
+)
+
+
+def page_text(fit, figures, extracted, model_run, extracted_run):
+    corners = [f"mos_{corner}" for corner in spice.CORNERS]
+    table = fit["corners"]
+    parameter_rows = []
+    for name, unit, scale, style, meaning in PAGE_PARAMETERS:
+        parameter_rows.append([f"``{name}``" + (f" ({unit})" if unit else ""), meaning,
+                               *[style.format(table[corner][name] * scale) for corner in spice.CORNERS]])
+
+    compare_rows = []
+    for label, bench, row in (("conversion gain (dB)", "conversion", "conversion_gain"),
+                              ("IIP3 (dBm)", "twotone", "iip3"), ("P1dB (dBm)", "compression", "p1db")):
+        compare_rows.append([f"{label}, model", *[f"{figures[bench][c]:.2f}" for c in spice.CORNERS]])
+        compare_rows.append([f"{label}, extracted", *[f"{extracted[row][c]:.2f}" for c in spice.CORNERS]])
+        compare_rows.append([f"{label}, difference",
+                             *[f"{figures[bench][c] - extracted[row][c]:+.2f}" for c in spice.CORNERS]])
+
+    lines = [
+        "mixer behavioural model",
+        "=======================",
+        "",
+        "This page is generated by ``make model-page`` (``python -m mixer.analysis.model page``) "
+        "from model/mixer_corners.json and the extracted figures of the signoff run named below. "
+        "Edit the generator, not the page.",
+        "",
+        "model/mixer.va (module ``passive_mixer``) describes the mixer as four switch "
+        "conductances between the RF and the IF pins, each driven by the LO pin on its gate, "
+        "with the capacitances of the drawn switches and a Thevenin source in place of the "
+        "replica bias. It has the pins of the mixer cell in the same order (RFP RFN LOP LON IFP "
+        "IFN BIAS VDD VSS) and is compiled by OpenVAF into build/model/mixer.osdi, which ngspice "
+        "loads with ``osdi``. model/mixer_corners.lib holds one card for each corner "
+        "(``passive_mixer_tt`` and so on).",
+        "",
+        "Switch law",
+        "----------",
+        "",
+        "OpenVAF supports no transition or event, so each switch is a smooth function of its "
+        "gate voltage. With both channel ends at a voltage V, the channel charge is",
+        "",
+        "q(V) = 2 slope U_T ln(1 + exp((V_G - vth - body V) / (2 slope U_T)))",
+        "",
+        "and the current from drain to source is",
+        "",
+        "I = beta / (2 body) x (q(V_S)^2 - q(V_D)^2) / (1 + theta (q(V_S) + q(V_D)) / 2),",
+        "",
+        "which is the charge-sheet form of the EKV model with the body factor written apart from "
+        "the subthreshold slope. It conducts both ways and is odd in V_D - V_S, as a switch must. "
+        "At V_D = V_S its conductance is beta q / (1 + theta q) times the logistic share "
+        "1 / (1 + exp(-x)) of the same argument x.",
+        "",
+        "Characterisation",
+        "----------------",
+        "",
+        "Every parameter is measured on the extracted netlists of the mixer's cells, never on "
+        "the mixer's own figures. ``make model-cards`` runs three decks of mixer/ at each corner:",
+        "",
+        "- channel_conductance.sp sweeps the gate of M1 of mixer_core from 0 to 1.08 V in 5 mV "
+        "steps with 1 mV across the switch and both channel ends at -0.1, 0 and +0.1 V. vth, "
+        "beta, slope, body and theta are fitted to the three sweeps together in log measure, "
+        f"over gate voltages from B_LO - {FIT_BELOW:g} V to B_LO + {FIT_ABOVE:g} V shifted with "
+        "the channel voltage.",
+        "- switch_caps.sp measures at 100 MHz the capacitance of LOP, RFP and IFP and the "
+        "transcapacitances from LOP to RFP and IFP, with the gates at B_LO and the channel at "
+        "VSS. The transcapacitances give c_gate_rf and c_gate_if, and the pin capacitances less "
+        "the gate terms give c_rf, c_if and c_lo.",
+        "- bias_output.sp gives B_LO and the supply current of mixer_bias, and the resistance "
+        "of BIAS from a current of +-1 uA drawn from it.",
+        "",
+        f"The values below come from {fit['source']}.",
+        "",
+        *list_table(["Parameter", "Meaning", *corners], parameter_rows),
+        "",
+        "Against the extracted mixer",
+        "---------------------------",
+        "",
+        f"The model figures come from the mixer's own conversion, twotone and compression "
+        f"testbenches with the model in place of the mixer ({model_run}), and are read by the same "
+        f"post-processing as signoff's. The extracted figures are those of {extracted_run}. "
+        f"``make model-check`` runs the conversion testbench in CI and fails when any corner "
+        f"differs by more than {TRACKING_DB:g} dB from the extracted conversion gain of the same "
+        f"run. IIP3 and P1dB carry no limit here and are given for reference. IIP3 comes from the "
+        f"twotone testbench's two runs, with tones of -30 and -25 dBm available power each, and "
+        f"is referred to the RF pin as its row is.",
+        "",
+        *list_table(["Figure", *corners], compare_rows),
+        "",
+        "Range of validity",
+        "-----------------",
+        "",
+        "The model holds for the conditions of the characterisation and of the testbenches: "
+        "27 C, VDD = 1.08 V, the LO as a sine about BIAS with gate voltages within the fitted "
+        "window, and RF and IF pins within 0.1 V of VSS. Outside it, note the following:",
+        "",
+        "- The fitted conductance is accurate to the error in the table inside the window. "
+        "Below it the model follows the subthreshold exponential only roughly, and above it "
+        "the series resistance of the wiring (about 9 ohm a switch) is carried by theta alone, "
+        "which the fit leaves near zero.",
+        "- Every capacitance is linear and taken at the gates at B_LO. The channel charge that "
+        "moves with the LO, the nonlinear junctions and the distributed wiring are left out, "
+        "so the model is not meant for LO feedthrough, or for frequencies much above the LO.",
+        "- The four switches are identical and the model has no mismatch and no noise, so it "
+        "gives no IF offset, no LO leakage and no noise figure.",
+        "- B_LO is fixed per corner and does not follow VDD.",
+        "- The channel law has no velocity saturation or drain-induced effects, which is "
+        "harmless at the few tens of millivolts across a conducting switch but not beyond.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def extracted_rows(path):
+    return {row: extracted_figures(path, row) for row in ("conversion_gain", "iip3", "p1db")}
+
+
+def command_page(args):
+    conditions = corner_conditions()
+    if not FIT.is_file():
+        raise ModelError(f"{FIT} is missing; run make model-cards first")
+    fit = json.loads(FIT.read_text())
+    extracted = extracted_rows(args.values)
+    for row, figures in extracted.items():
+        if set(figures) != set(spice.CORNERS):
+            raise ModelError(f"{args.values} has {row} at {sorted(figures)}, not at every corner")
+    figures = {bench: each_corner(lambda corner, bench=bench: run_bench(
+        bench, corner, args.runs / "page" / bench / corner, conditions), args.workers)
+        for bench in BENCHES}
+    model_run = f"``make model-page`` at {revision()}"
+    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run))
+    print(f"model: wrote {PAGE.relative_to(ROOT)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mixer.analysis.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cards = commands.add_parser("cards", help="characterise the drawn switch and write the model cards")
+    cards.add_argument("--netlists", type=Path, default=EXTRACTED)
+    cards.add_argument("--source", help="the run that made the netlists, written into the cards")
+    check = commands.add_parser("check", help="compare the model's conversion gain with the extracted one")
+    check.add_argument("--values", type=Path, default=VALUES)
+    page = commands.add_parser("page", help="write the model's page from the cards and the extracted figures")
+    page.add_argument("--values", type=Path, default=VALUES)
+    page.add_argument("--extracted-run", required=True,
+                      help="the signoff run that wrote the values, as the page names it")
+    for command in (cards, check, page):
+        command.add_argument("--runs", type=Path, default=RUNS)
+        command.add_argument("--workers", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        return {"cards": command_cards, "check": command_check,
+                "page": command_page}[args.command](args)
+    except (ModelError, spice.SpiceError, tones.ToneError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+output of the replica bias, and its resistance against a current drawn from the pin
+* the runner puts the model libraries of the corner and the netlist under this line
+.param vdd=1.08
+X1 vdd bias 0 mixer_bias
+vdd vdd 0 dc {vdd}
+iload bias 0 dc 0
+
+.control
+op
+let b_lo = v(bias)
+let i_supply_ua = -i(vdd) * 1e6
+print b_lo i_supply_ua
+
+dc iload -1u 1u 1u
+let r_bias = (v(bias)[0] - v(bias)[2]) / 2u
+print r_bias
+.endc
+.end
