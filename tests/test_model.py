@@ -236,3 +236,18 @@ def test_the_committed_model_tracks_the_fixture_at_mos_tt(osdi, tmp_path):
     gain = model.run_bench("conversion", "tt", tmp_path / "run", model.corner_conditions(), osdi=osdi)
     _, misses = model.compare({"tt": gain}, {"tt": EXTRACTED_TT})
     assert "tt" not in misses
+
+
+def test_switch_caps_agree_with_the_pin_caps_testbench(tmp_path):
+    # with the gates at 0 V both decks measure the same pins of the same cell
+    netlists = spice.ROOT / "build" / "spice"
+    caps = model.run_printed(model.with_netlist(model.CAPS_DECK, "tt", netlists, "mixer_core",
+                                                {"vgate": 0.0}),
+                             tmp_path / "caps", model.CAPS, "caps.sp")
+    pins = model.run_printed(model.with_netlist(spice.ROOT / "mixer" / "pin_caps.sp", "tt", netlists,
+                                                "mixer_core"),
+                             tmp_path / "pins", ["cap_rfp_ff", "cap_ifp_ff", "cap_lop_ff"], "pins.sp")
+    assert caps["c_rfp_ff"] == pytest.approx(pins["cap_rfp_ff"], rel=1e-3)
+    assert caps["c_ifp_ff"] == pytest.approx(pins["cap_ifp_ff"], rel=1e-3)
+    assert caps["c_lop_ff"] == pytest.approx(pins["cap_lop_ff"], rel=1e-3)
+    assert 0 < caps["c_lop_rfp_ff"] < caps["c_rfp_ff"] / 2

@@ -424,8 +424,8 @@ def page_text(fit, figures, extracted, model_run, extracted_run):
         "",
         "which is the charge-sheet form of the EKV model with the body factor written apart from "
         "the subthreshold slope. It conducts both ways and is odd in V_D - V_S, as a switch must. "
-        "At V_D = V_S its conductance is beta q / (1 + theta q) times the logistic share "
-        "1 / (1 + exp(-x)) of the same argument x.",
+        "With both ends at V its conductance is beta q s / (1 + theta q), where s = 1 / (1 + "
+        "exp(-x)) and x is the argument of the exponential in q(V).",
         "",
         "Characterisation",
         "----------------",

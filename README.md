@@ -11,7 +11,7 @@ Two commands set the project up and test it on a fresh machine:
     make          # every layout and netlist, from source, into build/
     make test     # the project's own tests, make prelayout, signoff run on every configuration, then make model-check
 
-Both read the kit from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make` needs magic (8.3) and xschem on PATH. `make test` needs in addition make, tclsh (8.6), python3 with its venv module and numpy, netgen, klayout, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. Python 3.11 and 3.13 are supported.
+Both read the kit from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make` needs magic (8.3), xschem and openvaf on PATH. `make test` needs in addition make, tclsh (8.6), python3 with its venv module and numpy, netgen, klayout, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. Python 3.11 and 3.13 are supported.
 
 The first `make test` also reaches PyPI: it makes a virtual environment in build/venv from python3 with the packages pinned in requirements.txt (numpy, scipy, matplotlib and pytest), and runs the analysis, the antenna check and the tests with it. The environment is made again whenever requirements.txt changes, or when the interpreter that made it changes its path or version. Another interpreter is chosen with VENV_PYTHON, and VENV keeps its environment apart from build/venv:
 
