@@ -46,6 +46,16 @@ BENCHES = {"conversion": post.conversion, "twotone": post.twotone, "compression"
 FIGURES = {"conversion": "gain_db", "twotone": "iip3_dbm", "compression": "p1db_dbm"}
 
 
+# conversion gain at mos_tt away from the testbench conditions: label, .param settings,
+# and vdd with temperature where they differ
+VALIDITY = (
+    *[(f"LO amplitude {alo:g} V", {"alo": alo}, None) for alo in (0.05, 0.1, 0.2, 0.3, 0.4)],
+    *[(f"IF load {cload * 1e12:g} pF", {"cload": cload}, None) for cload in (30e-15, 100e-15, 1e-12, 3e-12)],
+    *[(f"VDD {vdd:g} V", {}, (vdd, 27.0)) for vdd in (0.97, 1.19)],
+    *[(f"temperature {temp:g} C", {}, (1.08, temp)) for temp in (-40.0, 85.0)],
+)
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -72,12 +82,7 @@ def with_netlist(source, corner, netlists, cell, settings=None):
         raise ModelError(f"{netlist} is missing; run signoff on the mixer first")
     lines = Path(source).read_text().splitlines()
     text = "\n".join([lines[0], *spice.model_lines(corner), f".include {netlist.resolve()}", *lines[1:]])
-    for name, value in (settings or {}).items():
-        text, count = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", lambda m: m.group(1) + f"{value:.9g}",
-                              text, flags=re.MULTILINE)
-        if count != 1:
-            raise ModelError(f"{Path(source).name} sets .param {name} {count} times, not once")
-    return text + "\n"
+    return set_params(text + "\n", settings, Path(source).name)
 
 
 def run_printed(text, run_dir, names, name):
@@ -226,34 +231,55 @@ def read_cards(path=CARDS):
     return table
 
 
-def bench_deck(bench, corner, conditions, cards=CARDS):
-    """The mixer's own bench deck with the model in place of the mixer's netlist."""
+def set_params(text, settings, name):
+    """A deck with some .param defaults replaced; each name must be set exactly once."""
+    for key, value in (settings or {}).items():
+        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)(\S+)", lambda m: m.group(1) + f"{value:.9g}",
+                              text, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError(f"{name} sets .param {key} {count} times, not once")
+    return text
+
+
+def bench_deck(bench, corner, conditions, cards=CARDS, netlist=None, settings=None):
+    """The mixer's own bench deck with the model, or a netlist of the cell, for the mixer."""
     vdd, temperature = conditions[corner]
     source = (ROOT / "mixer" / f"{bench}.sp").read_text().splitlines()
-    wrapper = [f".param vdd={vdd:g}", f".temp {temperature:g}", f".include {Path(cards).resolve()}",
-               f".subckt mixer {PINS}", f"N1 {PINS} {MODULE}_{corner}", ".ends"]
-    return "\n".join([source[0], *wrapper, *source[1:]]) + "\n"
+    head = [f".param vdd={vdd:g}", f".temp {temperature:g}"]
+    if netlist is None:
+        head += [f".include {Path(cards).resolve()}", f".subckt mixer {PINS}",
+                 f"N1 {PINS} {MODULE}_{corner}", ".ends"]
+    else:
+        head += [*spice.model_lines(corner), f".include {Path(netlist).resolve()}"]
+    text = "\n".join([source[0], *head, *source[1:]]) + "\n"
+    return set_params(text, settings, f"{bench}.sp")
 
 
-def run_bench(bench, corner, run_dir, conditions, cards=CARDS, osdi=None):
+def run_bench(bench, corner, run_dir, conditions, cards=CARDS, osdi=None, netlist=None, settings=None):
+    """One figure of a bench, on the model or, given a netlist, on the cell with the kit's models."""
     osdi = osdi or OSDI
-    if not Path(osdi).is_file():
-        raise ModelError(f"{osdi} is missing; run make first, which compiles it with openvaf")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.dat"):
         old.unlink()
-    (run_dir / ".spiceinit").write_text(
-        f"set ngbehavior=hsa\nset num_threads=1\nosdi '{Path(osdi).resolve()}'\n")
+    if netlist is None:
+        if not Path(osdi).is_file():
+            raise ModelError(f"{osdi} is missing; run make first, which compiles it with openvaf")
+        (run_dir / ".spiceinit").write_text(
+            f"set ngbehavior=hsa\nset num_threads=1\nosdi '{Path(osdi).resolve()}'\n")
+    else:
+        if not Path(netlist).is_file():
+            raise ModelError(f"{netlist} is missing")
+        spice.prepare(run_dir, models=True)
     deck = run_dir / f"{bench}.sp"
-    deck.write_text(bench_deck(bench, corner, conditions, cards))
+    deck.write_text(bench_deck(bench, corner, conditions, cards, netlist, settings))
     result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=run_dir,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (run_dir / "ngspice.log").write_text(output)
     bad = [line for line in output.splitlines() if spice.ERROR_LINE.match(line)]
     if result.returncode != 0 or bad:
-        raise ModelError(f"ngspice failed on the model's {bench} bench at {corner}: "
+        raise ModelError(f"ngspice failed on the {bench} bench at {corner} in {run_dir}: "
                          f"{bad[0].strip() if bad else result.returncode}")
     return BENCHES[bench](run_dir)[FIGURES[bench]]
 
@@ -378,7 +404,7 @@ PAGE_PARAMETERS = (
 )
 
 
-def page_text(fit, figures, extracted, model_run, extracted_run):
+def page_text(fit, figures, extracted, model_run, extracted_run, away):
     corners = [f"mos_{corner}" for corner in spice.CORNERS]
     table = fit["corners"]
     parameter_rows = []
@@ -466,9 +492,21 @@ def page_text(fit, figures, extracted, model_run, extracted_run):
         "Range of validity",
         "-----------------",
         "",
-        "The model holds for the conditions of the characterisation and of the testbenches: "
-        "27 C, VDD = 1.08 V, the LO as a sine about BIAS with gate voltages within the fitted "
-        "window, and RF and IF pins within 0.1 V of VSS. Outside it, note the following:",
+        "The parameters are measured at 27 C and VDD = 1.08 V, with the gates near B_LO and the "
+        "channel within 0.1 V of VSS. The conversion testbench was also run at mos_tt away from "
+        "its own conditions, one setting at a time, on the model and on the extracted netlist of "
+        f"the same signoff run ({model_run}):",
+        "",
+        *list_table(["Setting", "Model (dB)", "Extracted (dB)", "Difference (dB)"],
+                    [[label, f"{ours:.2f}", f"{theirs:.2f}", f"{ours - theirs:+.2f}"]
+                     for (label, _, _), (ours, theirs) in zip(VALIDITY, away)]),
+        "",
+        "At an LO amplitude of 0.45 V the testbench's tone fit refuses the record of either "
+        "netlist (a residual of 2.4 % on the model and 2.3 % extracted, against its limit of 2 %), "
+        "because the record holds products that its tone list does not model, so the "
+        "comparison stops at 0.4 V. The model ignores temperature and VDD, and its gain "
+        "drifts from the extracted figure as they move, by 0.3 dB at 85 C. Note also the "
+        "following:",
         "",
         "- The fitted conductance is accurate to the error in the table inside the window. "
         "Below it the model follows the subthreshold exponential only roughly, and above it "
@@ -503,8 +541,20 @@ def command_page(args):
     figures = {bench: each_corner(lambda corner, bench=bench: run_bench(
         bench, corner, args.runs / "page" / bench / corner, conditions), args.workers)
         for bench in BENCHES}
+    netlist = args.values.parent.parent / "netlists" / "mixer.spice"
+
+    def validity(index):
+        label, settings, condition = VALIDITY[index]
+        where = {"tt": condition} if condition else conditions
+        folder = args.runs / "page" / "validity" / str(index)
+        return [run_bench("conversion", "tt", folder / "model", where, settings=settings),
+                run_bench("conversion", "tt", folder / "extracted", where, netlist=netlist,
+                          settings=settings)]
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        away = list(pool.map(validity, range(len(VALIDITY))))
     model_run = f"``make model-page`` at {revision()}"
-    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run))
+    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run, away))
     print(f"model: wrote {PAGE.relative_to(ROOT)}")
     return 0
 
