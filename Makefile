@@ -16,7 +16,7 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield signoff clean FORCE
+.PHONY: all layouts netlists leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield bias datasheet signoff clean FORCE
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -104,6 +104,25 @@ NOISE_RECORDS ?= 6e-6
 NOISE_RUNS ?= 5
 noise-spread: all $(VENV)/installed
 	$(PYTHON) -m mixer.analysis.noise_spread --netlist $(NOISE_NETLIST) --records $(NOISE_RECORDS) --runs $(NOISE_RUNS)
+
+# the replica's B_LO and supply current at every corner, on the schematic and extracted,
+# for the datasheet's pin levels; signoff run does not run this bench, as no row uses it
+BIAS_RUN ?= build/bias/mixer
+bias: all
+	rm -rf $(BIAS_RUN) build/signoff/mixer.sim.bias && mkdir -p $(BIAS_RUN)
+	signoff sim signoff/mixer.toml bias --schematic
+	mv build/signoff/mixer.sim.bias $(BIAS_RUN)/schematic
+	signoff sim signoff/mixer.toml bias
+	mv build/signoff/mixer.sim.bias $(BIAS_RUN)/extracted
+
+# doc/mixer_datasheet.rst and doc/datasheet/ from a sign-off run, the pre-layout runs and the
+# bias runs; REVISION must name the commit they were made at, because no run records it
+SIGNOFF_RUN ?= build/signoff/mixer
+PRELAYOUT_RUN ?= build/prelayout/mixer
+REVISION ?=
+datasheet: build/gds/mixer.gds build/lef/mixer.lef $(VENV)/installed
+	$(PYTHON) doc/datasheet.py --revision "$(REVISION)" --signoff-run $(SIGNOFF_RUN) \
+	    --prelayout-run $(PRELAYOUT_RUN) --bias-run $(BIAS_RUN) --out doc
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,0 +1,314 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from doc import datasheet
+from doc.datasheet import DatasheetError
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+SCRIPT = Path(__file__).parent.parent / "doc" / "datasheet.py"
+
+
+@pytest.fixture
+def config():
+    return datasheet.configuration(CASES / "config.toml", CASES)
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "met", folder)
+    return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new))
+
+
+def spec_named(config, name):
+    return next(spec for spec in config["specs"] if spec.name == name)
+
+
+def line_of(config, rows, name):
+    return next(line for line in datasheet.characteristics_rows(config, rows)
+                if line[0].split()[0] == name)
+
+
+# status at the printed precision
+
+def test_row_just_inside_is_met(config, run):
+    rows = {"extracted": datasheet.extracted_rows(config, run), "schematic": {}}
+    line = line_of(config, rows, "gain")
+    assert line[8:13] == ["-5.99", "-2.58", "-2.58", "0.01", "met"]
+
+
+def test_row_just_past_is_printed_unmet(config, run):
+    edit(run / "spec" / "values.csv", "gain,mos_ss,-5.99", "gain,mos_ss,-6.01")
+    edit(run / "spec" / "table.md", "| -5.99 | dB | mos_ss | -5.99 | -2.5771 | met |",
+         "| -6.01 | dB | mos_ss | -6.01 | -2.5771 | missed |")
+    rows = {"extracted": datasheet.extracted_rows(config, run), "schematic": {}}
+    line = line_of(config, rows, "gain")
+    assert line[8:13] == ["-6.01", "-2.58", "-2.58", "-0.01", "unmet"]
+    assert [line[0] for line in datasheet.characteristics_rows(config, rows)] == \
+        ["gain", "offset", "area", "noise_figure (stretch)"]
+
+
+def test_status_that_disagrees_with_the_values_fails(config, run):
+    edit(run / "spec" / "values.csv", "gain,mos_ss,-5.99", "gain,mos_ss,-6.01")
+    edit(run / "spec" / "table.md", "| -5.99 | dB | mos_ss | -5.99 |", "| -6.01 | dB | mos_ss | -6.01 |")
+    with pytest.raises(DatasheetError, match="met in the table"):
+        datasheet.extracted_rows(config, run)
+
+
+def test_limit_itself_is_met(config):
+    spec = spec_named(config, "gain")
+    figures = datasheet.row_figures(spec, [("mos_tt", -6.0, "dB"), ("mos_ss", -2.0, "dB")], "case")
+    assert figures.met and figures.margin == 0
+
+
+# least, greatest and worst in both orders
+
+@pytest.mark.parametrize("entries", [
+    [("mos_tt", -3.0, "dB"), ("mos_ss", -4.0, "dB")],
+    [("mos_ss", -4.0, "dB"), ("mos_tt", -3.0, "dB")],
+])
+def test_least_is_found_in_either_order(config, entries):
+    figures = datasheet.row_figures(spec_named(config, "gain"), entries, "case")
+    assert (figures.least, figures.typical, figures.greatest) == (-4.0, -3.0, -3.0)
+    assert (figures.worst, figures.where) == (-4.0, "mos_ss")
+
+
+@pytest.mark.parametrize("entries", [
+    [("mos_tt", -4.0, "dB"), ("mos_ss", -3.0, "dB")],
+    [("mos_ss", -3.0, "dB"), ("mos_tt", -4.0, "dB")],
+])
+def test_least_moves_with_its_corner(config, entries):
+    figures = datasheet.row_figures(spec_named(config, "gain"), entries, "case")
+    assert (figures.worst, figures.where, figures.typical) == (-4.0, "mos_tt", -4.0)
+
+
+@pytest.mark.parametrize("low, high, worst, where", [
+    ((-9.0, 1.0), (-1.0, 3.0), -9.0, "mos_tt"),
+    ((-1.0, 3.0), (-2.0, 9.5), 9.5, "mos_ss"),
+])
+def test_worst_of_a_two_sided_row_is_the_nearest_limit(config, low, high, worst, where):
+    spec = spec_named(config, "offset")
+    entries = [("mos_tt, 3sigma of 3 samples", value, "mV") for value in low] + \
+              [("mos_ss, 3sigma of 3 samples", value, "mV") for value in high]
+    for order in (entries, entries[::-1]):
+        figures = datasheet.row_figures(spec, order, "case")
+        assert (figures.worst, figures.where) == (worst, where)
+        assert figures.least == min(low + high) and figures.greatest == max(low + high)
+
+
+def test_schematic_rows_pick_the_low_side(config):
+    rows = datasheet.schematic_rows(config, CASES / "prelayout")
+    assert rows["offset"].worst == -9.0 and math.isclose(rows["offset"].margin, 1.0)
+    assert rows["gain"].least == -2.5498 and rows["gain"].greatest == -2.4173
+    assert "noise_figure" not in rows and "area" not in rows
+
+
+# hand calculations
+
+def test_margin_and_typical_by_hand(config, run):
+    rows = datasheet.extracted_rows(config, run)
+
+    # gain: worst -5.99 dB against at least -6 dB
+    assert math.isclose(rows["gain"].margin, 0.01, abs_tol=1e-12)
+
+    # offset at mos_tt from samples 1, 2, 4 mV: mean 7/3, sigma sqrt(7/3) with N - 1
+    mean, sigma = 7 / 3, math.sqrt(7 / 3)
+    assert math.isclose(rows["offset"].typical, mean, rel_tol=1e-12)
+    assert math.isclose(rows["offset"].worst, mean + 3 * sigma, rel_tol=1e-12)
+    assert math.isclose(rows["offset"].margin, 10 - (mean + 3 * sigma), rel_tol=1e-12)
+    assert math.isclose(rows["area"].margin, 20000 - 493.7196)
+
+
+def test_samples_agree_with_the_values(config, run):
+    spec = spec_named(config, "offset")
+    rows = datasheet.extracted_rows(config, run)
+    samples = datasheet.sample_figures(spec, run / "spec" / "lo_only")
+    assert samples == {"mos_tt": [1.0, 2.0, 4.0], "mos_ss": [0.0, 1.0, 2.0]}
+    datasheet.check_samples(spec, rows["offset"], samples, run)
+
+
+def test_samples_that_disagree_fail(config, run):
+    spec = spec_named(config, "offset")
+    rows = datasheet.extracted_rows(config, run)
+    edit(run / "spec" / "lo_only" / "mos_ss_sample_3" / "post.log", "if_offset_mv = 2.0000",
+         "if_offset_mv = 2.0100")
+    with pytest.raises(DatasheetError, match="mos_ss"):
+        datasheet.check_samples(spec, rows["offset"], datasheet.sample_figures(spec, run / "spec" / "lo_only"), run)
+
+
+def test_extra_sample_fails(config, run):
+    shutil.copytree(run / "spec" / "lo_only" / "mos_tt_sample_3", run / "spec" / "lo_only" / "mos_tt_sample_4")
+    with pytest.raises(DatasheetError, match="more than 3 samples"):
+        datasheet.sample_figures(spec_named(config, "offset"), run / "spec" / "lo_only")
+
+
+# missing and garbled inputs
+
+def test_missing_column_fails(config, run):
+    path = run / "spec" / "values.csv"
+    path.write_text("\n".join(line.rsplit(",", 1)[0] for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(DatasheetError, match="no column netlist"):
+        datasheet.extracted_rows(config, run)
+
+
+@pytest.mark.parametrize("name", ["values.csv", "table.md"])
+def test_missing_file_fails(config, run, name):
+    (run / "spec" / name).unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.extracted_rows(config, run)
+
+
+def test_missing_row_fails(config, run):
+    edit(run / "spec" / "values.csv", "area,the bounding box of mixer_core,493.7196,um2,layout\n", "")
+    with pytest.raises(DatasheetError, match="no values of row area"):
+        datasheet.extracted_rows(config, run)
+
+
+def test_missing_table_line_fails(config, run):
+    edit(run / "spec" / "table.md", "| core area |", "| core area, renamed |")
+    with pytest.raises(DatasheetError, match="no line for row area"):
+        datasheet.extracted_rows(config, run)
+
+
+def test_missing_corner_fails(config, run):
+    edit(run / "spec" / "values.csv", "gain,mos_ss,-5.99,dB,layout\n", "")
+    with pytest.raises(DatasheetError, match="no value at mos_ss"):
+        datasheet.extracted_rows(config, run)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gain,mos_ss,-5.99,", "gain,mos_ss,-5.99x,", "not a number"),
+    ("gain,mos_ss,-5.99,", "gain,mos_ss,nan,", "not finite"),
+    ("gain,mos_ss,-5.99,dB,layout", "gain,mos_ss,-5.99,dB", "garbled"),
+    ("gain,mos_ss,-5.99,dB,layout", "gain,mos_ss,-5.99,dB,schematic", "netlist"),
+    ("gain,mos_ss,", "gain,mos_xx,", "unknown corner"),
+    ("3sigma of 3 samples\",-2.0,", "3sigma of 4 samples\",-2.0,", "3sigma of 3 samples"),
+])
+def test_garbled_value_fails(config, run, old, new, message):
+    edit(run / "spec" / "values.csv", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.extracted_rows(config, run)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| met |", "| passed |", "cannot be read"),
+    ("| -5.99 | dB | mos_ss |", "| -5.9x | dB | mos_ss |", "not a number"),
+    ("| -5.99 | dB | mos_ss |", "| -5.5 | dB | mos_ss |", "worst"),
+    ("| core area | at most 20000 |", "| core area | at most 20000 | extra |", "cells"),
+])
+def test_garbled_table_fails(config, run, old, new, message):
+    edit(run / "spec" / "table.md", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.extracted_rows(config, run)
+
+
+def test_garbled_post_log_fails(config, run):
+    edit(run / "spec" / "lo_only" / "mos_tt_sample_2" / "post.log", "if_offset_mv = 2.0000", "if_offset_mv: 2")
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.sample_figures(spec_named(config, "offset"), run / "spec" / "lo_only")
+
+
+def test_failed_prelayout_run_fails(config, tmp_path):
+    shutil.copytree(CASES / "prelayout", tmp_path / "prelayout")
+    (tmp_path / "prelayout" / "lo_only" / "sim.exit").write_text("1\n")
+    with pytest.raises(DatasheetError, match="exited"):
+        datasheet.schematic_rows(config, tmp_path / "prelayout")
+
+
+# other pages and runs
+
+def test_yield_page(tmp_path):
+    page = datasheet.read_yield(CASES / "yield.rst", ["mos_tt", "mos_ss"])
+    assert (page["commit"], page["netlist"], page["samples"]) == ("3e1581c", "extracted", 200)
+    assert page["rows"]["gain"] == {"counts": {"mos_tt": 200, "mos_ss": 197}, "worst": "mos_ss"}
+    assert page["rows"]["offset"]["counts"]["mos_tt"] == 199
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Yield\n-----", "Yields\n------", "no section Yield"),
+    ("197 (98.5 %)", "197 (98.5%) ", "cannot read"),
+    ("commit of the runs  3e1581c", "commit of the runs  HEAD~1 ", "not a commit"),
+])
+def test_broken_yield_page_fails(tmp_path, old, new, message):
+    path = tmp_path / "yield.rst"
+    shutil.copy(CASES / "yield.rst", path)
+    edit(path, old, new)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_yield(path, ["mos_tt", "mos_ss"])
+
+
+def test_sizing_tables(tmp_path):
+    sizing = datasheet.read_sizing(CASES / "sizing.rst", ["mos_tt", "mos_ss"])
+    assert sizing["commit"] == "4415cda"
+    assert list(sizing["curves"]["mos_ss"][1]) == [-2.10, -2.50]
+    with pytest.raises(DatasheetError, match="no DC-coupled table at mos_ff"):
+        datasheet.read_sizing(CASES / "sizing.rst", ["mos_tt", "mos_ff"])
+
+
+def test_bias_levels(tmp_path):
+    levels = datasheet.read_bias(CASES / "bias", ["mos_tt", "mos_ss"])
+    assert levels[("extracted", "mos_ss")] == {"b_lo": 0.47415, "i_bias_ua": 32.376, "vdd": 1.08}
+    shutil.copytree(CASES / "bias", tmp_path / "bias")
+    edit(tmp_path / "bias" / "schematic" / "spec" / "bias" / "mos_tt" / "run.log", "b_lo = ", "b_lo_v = ")
+    with pytest.raises(DatasheetError, match="0 lines 'b_lo"):
+        datasheet.read_bias(tmp_path / "bias", ["mos_tt", "mos_ss"])
+
+
+def test_deck_as_run(tmp_path):
+    parsed = datasheet.deck(CASES / "run.sp")
+    assert (parsed["process"], parsed["vdd"], parsed["temp"]) == ("tt", 1.08, 27)
+    assert parsed["parameters"]["flo"] == "1.40042g" and "signoff_spare0" not in parsed["parameters"]
+    assert parsed["sweeps"] == {"levels": "-40 -18 -16", "fixed": "2"}
+    assert sum(parsed["resistors"].values()) == 100
+    path = tmp_path / "run.sp"
+    shutil.copy(CASES / "run.sp", path)
+    edit(path, "* run at tt, 1.08 V, 27 C", "* a deck")
+    with pytest.raises(DatasheetError, match="title line"):
+        datasheet.deck(path)
+
+
+def test_printed_precision():
+    assert datasheet.fmt(-0.001, "dB") == "0.00"
+    assert datasheet.fmt(-6.005000001, "dB") == "-6.01"
+    assert datasheet.fmt(0.013344, "mV") == "0.0133"
+    with pytest.raises(KeyError):
+        datasheet.fmt(1.0, "furlong")
+
+
+# the command
+
+def command(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True,
+                          timeout=60)
+
+
+def test_command_needs_a_revision():
+    result = command("--signoff-run", str(CASES / "met"), "--prelayout-run", str(CASES / "prelayout"),
+                     "--bias-run", str(CASES / "bias"))
+    assert result.returncode == 2 and "--revision" in result.stderr
+
+
+def test_command_refuses_an_empty_revision(tmp_path):
+    result = command("--revision", "", "--signoff-run", str(CASES / "met"), "--prelayout-run",
+                     str(CASES / "prelayout"), "--bias-run", str(CASES / "bias"), "--out", str(tmp_path))
+    assert result.returncode == 1 and "not a commit" in result.stderr
+
+
+def test_command_fails_on_a_missing_run(tmp_path):
+    result = command("--revision", "42437c4", "--signoff-run", str(tmp_path / "nothing"),
+                     "--prelayout-run", str(CASES / "prelayout"), "--bias-run", str(CASES / "bias"),
+                     "--config", str(CASES / "config.toml"), "--root", str(CASES),
+                     "--out", str(tmp_path), "--lyp", str(tmp_path / "none.lyp"))
+    assert result.returncode == 1 and "no such file" in result.stderr
+    assert not (tmp_path / "mixer_datasheet.rst").exists()
