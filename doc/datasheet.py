@@ -406,6 +406,9 @@ def read_yield(path, corners):
             counts[corner] = int(match.group(1))
         if line.get("worst corner") not in corners:
             raise DatasheetError(f"{path}: row {line.get('row')} has no worst corner")
+        if counts[line["worst corner"]] != min(counts.values()):
+            raise DatasheetError(f"{path}: row {line['row']} is worst at {line['worst corner']}, "
+                                 f"which does not hold its least yield")
         rows[line["row"]] = {"counts": counts, "worst": line["worst corner"]}
     return {"commit": commit, "netlist": run["netlist"], "samples": samples, "rows": rows}
 
@@ -838,14 +841,15 @@ def write_page(path, context):
         f"The replica is the only DC path, {fmt(min(current), 'uA')} to {fmt(max(current), 'uA')} uA "
         f"from VDD.", "",
         f"Every figure on this page was read from the runs listed under Runs, all made at revision "
-        f"{revision}, except the yield, which is quoted from the two yield pages at the revisions "
-        f"given there.", ""]
+        f"{revision}, except the yield and the gain against B_LO, which are quoted from the yield "
+        f"pages and the sizing tables at the revisions given with them.", ""]
 
     out += ["Block diagram", "-------------", "",
             ".. figure:: datasheet/symbol.png", "",
             "   The symbol mixer/mixer.sym, exported by ``xschem --svg`` without a display and redrawn "
-            "with matplotlib from the exported lines and pin labels, in print colours. xschem's PNG "
-            "export writes nothing without a display, so it is not used.", "",
+            "with matplotlib from the exported lines and pin labels, in print colours. The export "
+            "leaves out the symbol's name texts, so the cell name above the box is added here. "
+            "xschem's PNG export writes nothing without a display, so it is not used.", "",
             ".. figure:: datasheet/layout.png", "",
             f"   The layout build/gds/mixer.gds, drawn by the klayout Python module with the kit's "
             f"layer properties (sg13g2.lyp). mixer_bias is the upper block and mixer_core the lower "

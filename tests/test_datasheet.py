@@ -239,6 +239,7 @@ def test_yield_page(tmp_path):
     ("Yield\n-----", "Yields\n------", "no section Yield"),
     ("197 (98.5 %)", "197 (98.5%) ", "cannot read"),
     ("commit of the runs  3e1581c", "commit of the runs  HEAD~1 ", "not a commit"),
+    ("197 (98.5 %)   mos_ss", "197 (98.5 %)   mos_tt", "least yield"),
 ])
 def test_broken_yield_page_fails(tmp_path, old, new, message):
     path = tmp_path / "yield.rst"
