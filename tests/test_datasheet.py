@@ -228,7 +228,7 @@ def test_failed_prelayout_run_fails(config, tmp_path):
 
 # other pages and runs
 
-def test_yield_page(tmp_path):
+def test_yield_page():
     page = datasheet.read_yield(CASES / "yield.rst", ["mos_tt", "mos_ss"])
     assert (page["commit"], page["netlist"], page["samples"]) == ("3e1581c", "extracted", 200)
     assert page["rows"]["gain"] == {"counts": {"mos_tt": 200, "mos_ss": 197}, "worst": "mos_ss"}
@@ -249,7 +249,7 @@ def test_broken_yield_page_fails(tmp_path, old, new, message):
         datasheet.read_yield(path, ["mos_tt", "mos_ss"])
 
 
-def test_sizing_tables(tmp_path):
+def test_sizing_tables():
     sizing = datasheet.read_sizing(CASES / "sizing.rst", ["mos_tt", "mos_ss"])
     assert sizing["commit"] == "4415cda"
     assert list(sizing["curves"]["mos_ss"][1]) == [-2.10, -2.50]
