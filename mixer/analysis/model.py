@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from mixer.analysis import conductance, post, spice, tones
+from mixer.analysis.yields import revision
 
 ROOT = spice.ROOT
 OSDI = ROOT / "build" / "model" / "mixer.osdi"
@@ -367,15 +368,6 @@ def command_check(args):
     print(f"model: conversion gain tracks the extracted figure within {TRACKING_DB:g} dB "
           f"at every corner")
     return 0
-
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def list_table(headers, rows):
