@@ -251,3 +251,56 @@ def test_switch_caps_agree_with_the_pin_caps_testbench(tmp_path):
     assert caps["c_ifp_ff"] == pytest.approx(pins["cap_ifp_ff"], rel=1e-3)
     assert caps["c_lop_ff"] == pytest.approx(pins["cap_lop_ff"], rel=1e-3)
     assert 0 < caps["c_lop_rfp_ff"] < caps["c_rfp_ff"] / 2
+
+
+# drain-source sweep
+
+def test_cubic_recovers_a_known_polynomial():
+    v = np.linspace(-0.1, 0.1, 41)
+    g1, g2, g3 = model.cubic(v, 5e-3 * v - 2e-2 * v ** 2 + 1.2e-2 * v ** 3)
+    assert (g1, g2, g3) == pytest.approx((5e-3, -2e-2, 1.2e-2), rel=1e-9)
+
+
+@pytest.mark.parametrize("v, current, message", [
+    (np.linspace(0.0, 0.1, 21), np.linspace(0.0, 1e-3, 21), "both signs"),
+    (np.linspace(-0.1, 0.1, 4), np.zeros(4), "five points"),
+    (np.linspace(-0.1, 0.1, 21), np.full(21, np.nan), "not finite"),
+])
+def test_cubic_refuses_a_bad_sweep(v, current, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.cubic(v, current)
+
+
+def test_channel_current_has_the_conductance_of_the_law():
+    # the slope of the current at V_DS = 0, by central difference, is the law's conductance
+    law = {"vth": 0.45, "beta": 0.05, "slope": 1.3, "body": 1.13, "theta": 0.3, "temp_volt": 0.025865}
+    step = 1e-6
+    slope = (model.channel_current(0.57, step, 0.0, **law)
+             - model.channel_current(0.57, -step, 0.0, **law)) / (2 * step)
+    assert slope == pytest.approx(model.switch_law(0.57, 0.0, **law), rel=1e-6)
+    assert model.channel_current(0.57, 0.05, 0.0, **law) > 0
+    assert model.channel_current(0.57, 0.05, 0.0, **law) == pytest.approx(
+        -model.channel_current(0.57, 0.0, 0.05, **law), rel=1e-12)
+
+
+def test_compiled_current_matches_the_law_at_large_vds(osdi, tmp_path):
+    card = model.read_cards()["tt"]
+    deck = tmp_path / "vds.sp"
+    deck.write_text("\n".join([
+        "one switch of the compiled model against drain-source voltage",
+        f".include {model.CARDS}",
+        "N1 0 rfn lop lon ifp ifn bias vdd 0 passive_mixer_tt",
+        "vrfn rfn 0 dc 0", "vlon lon 0 dc -0.5", "vifn ifn 0 dc 0",
+        "vlop lop 0 dc 0.57", "vifp ifp 0 dc 0", "vdd vdd 0 dc 1.08", "vbias bias 0 dc 0.42",
+        ".control", "dc vifp -0.1 0.1 0.05", "let i_ifp = -i(vifp)", "print i_ifp", ".endc", ".end", ""]))
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    values = [float(line.split()[-1]) for line in result.stdout.splitlines()
+              if line.strip()[:1].isdigit() and len(line.split()) == 3]
+    assert len(values) == 5, result.stdout + result.stderr
+
+    v_ds = np.linspace(-0.1, 0.1, 5)
+    law = {name: card[name] for name in ("vth", "beta", "slope", "body", "theta", "temp_volt")}
+    # current into ifp flows from ifp (the drain side here) to rfp at vss
+    expected = model.channel_current(0.57, v_ds, 0.0, **law)
+    assert np.array(values) == pytest.approx(expected, rel=1e-3, abs=1e-12)

@@ -27,6 +27,7 @@ RUNS = ROOT / "build" / "model"
 CAPS_DECK = ROOT / "mixer" / "switch_caps.sp"
 BIAS_DECK = ROOT / "mixer" / "bias_output.sp"
 CHANNEL_DECK = ROOT / "mixer" / "channel_conductance.sp"
+VDS_DECK = ROOT / "mixer" / "switch_vds.sp"
 MODULE = "passive_mixer"
 PINS = "RFP RFN LOP LON IFP IFN BIAS VDD VSS"
 
@@ -38,6 +39,11 @@ FIT_BELOW = 0.2
 FIT_ABOVE = 0.35
 FIT_FLOOR = 1e-6
 CHANNELS = (-0.1, 0.0, 0.1)
+
+# drain-source sweep of one switch for its third-order term, at gate voltages above b_lo
+VDS_STOP = 0.1
+VDS_STEP = 5e-3
+VDS_GATES = (0.0, 0.075, 0.15)
 
 CAPS = ("c_lop_ff", "c_lop_rfp_ff", "c_lop_ifp_ff", "c_rfp_ff", "c_ifp_ff")
 BIAS = ("b_lo", "i_supply_ua", "r_bias")
@@ -100,6 +106,50 @@ def switch_law(gate_voltage, channel_voltage, vth, beta, slope, body, theta, tem
     charge = 2 * slope * temp_volt * np.logaddexp(0.0, x)
     share = 0.5 * (1 + np.tanh(x / 2))
     return beta * charge * share / (1 + theta * charge)
+
+
+def channel_current(gate, drain, source, vth, beta, slope, body, theta, temp_volt):
+    """Drain-to-source current of the model's channel law, as model/mixer.va computes it."""
+    def charge(voltage):
+        x = (gate - vth - body * np.asarray(voltage, dtype=float)) / (2 * slope * temp_volt)
+        return 2 * slope * temp_volt * np.logaddexp(0.0, x)
+
+    q_drain, q_source = charge(drain), charge(source)
+    return (beta / (2 * body) * (q_source * q_source - q_drain * q_drain)
+            / (1 + theta * (q_source + q_drain) / 2))
+
+
+def cubic(v_ds, current):
+    """g1, g2 and g3 of the cubic fitted to a current against drain-source voltage."""
+    v = np.asarray(v_ds, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 5:
+        raise ModelError("the cubic fit needs equal 1-d arrays of five points or more")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise ModelError("the drain-source sweep holds a value that is not finite")
+    if not (v.min() < 0 < v.max()):
+        raise ModelError("the drain-source sweep must span both signs")
+    g3, g2, g1, _ = np.polyfit(v, i, 3)
+    return float(g1), float(g2), float(g3)
+
+
+def vds_sweep(corner, gate, run_dir, netlists):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    waveform = run_dir / "switch_vds.dat"
+    waveform.unlink(missing_ok=True)
+    deck = run_dir / VDS_DECK.name
+    deck.write_text(with_netlist(VDS_DECK, corner, netlists, "mixer_core", {"vgate": gate}))
+    spice.run(deck, run_dir, models=True)
+    columns = tones.read_waveform(waveform, scale="v-sweep")
+    missing = [name for name in ("v_ds", "i_ifp") if name not in columns]
+    if missing:
+        raise ModelError(f"{waveform} has no column {', '.join(missing)}")
+    count = round(2 * VDS_STOP / VDS_STEP) + 1
+    if columns["v_ds"].size != count or not np.allclose(
+            columns["v_ds"], np.linspace(-VDS_STOP, VDS_STOP, count), rtol=0, atol=1e-6):
+        raise ModelError(f"{waveform} does not sweep from {-VDS_STOP:g} to {VDS_STOP:g} V")
+    return columns["v_ds"], columns["i_ifp"]
 
 
 def fit_switch(sweeps, b_lo, temp_volt):
@@ -396,7 +446,7 @@ PAGE_PARAMETERS = (
 )
 
 
-def page_text(fit, figures, extracted, model_run, extracted_run, away):
+def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
     corners = [f"mos_{corner}" for corner in spice.CORNERS]
     table = fit["corners"]
     parameter_rows = []
@@ -481,6 +531,24 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away):
         "",
         *list_table(["Figure", *corners], compare_rows),
         "",
+        "The model's IIP3 lies under the extracted figure at every corner. A conducting "
+        "switch distorts through the cubic term of its current against V_DS, and "
+        "mixer/switch_vds.sp measures that term on M1 of the extracted mixer_core at mos_tt. "
+        f"The drain-source voltage is swept over +-{VDS_STOP:g} V in {VDS_STEP * 1e3:g} mV steps "
+        "with the source at VSS, and a cubic g1 V + g2 V^2 + g3 V^3 is fitted to the current of "
+        "the kit's model and to the model's own law at the same gate voltage:",
+        "",
+        *list_table(["Gate (V)", "g1 kit (mS)", "g1 model (mS)", "g3 / g1 kit (1/V2)",
+                     "g3 / g1 model (1/V2)"],
+                    [[f"{gate:.3f}", f"{kit[0] * 1e3:.3f}", f"{ours[0] * 1e3:.3f}",
+                      f"{kit[2] / kit[0]:.2f}", f"{ours[2] / ours[0]:.2f}"] for gate, kit, ours in third]),
+        "",
+        f"At the LO peak ({third[-1][0]:.3f} V) the model's g3 / g1 is "
+        f"{(third[-1][2][2] / third[-1][2][0]) / (third[-1][1][2] / third[-1][1][0]):.1f} times the "
+        "kit's. The law has no term that bends the current at larger V_DS, such as velocity "
+        "saturation, so its cubic term is the charge sheet's alone. This is the likely cause of "
+        "the lower IIP3, but no run has tested it by adding such a term.",
+        "",
         "Range of validity",
         "-----------------",
         "",
@@ -517,6 +585,17 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away):
     return "\n".join(lines)
 
 
+def third_order(card, run_dir, netlists):
+    """Linear and cubic terms of one switch at mos_tt, on the kit's model and on the model's law."""
+    law = {name: card[name] for name in ("vth", "beta", "slope", "body", "theta", "temp_volt")}
+    rows = []
+    for offset in VDS_GATES:
+        gate = card["b_lo"] + offset
+        v_ds, current = vds_sweep("tt", gate, Path(run_dir) / f"{offset:.3f}", netlists)
+        rows.append((gate, cubic(v_ds, current), cubic(v_ds, channel_current(gate, v_ds, 0.0, **law))))
+    return rows
+
+
 def extracted_rows(path):
     return {row: extracted_figures(path, row) for row in ("conversion_gain", "iip3", "p1db")}
 
@@ -545,8 +624,9 @@ def command_page(args):
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         away = list(pool.map(validity, range(len(VALIDITY))))
+    third = third_order(fit["corners"]["tt"], args.runs / "page" / "vds", netlist.parent)
     model_run = f"``make model-page`` at {revision()}"
-    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run, away))
+    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run, away, third))
     print(f"model: wrote {PAGE.relative_to(ROOT)}")
     return 0
 
