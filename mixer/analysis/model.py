@@ -462,6 +462,7 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         compare_rows.append([f"{label}, difference",
                              *[f"{figures[bench][c] - extracted[row][c]:+.2f}" for c in spice.CORNERS]])
 
+    iip3_gap = [figures["twotone"][c] - extracted["iip3"][c] for c in spice.CORNERS]
     lines = [
         "mixer behavioural model",
         "=======================",
@@ -531,7 +532,8 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "",
         *list_table(["Figure", *corners], compare_rows),
         "",
-        "The model's IIP3 lies under the extracted figure at every corner. A conducting "
+        f"The model's IIP3 differs from the extracted figure by {min(iip3_gap):+.2f} to "
+        f"{max(iip3_gap):+.2f} dB over the corners. A conducting "
         "switch distorts through the cubic term of its current against V_DS, and "
         "mixer/switch_vds.sp measures that term on M1 of the extracted mixer_core at mos_tt. "
         f"The drain-source voltage is swept over +-{VDS_STOP:g} V in {VDS_STEP * 1e3:g} mV steps "
