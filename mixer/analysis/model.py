@@ -133,14 +133,21 @@ def cubic(v_ds, current):
     return float(g1), float(g2), float(g3)
 
 
-def vds_sweep(corner, gate, run_dir, netlists):
+def run_sweep(source, corner, settings, run_dir, netlists):
+    """Run a mixer_core deck that writes a waveform named after it, cleared first so that a run
+    that writes none cannot pass on old data."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    waveform = run_dir / "switch_vds.dat"
+    waveform = run_dir / f"{source.stem}.dat"
     waveform.unlink(missing_ok=True)
-    deck = run_dir / VDS_DECK.name
-    deck.write_text(with_netlist(VDS_DECK, corner, netlists, "mixer_core", {"vgate": gate}))
+    deck = run_dir / source.name
+    deck.write_text(with_netlist(source, corner, netlists, "mixer_core", settings))
     spice.run(deck, run_dir, models=True)
+    return waveform
+
+
+def vds_sweep(corner, gate, run_dir, netlists):
+    waveform = run_sweep(VDS_DECK, corner, {"vgate": gate}, run_dir, netlists)
     columns = tones.read_waveform(waveform, scale="v-sweep")
     missing = [name for name in ("v_ds", "i_ifp") if name not in columns]
     if missing:
@@ -186,13 +193,7 @@ def fit_switch(sweeps, b_lo, temp_volt):
 
 
 def channel_sweep(corner, channel, run_dir, netlists):
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    waveform = run_dir / "channel_conductance.dat"
-    waveform.unlink(missing_ok=True)
-    deck = run_dir / CHANNEL_DECK.name
-    deck.write_text(with_netlist(CHANNEL_DECK, corner, netlists, "mixer_core", {"vchannel": channel}))
-    spice.run(deck, run_dir, models=True)
+    waveform = run_sweep(CHANNEL_DECK, corner, {"vchannel": channel}, run_dir, netlists)
     columns = conductance.read_sweep(waveform, conductance.COLUMNS, conductance.GATE_STOP,
                                      conductance.GATE_STEP)
     if np.any(columns["v_ds"] <= 0):
