@@ -91,13 +91,7 @@ def dead_zone(r):
 
 def deck_text(settings, deck=DECK):
     """The bench with its .param defaults replaced; each name must appear exactly once."""
-    text = deck.read_text()
-    for name, value in settings.items():
-        pattern = re.compile(rf"(^\.param\b.*?\b{name}=)(\S+)", re.MULTILINE)
-        text, count = pattern.subn(lambda match: match.group(1) + f"{value:.9g}", text)
-        if count != 1:
-            raise ValueError(f"{deck.name} sets .param {name} {count} times, not once")
-    return text
+    return spice.set_params(deck.read_text(), settings, deck.name)
 
 
 def with_table(text, gate_voltage, conductance):

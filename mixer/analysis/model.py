@@ -3,7 +3,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -89,7 +88,7 @@ def with_netlist(source, corner, netlists, cell, settings=None):
         raise ModelError(f"{netlist} is missing; run signoff on the mixer first")
     lines = Path(source).read_text().splitlines()
     text = "\n".join([lines[0], *spice.model_lines(corner), f".include {netlist.resolve()}", *lines[1:]])
-    return set_params(text + "\n", settings, Path(source).name)
+    return spice.set_params(text + "\n", settings, Path(source).name)
 
 
 def run_printed(text, run_dir, names, name):
@@ -283,16 +282,6 @@ def read_cards(path=CARDS):
     return table
 
 
-def set_params(text, settings, name):
-    """A deck with some .param defaults replaced; each name must be set exactly once."""
-    for key, value in (settings or {}).items():
-        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)(\S+)", lambda m: m.group(1) + f"{value:.9g}",
-                              text, flags=re.MULTILINE)
-        if count != 1:
-            raise ModelError(f"{name} sets .param {key} {count} times, not once")
-    return text
-
-
 def bench_deck(bench, corner, conditions, cards=CARDS, netlist=None, settings=None):
     """The mixer's own bench deck with the model, or a netlist of the cell, for the mixer."""
     vdd, temperature = conditions[corner]
@@ -304,35 +293,23 @@ def bench_deck(bench, corner, conditions, cards=CARDS, netlist=None, settings=No
     else:
         head += [*spice.model_lines(corner), f".include {Path(netlist).resolve()}"]
     text = "\n".join([source[0], *head, *source[1:]]) + "\n"
-    return set_params(text, settings, f"{bench}.sp")
+    return spice.set_params(text, settings, f"{bench}.sp")
 
 
 def run_bench(bench, corner, run_dir, conditions, cards=CARDS, osdi=None, netlist=None, settings=None):
     """One figure of a bench, on the model or, given a netlist, on the cell with the kit's models."""
     osdi = osdi or OSDI
+    if netlist is None and not Path(osdi).is_file():
+        raise ModelError(f"{osdi} is missing; run make first, which compiles it with openvaf")
+    if netlist is not None and not Path(netlist).is_file():
+        raise ModelError(f"{netlist} is missing")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.dat"):
         old.unlink()
-    if netlist is None:
-        if not Path(osdi).is_file():
-            raise ModelError(f"{osdi} is missing; run make first, which compiles it with openvaf")
-        (run_dir / ".spiceinit").write_text(
-            f"set ngbehavior=hsa\nset num_threads=1\nosdi '{Path(osdi).resolve()}'\n")
-    else:
-        if not Path(netlist).is_file():
-            raise ModelError(f"{netlist} is missing")
-        spice.prepare(run_dir, models=True)
     deck = run_dir / f"{bench}.sp"
     deck.write_text(bench_deck(bench, corner, conditions, cards, netlist, settings))
-    result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=run_dir,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (run_dir / "ngspice.log").write_text(output)
-    bad = [line for line in output.splitlines() if spice.ERROR_LINE.match(line)]
-    if result.returncode != 0 or bad:
-        raise ModelError(f"ngspice failed on the {bench} bench at {corner} in {run_dir}: "
-                         f"{bad[0].strip() if bad else result.returncode}")
+    spice.run(deck, run_dir, models=netlist is not None, osdi=() if netlist else (osdi,))
     return BENCHES[bench](run_dir)[FIGURES[bench]]
 
 
@@ -653,7 +630,7 @@ def main(argv=None):
     try:
         return {"cards": command_cards, "check": command_check,
                 "page": command_page}[args.command](args)
-    except (ModelError, spice.SpiceError, tones.ToneError, OSError) as error:
+    except (ModelError, spice.SpiceError, tones.ToneError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -36,20 +36,32 @@ def model_lines(corner):
             f".lib {models / 'cornerCAP.lib'} cap_typ"]
 
 
-def prepare(run_dir, models):
+def set_params(text, settings, name):
+    """A deck's text with .param defaults replaced; each must be set exactly once in it."""
+    for key, value in (settings or {}).items():
+        pattern = re.compile(rf"(^\.param\b.*?\b{key}=)(\S+)", re.MULTILINE)
+        text, count = pattern.subn(lambda match: match.group(1) + f"{value:.9g}", text)
+        if count != 1:
+            raise ValueError(f"{name} sets .param {key} {count} times, not once")
+    return text
+
+
+def prepare(run_dir, models, osdi=()):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     lines = ["set ngbehavior=hsa", "set num_threads=1"]
     if models:
-        osdi = kit_dir() / "osdi"
-        lines += [f"osdi '{osdi / name}'" for name in OSDI]
+        folder = kit_dir() / "osdi"
+        lines += [f"osdi '{folder / name}'" for name in OSDI]
+    lines += [f"osdi '{Path(path).resolve()}'" for path in osdi]
     (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
     return run_dir
 
 
-def run(deck, run_dir, models=False):
-    """Run one ngspice deck in batch mode inside run_dir and return what it printed."""
-    run_dir = prepare(run_dir, models)
+def run(deck, run_dir, models=False, osdi=()):
+    """Run one ngspice deck in batch mode inside run_dir and return what it printed; osdi
+    names compiled models to load besides the kit's."""
+    run_dir = prepare(run_dir, models, osdi)
     deck = Path(deck).resolve()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
                             capture_output=True, text=True)

@@ -98,12 +98,7 @@ def model(fingers, b_lo, coupling):
 def deck_text(bench, settings=None, levels=None):
     """A bench deck with .param defaults and the level list replaced."""
     path = ROOT / "mixer" / f"{bench}.sp"
-    text = path.read_text()
-    for name, value in (settings or {}).items():
-        pattern = re.compile(rf"(^\.param\b.*?\b{name}=)(\S+)", re.MULTILINE)
-        text, count = pattern.subn(lambda match: match.group(1) + f"{value:.9g}", text)
-        if count != 1:
-            raise ValueError(f"{path.name} sets .param {name} {count} times, not once")
+    text = spice.set_params(path.read_text(), settings, path.name)
     if levels is not None:
         listed = " ".join(f"{level:g}" for level in levels)
         text, count = re.subn(r"^(\s*set levels = \().*(\))\s*$", rf"\g<1> {listed} \g<2>", text,
