@@ -50,7 +50,21 @@ build/model/mixer.osdi: model/mixer.va
 leaves:
 	mkdir -p build && $(MAGIC) leaf/draw.tcl > build/leaves.log 2>&1 || { cat build/leaves.log >&2; exit 1; }
 
-test: own-tests prelayout signoff model-check
+# the steps of make test in order, each with its elapsed time, and the total; the first
+# step that fails ends the run
+TEST_STEPS := all own-tests prelayout signoff model-check
+test:
+	@start=$$(date +%s); status=0; \
+	for step in $(TEST_STEPS); do \
+	    begin=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || status=$$?; \
+	    took=$$(( $$(date +%s) - begin )); \
+	    echo "time: $$step $$took s ($$(( took / 60 )) min $$(( took % 60 )) s)"; \
+	    [ $$status -eq 0 ] || break; \
+	done; \
+	took=$$(( $$(date +%s) - start )); \
+	echo "time: make test $$took s ($$(( took / 60 )) min $$(( took % 60 )) s)"; \
+	exit $$status
 
 own-tests: all check-layout check-parasitics check-antenna $(VENV)/installed
 	tclsh tests/all.tcl
@@ -131,7 +145,10 @@ datasheet: build/gds/mixer.gds build/lef/mixer.lef $(VENV)/installed
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
+	    begin=$$(date +%s); \
 	    signoff run $$config || status=1; \
+	    took=$$(( $$(date +%s) - begin )); \
+	    echo "time: signoff run $$config $$took s ($$(( took / 60 )) min $$(( took % 60 )) s)"; \
 	done; exit $$status
 
 # the model's conversion gain against the extracted figure of the last signoff run
