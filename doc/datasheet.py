@@ -37,6 +37,12 @@ DPI = 100
 # worst figures are compared with signoff's table, which prints five significant digits
 TABLE_TOLERANCE = 1e-4
 
+# each linearity row's figure against the source's available power, printed by the same run
+AVAILABLE = {"twotone.iip3_dbm": "iip3_avail_dbm", "compression.p1db_dbm": "p1db_avail_dbm"}
+TONES = {"twotone.iip3_dbm": "tone_dbm"}
+NOISE_BENCH = "noise"
+RECORD = "record_us"
+
 PIN_FUNCTIONS = {
     "RFP": "RF input, positive",
     "RFN": "RF input, negative",
@@ -224,6 +230,12 @@ def margin_of(spec, value):
     return min(margins)
 
 
+def corner_of(where):
+    """Corner of a value's place, where signoff appends a swept setting such as 'tnoise=1e-06'."""
+    match = re.fullmatch(r"(\w+)(?: \w+=\S+)*", where)
+    return match.group(1) if match else where
+
+
 def row_figures(spec, entries, source):
     """Least, typical, greatest and worst of one row's values; entries are (where, value, unit)."""
     for where, _, unit in entries:
@@ -246,7 +258,7 @@ def row_figures(spec, entries, source):
                                      f"of {spec.samples} samples'")
             corner = match.group(1)
         else:
-            corner = where
+            corner = corner_of(where)
         if corner not in spec.corners:
             raise DatasheetError(f"{source}: row {spec.name} has the unknown corner '{corner}'")
         bounds.setdefault(corner, []).append(value)
@@ -351,6 +363,127 @@ def check_samples(spec, figures, samples, source):
             if abs(got - recorded) > 1e-9 * max(1.0, abs(recorded)):
                 raise DatasheetError(f"{source}: row {spec.name} at {corner}: mean +- 3 sigma of the "
                                      f"samples is {got:.9g}, the values give {recorded:.9g}")
+
+
+# linearity references
+
+def linearity_figures(spec, figures, folder):
+    """Each corner's figure at the RF pins, against the available power and, for IIP3, the pin
+    power of each tone, from the post.log of the corner's run."""
+    name = spec.figure.split(".", 1)[1]
+    wanted = [name, AVAILABLE[spec.figure]] + ([TONES[spec.figure]] if spec.figure in TONES else [])
+    found = {}
+    for corner in spec.corners:
+        path = Path(folder) / corner / "post.log"
+        printed = post_figures(path.parent)
+        missing = [item for item in wanted if item not in printed]
+        if missing:
+            raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
+        recorded = figures.bounds[corner][0]
+        if abs(printed[name] - recorded) > 1e-9 * max(1.0, abs(recorded)):
+            raise DatasheetError(f"{path}: {name} = {printed[name]}, the values give {recorded}")
+        found[corner] = {"pins": printed[name], "available": printed[AVAILABLE[spec.figure]],
+                         "tone": printed.get(TONES.get(spec.figure))}
+    return found
+
+
+def linearity(config, rows, signoff_run, prelayout_run):
+    """Linearity figures of every netlist that ran the row, by netlist, row and corner."""
+    found = {netlist: {} for netlist in NETLISTS}
+    for spec in config["specs"]:
+        if spec.figure not in AVAILABLE:
+            continue
+        folders = {"extracted": Path(signoff_run) / "spec" / spec.bench,
+                   "schematic": Path(prelayout_run) / spec.bench / "spec" / spec.bench}
+        for netlist, folder in folders.items():
+            if spec.name in rows[netlist]:
+                found[netlist][spec.name] = linearity_figures(spec, rows[netlist][spec.name], folder)
+    return found
+
+
+def has_available(spec, available):
+    return spec.figure in AVAILABLE and any(spec.name in available[netlist] for netlist in NETLISTS)
+
+
+def available_row(found):
+    """Least, typical and greatest against the available power; no limit, so no worst."""
+    values = [entry["available"] for entry in found.values()]
+    return Figures(min(values), found[TYPICAL]["available"], max(values), None, None, None, None, {})
+
+
+def sweep_levels(parsed, source):
+    """Available power of each level of a deck's sweep in dBm, which must ascend."""
+    if "levels" not in parsed["sweeps"]:
+        raise DatasheetError(f"{source}: no 'set levels'")
+    levels = [number(item, f"{source}: levels") for item in parsed["sweeps"]["levels"].split()]
+    if len(levels) < 2 or any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise DatasheetError(f"{source}: levels {levels} are not two or more ascending levels")
+    return levels
+
+
+def linearity_sweeps(config, available, signoff_run, prelayout_run):
+    """Levels of each linearity row's testbench at the typical corner, equal on both netlists."""
+    sweeps = {}
+    for spec in config["specs"]:
+        if spec.figure not in AVAILABLE:
+            continue
+        found = {}
+        for netlist, base in (("extracted", Path(signoff_run)),
+                              ("schematic", Path(prelayout_run) / spec.bench)):
+            if spec.name in available[netlist]:
+                source = base / "spec" / spec.bench / TYPICAL / "run.sp"
+                found[netlist] = sweep_levels(deck(source), source)
+        if len(set(map(tuple, found.values()))) > 1:
+            raise DatasheetError(f"{spec.bench}: levels {found['schematic']} dBm on the schematic, "
+                                 f"{found['extracted']} dBm extracted")
+        if found:
+            sweeps[spec.figure] = next(iter(found.values()))
+    return sweeps
+
+
+# noise record
+
+def printed_line(text, name, path):
+    """Number of the one line 'name = value' of a log."""
+    lines = [line.strip() for line in text.splitlines() if re.match(rf"\s*{name}\b", line)]
+    if len(lines) != 1:
+        raise DatasheetError(f"{path}: {len(lines)} lines '{name} = ...', not one")
+    match = re.fullmatch(rf"{name} = (\S+)", lines[0])
+    if not match:
+        raise DatasheetError(f"{path}: cannot read '{lines[0]}'")
+    return number(match.group(1), f"{path}: {name}")
+
+
+def noise_record(spec, figures, folder):
+    """Record length in us of the noise command's run, whose figure must be the row's."""
+    name = spec.figure.split(".", 1)[1]
+    records = {}
+    for corner in spec.corners:
+        # a swept setting lengthens the folder's name, as in mos_tt_tnoise_1e-06
+        runs = [path for path in sorted(Path(folder).glob(f"{corner}*"))
+                if path.is_dir() and (path.name == corner or path.name.startswith(f"{corner}_"))]
+        if len(runs) != 1:
+            raise DatasheetError(f"{folder}: {len(runs)} runs at {corner}, not one")
+        path = runs[0] / "command.log"
+        text = read_text(path)
+        printed = printed_line(text, name, path)
+        recorded = figures.bounds[corner][0]
+        if abs(printed - recorded) > 1e-9 * max(1.0, abs(recorded)):
+            raise DatasheetError(f"{path}: {name} = {printed}, the values give {recorded}")
+        records[corner] = printed_line(text, RECORD, path)
+        if records[corner] <= 0:
+            raise DatasheetError(f"{path}: {RECORD} = {records[corner]} is not a length")
+    if len(set(records.values())) != 1:
+        raise DatasheetError(f"{folder}: records of {sorted(set(records.values()))} us at the corners")
+    return next(iter(records.values()))
+
+
+def noise_records(config, rows, signoff_run):
+    """Record length of every row of the noise testbench run by the sign-off, by row."""
+    return {spec.name: noise_record(spec, rows["extracted"][spec.name],
+                                    Path(signoff_run) / "spec" / spec.bench)
+            for spec in config["specs"]
+            if spec.bench == NOISE_BENCH and spec.name in rows["extracted"]}
 
 
 # other pages and runs
@@ -786,23 +919,107 @@ def status_text(figures):
     return "met" if figures.met else "unmet"
 
 
-def characteristics_rows(config, rows):
-    """One line a row: limit, then least, typical, greatest, margin and status on each netlist."""
+def characteristics_rows(config, rows, available=None, records=None):
+    """One line a row: limit, then least, typical, greatest, margin and status on each netlist.
+    A linearity row is followed by its figures against the available power, which have no limit."""
+    available = available or {netlist: {} for netlist in NETLISTS}
+    records = records or {}
     lines = []
     for spec in config["specs"]:
-        line = [spec.name + (" (stretch)" if spec.stretch else ""), limit_text(spec), spec.unit]
+        referred = has_available(spec, available)
+        qualifiers = (["RF pins"] if referred else []) + (["stretch"] if spec.stretch else [])
+        if spec.name in records:
+            qualifiers.append(f"{records[spec.name]:g} us record")
+        label = spec.name + (f" ({', '.join(qualifiers)})" if qualifiers else "")
+        line = [label, limit_text(spec), spec.unit]
+        reasons = {}
         for netlist in NETLISTS:
             figures = rows[netlist].get(spec.name)
             if figures is None:
-                reason = "layout only" if spec.bench is None else "not run"
-                line += ["--", "--", "--", "--", reason]
+                reasons[netlist] = "layout only" if spec.bench is None else "not run"
+                line += ["--", "--", "--", "--", reasons[netlist]]
             else:
                 margin_unit = "dB" if spec.unit == "dBm" else spec.unit
                 line += [fmt(figures.least, spec.unit), fmt(figures.typical, spec.unit),
                          fmt(figures.greatest, spec.unit), fmt(figures.margin, margin_unit),
                          status_text(figures)]
         lines.append(line)
+        if not referred:
+            continue
+
+        line = [f"{spec.name} (available power)", "none", spec.unit]
+        for netlist in NETLISTS:
+            found = available[netlist].get(spec.name)
+            if found is None:
+                line += ["--", "--", "--", "--", reasons[netlist]]
+            else:
+                figures = available_row(found)
+                line += [fmt(figures.least, spec.unit), fmt(figures.typical, spec.unit),
+                         fmt(figures.greatest, spec.unit), "--", "no limit"]
+        lines.append(line)
     return lines
+
+
+def corner_rows(config, available):
+    """Header and one line a corner and netlist of the linearity figures of every corner."""
+    specs = [spec for spec in config["specs"] if spec.figure in AVAILABLE]
+    header = ["corner", "netlist"]
+    keys = []
+    for spec in specs:
+        if spec.figure in TONES:
+            header.append("tone at RF pins")
+            keys.append((spec, "tone"))
+        header += [f"{spec.name}, RF pins", f"{spec.name}, available"]
+        keys += [(spec, "pins"), (spec, "available")]
+    lines = []
+    for corner in config["corners"]:
+        for netlist in NETLISTS:
+            if not any(spec.name in available[netlist] for spec in specs):
+                continue
+            line = [corner, netlist]
+            for spec, key in keys:
+                entry = available[netlist].get(spec.name, {}).get(corner)
+                line.append(fmt(entry[key], spec.unit) if entry else "--")
+            lines.append(line)
+    return header, lines
+
+
+def linearity_text(config, available, levels):
+    """Paragraph and table of the references of IIP3 and P1dB; levels maps a figure to its sweep."""
+    specs = {spec.figure: spec for spec in config["specs"] if has_available(spec, available)}
+    if not specs:
+        return []
+    names = " and ".join(spec.name for spec in specs.values())
+    text = (f"The rows {names} are referred to the voltage at the RF pins, expressed as power in "
+            f"100 ohm (V^2 / 200 ohm, V the differential amplitude at RFP and RFN), and their limits "
+            f"are read the same way.")
+    for figure, spec in specs.items():
+        sweep = levels[figure]
+        if figure in TONES:
+            text += (f" For {spec.name} the two-tone testbench drives two tones of "
+                     f"{' and then '.join(f'{level:g}' for level in sweep)} dBm each in available "
+                     f"power of the source, and the intercept is read at the lower level, where each "
+                     f"tone reaches the RF pins at the power given in the table below.")
+        else:
+            text += (f" For {spec.name} the small-signal gain is read at {sweep[0]:g} dBm of "
+                     f"available power, the lowest level of the compression testbench.")
+    text += (" The rows marked available power give the figures that the same runs printed against "
+             "the available power of the source, and are held to no limit.")
+    header, lines = corner_rows(config, available)
+    return [text, "", "The linearity figures at each corner, in dBm:", "", *rst_table(header, lines), ""]
+
+
+def noise_text(config, records):
+    """Sentences naming the record of each noise row and the page of the figure of record."""
+    out = []
+    for spec in config["specs"]:
+        if spec.name in records:
+            out += [f"{spec.name} is a single run of the noise testbench on a record of "
+                    f"{records[spec.name]:g} us, as the {RECORD} line of its command.log gives it, so "
+                    f"it is one draw of a figure that spreads from run to run. The figure of record, the "
+                    f"mean of the runs of ``make noise-spread``, is given with the spread against the "
+                    f"record length in mixer noise figure, section Spread.", ""]
+    return out
 
 
 CHARACTERISTICS_HEADER = ["row", "limit", "unit", "sch. min", "sch. typ", "sch. max", "sch. margin",
@@ -908,14 +1125,25 @@ def write_page(path, context):
             f"sample mean at {TYPICAL}. The margin is the distance of the worst value inside its "
             f"nearest limit, negative past it, in dB for a row in dBm. A row is met when every value "
             f"lies within its limits, the limit included. Stretch rows gate nothing.", ""]
-    out += rst_table(CHARACTERISTICS_HEADER, characteristics_rows(config, rows)) + [""]
+    available, records = context["available"], context["records"]
+    out += rst_table(CHARACTERISTICS_HEADER,
+                     characteristics_rows(config, rows, available, records)) + [""]
     not_run = [spec.name for spec in config["specs"]
                if spec.bench is not None and spec.name not in rows["schematic"]]
     if not_run:
         out += [f"The rows {', '.join(not_run)} were not run on the schematic, because "
                 f"``make prelayout`` runs only the benches of binding rows. The noise rows are "
                 f"measured at {TYPICAL} alone. core_area is a layout figure.", ""]
-    out += rst_table(["row", "definition"], [[spec.name, spec.about] for spec in config["specs"]]) + [""]
+    out += linearity_text(config, available, context["sweeps"])
+    out += noise_text(config, records)
+    definitions = []
+    for spec in config["specs"]:
+        definitions.append([spec.name, spec.about])
+        if has_available(spec, available):
+            definitions.append([f"{spec.name} (available power)",
+                                f"{spec.name} of the same runs, referred to the available power of "
+                                f"the source"])
+    out += rst_table(["row", "definition"], definitions) + [""]
 
     yields = context["yields"]
     yield_rows = []
@@ -1046,7 +1274,11 @@ def write_page(path, context):
         out += [text.replace("|", "\\|"), ""]
     out += ["The P1dB and IIP3 of the plots are read again from the records here and must agree with "
             "the figures that the post script printed, and the three-sigma values of the table are "
-            "recomputed from every sample's figure. The generator stops on any disagreement.", ""]
+            "recomputed from every sample's figure. The figures against the available power and the "
+            "tone levels are read from the post.log of each corner's run, whose figure at the RF pins "
+            "must equal the run's value, and the record of the noise figure from the command.log of "
+            "the noise run, whose noise figure must equal the row's. The generator stops on any "
+            "disagreement and on a figure or record that is missing.", ""]
 
     Path(path).write_text("\n".join(out).rstrip() + "\n")
 
@@ -1107,6 +1339,9 @@ def generate(options):
                 check_samples(spec, rows[netlist][spec.name], found, folder)
                 samples.setdefault(spec.figure, {})[netlist] = found
 
+    available = linearity(config, rows, signoff_run, prelayout_run)
+    records = noise_records(config, rows, signoff_run)
+
     levels = read_bias(options.bias_run, corners)
     yields = {"extracted": read_yield(options.yield_extracted, corners),
               "schematic": read_yield(options.yield_schematic, corners)}
@@ -1119,6 +1354,7 @@ def generate(options):
     for bench in ("conversion", "twotone", "compression", "lo_only"):
         folder = signoff_run / "spec" / bench / (TYPICAL if bench != "lo_only" else f"{TYPICAL}_sample_1")
         decks[bench] = deck(folder / "run.sp")
+    sweeps = linearity_sweeps(config, available, signoff_run, prelayout_run)
     for bench, parsed in decks.items():
         for corner in corners:
             if parsed["vdd"] != config["vdd"][corner]:
@@ -1172,7 +1408,8 @@ def generate(options):
             "sizing": "Switch sizing, section Gate bias"}
     context = {"config": config, "rows": rows, "levels": levels, "revision": options.revision,
                "report": report, "lef": lef, "decks": decks, "pins": pins, "yields": yields,
-               "sizing": sizing, "runs": runs}
+               "sizing": sizing, "runs": runs, "available": available, "records": records,
+               "sweeps": sweeps}
     write_page(Path(options.out) / "mixer_datasheet.rst", context)
 
 

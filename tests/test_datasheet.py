@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -313,3 +314,214 @@ def test_command_fails_on_a_missing_run(tmp_path):
                      "--out", str(tmp_path), "--lyp", str(tmp_path / "none.lyp"))
     assert result.returncode == 1 and "no such file" in result.stderr
     assert not (tmp_path / "mixer_datasheet.rst").exists()
+
+
+# linearity against the RF pins and the available power
+
+REFERENCES = CASES / "references"
+
+
+@pytest.fixture
+def references(tmp_path):
+    folder = tmp_path / "references"
+    shutil.copytree(REFERENCES, folder)
+    return folder
+
+
+def reference_tables(folder):
+    config = datasheet.configuration(folder / "config.toml", folder)
+    rows = {"extracted": datasheet.extracted_rows(config, folder / "signoff"),
+            "schematic": datasheet.schematic_rows(config, folder / "prelayout")}
+    available = datasheet.linearity(config, rows, folder / "signoff", folder / "prelayout")
+    return config, rows, available
+
+
+def test_linearity_rows_give_the_available_power(references):
+    config, rows, available = reference_tables(references)
+    lines = datasheet.characteristics_rows(config, rows, available, {})
+    assert [line[0] for line in lines] == ["iip3 (RF pins)", "iip3 (available power)", "p1db (RF pins)",
+                                           "p1db (available power)", "nf_ssb (stretch)"]
+    assert lines[0][3:8] == ["1.46", "1.46", "1.62", "1.46", "met"]
+    assert lines[1][1:] == ["none", "dBm", "-3.92", "-3.92", "-3.79", "--", "no limit",
+                            "-3.91", "-3.91", "-3.77", "--", "no limit"]
+    assert lines[3][8:] == ["-13.83", "-13.83", "-13.73", "--", "no limit"]
+
+
+@pytest.mark.parametrize("value, least, greatest", [
+    ("-3.7702", -3.9051, -3.7702),
+    ("-4.0000", -4.0, -3.9051),
+])
+def test_available_least_and_greatest_in_either_order(references, value, least, greatest):
+    # at mos_ss the pin figure stays the greater, whichever way the available figure goes
+    edit(references / "signoff" / "spec" / "twotone" / "mos_ss" / "post.log",
+         "iip3_avail_dbm = -3.7702", f"iip3_avail_dbm = {value}")
+    _, _, available = reference_tables(references)
+    figures = datasheet.available_row(available["extracted"]["iip3"])
+    assert (figures.least, figures.typical, figures.greatest) == (least, -3.9051, greatest)
+    assert available["extracted"]["iip3"]["mos_ss"]["pins"] == 1.6401
+
+
+def test_every_corner_on_both_netlists(references):
+    config, _, available = reference_tables(references)
+    header, lines = datasheet.corner_rows(config, available)
+    assert header == ["corner", "netlist", "tone at RF pins", "iip3, RF pins", "iip3, available",
+                      "p1db, RF pins", "p1db, available"]
+    assert lines == [["mos_tt", "schematic", "-24.62", "1.46", "-3.92", "-8.25", "-13.84"],
+                     ["mos_tt", "extracted", "-24.61", "1.48", "-3.91", "-8.23", "-13.83"],
+                     ["mos_ss", "schematic", "-24.59", "1.62", "-3.79", "-8.13", "-13.74"],
+                     ["mos_ss", "extracted", "-24.58", "1.64", "-3.77", "-8.12", "-13.73"]]
+
+
+def test_reference_and_levels_are_named(references):
+    config, _, available = reference_tables(references)
+    sweeps = datasheet.linearity_sweeps(config, available, references / "signoff", references / "prelayout")
+    assert sweeps == {"twotone.iip3_dbm": [-30.0, -25.0], "compression.p1db_dbm": [-40.0, -18.0, -16.0]}
+    text = "\n".join(datasheet.linearity_text(config, available, sweeps))
+    assert "referred to the voltage at the RF pins, expressed as power in 100 ohm (V^2 / 200 ohm" in text
+    assert "two tones of -30 and then -25 dBm each in available power of the source" in text
+    assert "small-signal gain is read at -40 dBm of available power" in text
+    assert "-24.62" in text and "no limit" in text
+
+
+@pytest.mark.parametrize("path, name", [
+    ("signoff/spec/twotone/mos_ss/post.log", "iip3_avail_dbm"),
+    ("signoff/spec/twotone/mos_tt/post.log", "tone_dbm"),
+    ("prelayout/twotone/spec/twotone/mos_ss/post.log", "tone_dbm"),
+    ("prelayout/compression/spec/compression/mos_ss/post.log", "p1db_avail_dbm"),
+    ("signoff/spec/compression/mos_tt/post.log", "p1db_avail_dbm"),
+])
+def test_missing_available_figure_fails(references, path, name):
+    lines = (references / path).read_text().splitlines(keepends=True)
+    (references / path).write_text("".join(line for line in lines if not line.startswith(name)))
+    with pytest.raises(DatasheetError, match=f"no figure {name}"):
+        reference_tables(references)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("iip3_avail_dbm = -3.7702", "iip3_avail_dbm = -3.77O2", "not a number"),
+    ("iip3_avail_dbm = -3.7702", "iip3_avail_dbm: -3.7702", "cannot read"),
+    ("iip3_dbm = 1.6401", "iip3_dbm = 1.6402", "the values give 1.6401"),
+    ("iip3_dbm = 1.6401", "iip3_dbm = 1.6400", "the values give 1.6401"),
+])
+def test_garbled_or_foreign_post_log_fails(references, old, new, message):
+    edit(references / "signoff" / "spec" / "twotone" / "mos_ss" / "post.log", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        reference_tables(references)
+
+
+def test_missing_linearity_run_fails(references):
+    (references / "prelayout" / "twotone" / "spec" / "twotone" / "mos_ss" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        reference_tables(references)
+
+
+@pytest.mark.parametrize("path, old, new, message", [
+    ("signoff/spec/twotone/mos_tt/run.sp", "( -30 -25 )", "( -25 -30 )", "ascending"),
+    ("signoff/spec/twotone/mos_tt/run.sp", "( -30 -25 )", "( -30 -30 )", "ascending"),
+    ("signoff/spec/twotone/mos_tt/run.sp", "( -30 -25 )", "( -30 -2x5 )", "not a number"),
+    ("signoff/spec/compression/mos_tt/run.sp", "set levels = ( -40 -18 -16 )\n", "", "no 'set levels'"),
+    ("prelayout/twotone/spec/twotone/mos_tt/run.sp", "( -30 -25 )", "( -30 -24 )", "on the schematic"),
+])
+def test_broken_levels_fail(references, path, old, new, message):
+    edit(references / path, old, new)
+    config, _, available = reference_tables(references)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.linearity_sweeps(config, available, references / "signoff", references / "prelayout")
+
+
+# the record of the noise figure
+
+def test_noise_record_is_printed_beside_its_row(references):
+    config, rows, available = reference_tables(references)
+    records = datasheet.noise_records(config, rows, references / "signoff")
+    assert records == {"nf_ssb": 1.0}
+    lines = datasheet.characteristics_rows(config, rows, available, records)
+    assert lines[-1][:3] == ["nf_ssb (stretch, 1 us record)", "at most 12", "dB"]
+    text = "\n".join(datasheet.noise_text(config, records))
+    assert "a record of 1 us" in text and "mixer noise figure, section Spread" in text
+
+    # the figure of record is named, never copied
+    assert re.findall(r"\d+(?:\.\d+)?", text) == ["1"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("record_us = 1.0000\n", "", "0 lines 'record_us"),
+    ("record_us = 1.0000", "record_us = 1.0000\nrecord_us = 6.0000", "2 lines 'record_us"),
+    ("record_us = 1.0000", "record_us: 1.0000", "cannot read"),
+    ("record_us = 1.0000", "record_us = 1.0 us", "cannot read"),
+    ("record_us = 1.0000", "record_us = 1.0x", "not a number"),
+    ("record_us = 1.0000", "record_us = nan", "not finite"),
+    ("record_us = 1.0000", "record_us = 0.0000", "not a length"),
+    ("nf_ssb_db = 9.3940", "nf_ssb_db = 9.3941", "the values give 9.394"),
+    ("nf_ssb_db = 9.3940", "nf_ssb_db = 9.3939", "the values give 9.394"),
+])
+def test_missing_or_garbled_record_fails(references, old, new, message):
+    edit(references / "signoff" / "spec" / "noise" / "mos_tt" / "command.log", old, new)
+    config, rows, _ = reference_tables(references)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.noise_records(config, rows, references / "signoff")
+
+
+def test_missing_noise_run_fails(references):
+    config, rows, _ = reference_tables(references)
+    noise = references / "signoff" / "spec" / "noise"
+    (noise / "mos_tt" / "command.log").unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.noise_records(config, rows, references / "signoff")
+    shutil.rmtree(noise / "mos_tt")
+    with pytest.raises(DatasheetError, match="0 runs at mos_tt"):
+        datasheet.noise_records(config, rows, references / "signoff")
+
+
+def test_second_noise_run_fails(references):
+    config, rows, _ = reference_tables(references)
+    noise = references / "signoff" / "spec" / "noise"
+    shutil.copytree(noise / "mos_tt", noise / "mos_tt_tnoise_6e-06")
+    with pytest.raises(DatasheetError, match="2 runs at mos_tt"):
+        datasheet.noise_records(config, rows, references / "signoff")
+
+
+def test_swept_noise_run_is_read(references):
+    noise = references / "signoff" / "spec" / "noise"
+    (noise / "mos_tt").rename(noise / "mos_tt_tnoise_1e-06")
+    edit(references / "signoff" / "spec" / "values.csv", "nf_ssb,mos_tt,", "nf_ssb,mos_tt tnoise=1e-06,")
+    edit(references / "signoff" / "spec" / "table.md", "| dB | mos_tt |", "| dB | mos_tt tnoise=1e-06 |")
+    config, rows, _ = reference_tables(references)
+    assert rows["extracted"]["nf_ssb"].where == "mos_tt"
+    assert datasheet.noise_records(config, rows, references / "signoff") == {"nf_ssb": 1.0}
+
+    edit(references / "signoff" / "spec" / "values.csv", "mos_tt tnoise=1e-06,", "mos_tt tnoise,")
+    with pytest.raises(DatasheetError, match="unknown corner 'mos_tt tnoise'"):
+        reference_tables(references)
+
+
+@pytest.mark.parametrize("path, line, message", [
+    ("signoff/spec/twotone/mos_ss/post.log", "iip3_avail_dbm", "no figure iip3_avail_dbm"),
+    ("prelayout/compression/spec/compression/mos_tt/post.log", "p1db_avail_dbm",
+     "no figure p1db_avail_dbm"),
+    ("signoff/spec/noise/mos_tt/command.log", "record_us", "0 lines 'record_us"),
+])
+def test_command_stops_on_a_missing_reference(references, tmp_path, path, line, message):
+    lines = (references / path).read_text().splitlines(keepends=True)
+    (references / path).write_text("".join(text for text in lines if not text.startswith(line)))
+    result = command("--revision", "42437c4", "--signoff-run", str(references / "signoff"),
+                     "--prelayout-run", str(references / "prelayout"), "--bias-run", str(CASES / "bias"),
+                     "--config", str(references / "config.toml"), "--root", str(references),
+                     "--out", str(tmp_path), "--lyp", str(tmp_path / "none.lyp"))
+    assert result.returncode == 1 and message in result.stderr
+    assert not (tmp_path / "mixer_datasheet.rst").exists()
+
+
+def test_command_passes_the_references_of_a_whole_run(references, tmp_path):
+    # the cases hold no conversion deck, so the command stops at the decks, past the references
+    schematic = tmp_path / "yield_schematic.rst"
+    shutil.copy(CASES / "yield.rst", schematic)
+    edit(schematic, "netlist             extracted", "netlist             schematic")
+    result = command("--revision", "42437c4", "--signoff-run", str(references / "signoff"),
+                     "--prelayout-run", str(references / "prelayout"), "--bias-run", str(CASES / "bias"),
+                     "--config", str(references / "config.toml"), "--root", str(references),
+                     "--yield-extracted", str(CASES / "yield.rst"), "--yield-schematic", str(schematic),
+                     "--sizing", str(CASES / "sizing.rst"),
+                     "--out", str(tmp_path), "--lyp", str(tmp_path / "none.lyp"))
+    assert result.returncode == 1
+    assert "conversion/mos_tt/run.sp: no such file" in result.stderr
