@@ -1275,10 +1275,10 @@ def write_page(path, context):
     out += ["The P1dB and IIP3 of the plots are read again from the records here and must agree with "
             "the figures that the post script printed, and the three-sigma values of the table are "
             "recomputed from every sample's figure. The figures against the available power and the "
-            "tone levels are read from the post.log of each corner's run, whose figure at the RF pins "
-            "must equal the run's value, and the record of the noise figure from the command.log of "
-            "the noise run, whose noise figure must equal the row's. The generator stops on any "
-            "disagreement and on a figure or record that is missing.", ""]
+            "power of each tone at the RF pins are read from the post.log of each corner's run, whose "
+            "figure at the RF pins must equal the run's value, and the record of the noise figure from "
+            "the command.log of the noise run, whose noise figure must equal the row's. The generator "
+            "stops on any disagreement and on a figure or record that is missing.", ""]
 
     Path(path).write_text("\n".join(out).rstrip() + "\n")
 
