@@ -41,7 +41,7 @@ TABLE_TOLERANCE = 1e-4
 AVAILABLE = {"twotone.iip3_dbm": "iip3_avail_dbm", "compression.p1db_dbm": "p1db_avail_dbm"}
 TONES = {"twotone.iip3_dbm": "tone_dbm"}
 NOISE_BENCH = "noise"
-RECORD = "record_us"
+RECORD = "record_ns"
 
 PIN_FUNCTIONS = {
     "RFP": "RF input, positive",
@@ -455,7 +455,7 @@ def printed_line(text, name, path):
 
 
 def noise_record(spec, figures, folder):
-    """Record length in us of the noise command's run, whose figure must be the row's."""
+    """Analysed record in ns of the noise command's run, whose figure must be the row's."""
     name = spec.figure.split(".", 1)[1]
     records = {}
     for corner in spec.corners:
@@ -474,7 +474,7 @@ def noise_record(spec, figures, folder):
         if records[corner] <= 0:
             raise DatasheetError(f"{path}: {RECORD} = {records[corner]} is not a length")
     if len(set(records.values())) != 1:
-        raise DatasheetError(f"{folder}: records of {sorted(set(records.values()))} us at the corners")
+        raise DatasheetError(f"{folder}: records of {sorted(set(records.values()))} ns at the corners")
     return next(iter(records.values()))
 
 
@@ -929,7 +929,7 @@ def characteristics_rows(config, rows, available=None, records=None):
         referred = has_available(spec, available)
         qualifiers = (["RF pins"] if referred else []) + (["stretch"] if spec.stretch else [])
         if spec.name in records:
-            qualifiers.append(f"{records[spec.name]:g} us record")
+            qualifiers.append(f"{record_us(records[spec.name])} us record")
         label = spec.name + (f" ({', '.join(qualifiers)})" if qualifiers else "")
         line = [label, limit_text(spec), spec.unit]
         reasons = {}
@@ -1009,13 +1009,19 @@ def linearity_text(config, available, levels):
     return [text, "", "The linearity figures at each corner, in dBm:", "", *rst_table(header, lines), ""]
 
 
+def record_us(nanoseconds):
+    # each run drops its first 2 ns, so 996 ns are analysed of a 1 us record
+    return f"{nanoseconds * 1e-3:.2g}"
+
+
 def noise_text(config, records):
     """Sentences naming the record of each noise row and the page of the figure of record."""
     out = []
     for spec in config["specs"]:
         if spec.name in records:
             out += [f"{spec.name} is a single run of the noise testbench on a record of "
-                    f"{records[spec.name]:g} us, as the {RECORD} line of its command.log gives it, so "
+                    f"{record_us(records[spec.name])} us ({records[spec.name]:g} ns after the settling "
+                    f"of each run, as the {RECORD} line of its command.log gives it), so "
                     f"it is one draw of a figure that spreads from run to run. The figure of record, the "
                     f"mean of the runs of ``make noise-spread``, is given with the spread against the "
                     f"record length in mixer noise figure, section Spread.", ""]
