@@ -1,4 +1,4 @@
-output of the replica bias, and its resistance against a current drawn from the pin
+output of the replica bias, its resistance against a current drawn from the pin, and its supply sweep
 * the runner puts the model libraries of the corner and the netlist under this line
 .param vdd=1.08
 X1 vdd bias 0 mixer_bias
@@ -14,5 +14,14 @@ print b_lo i_supply_ua
 dc iload -1u 1u 1u
 let r_bias = (v(bias)[0] - v(bias)[2]) / 2u
 print r_bias
+
+* bias and supply current against vdd, with nothing drawn from bias
+dc vdd 0 1.19 5m
+let v_bias = v(bias)
+let i_supply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+wrdata bias_output.dat v_bias i_supply
 .endc
 .end

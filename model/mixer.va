@@ -1,5 +1,5 @@
 // passive double-balanced mixer: four switch conductances between the rf and if pins,
-// their capacitances, and the replica bias as a thevenin source
+// their capacitances, and the replica bias as its resistor chain and diode-connected fingers
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -23,10 +23,11 @@ module passive_mixer(rfp, rfn, lop, lon, ifp, ifn, bias, vdd, vss);
     parameter real c_if = 20e-15 from [0:inf);
     parameter real c_lo = 0.0 from [0:inf);
 
-    // replica bias and its supply current
-    parameter real b_lo = 0.45 from (0:inf);
-    parameter real r_bias = 1e3 from (0:inf);
-    parameter real r_supply = 1e5 from (0:inf);
+    // replica bias: chain from vdd to bias, and the law of its fingers from bias to vss
+    parameter real r_chain = 18e3 from (0:inf);
+    parameter real replica_vth = 0.4 from (0:1.5);
+    parameter real replica_beta = 30e-3 from (0:inf);
+    parameter real replica_slope = 1.2 from [1:4];
 
     analog function real sheet;
         input gate, channel, vth, slope, body, temp_volt;
@@ -74,7 +75,10 @@ module passive_mixer(rfp, rfn, lop, lon, ifp, ifn, bias, vdd, vss);
         I(lop, vss) <+ c_lo * ddt(V(lop, vss));
         I(lon, vss) <+ c_lo * ddt(V(lon, vss));
 
-        I(bias, vss) <+ (V(bias, vss) - b_lo) / r_bias;
-        I(vdd, vss) <+ V(vdd, vss) / r_supply;
+        // the replica's theta is held at zero and its body factor is the switch's, because the
+        // supply sweep that fits the replica determines neither
+        I(vdd, bias) <+ V(vdd, bias) / r_chain;
+        I(bias, vss) <+ channel_current(V(bias, vss), V(bias, vss), 0.0, replica_vth, replica_beta,
+                                        replica_slope, body, 0.0, temp_volt);
     end
 endmodule

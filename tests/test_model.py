@@ -94,6 +94,7 @@ def test_committed_cards_hold_every_corner():
     ("cards_without_fs.lib", "no card for fs"),
     ("garbled_cards.lib", "has 'vth=0.44.7'"),
     ("absent.lib", "is missing"),
+    ("cards_with_r_supply.lib", "has r_supply, which the model does not take"),
 ])
 def test_bad_cards_fail(name, message):
     with pytest.raises(model.ModelError, match=message):
@@ -144,9 +145,10 @@ def test_negative_capacitance_is_refused():
     law = {"vth": 0.45, "beta": 0.05, "slope": 1.3, "body": 1.13, "theta": 0.0, "fit_error_pct": 1.0}
     caps = {"c_lop_ff": 100.0, "c_lop_rfp_ff": 17.0, "c_lop_ifp_ff": 18.0, "c_rfp_ff": 30.0,
             "c_ifp_ff": 120.0}
-    bias = {"b_lo": 0.42, "i_supply_ua": 35.0, "r_bias": 1200.0}
+    replica = {"b_lo": 0.42, "r_chain": 18.7e3, "replica_vth": 0.41, "replica_beta": 0.033,
+               "replica_slope": 1.18, "replica_error_mv": 0.3}
     with pytest.raises(model.ModelError, match="c_rf"):
-        model.parameters(law, caps, bias, 1.08, 0.025865)
+        model.parameters(law, caps, replica, 0.025865)
 
 
 # the compiled model against the python law, a second computation of the same equations
@@ -304,3 +306,146 @@ def test_compiled_current_matches_the_law_at_large_vds(osdi, tmp_path):
     # current into ifp flows from ifp (the drain side here) to rfp at vss
     expected = model.channel_current(0.57, v_ds, 0.0, **law)
     assert np.array(values) == pytest.approx(expected, rel=1e-3, abs=1e-12)
+
+
+# replica bias
+
+REPLICA_TT = CASES / "replica_tt.csv"
+
+
+def replica_card(corner="tt"):
+    card = model.read_cards()[corner]
+    return [card[name] for name in model.REPLICA], card["body"], card["temp_volt"]
+
+
+def test_reads_the_replica_reference():
+    reference = model.read_reference(REPLICA_TT)
+    assert sorted(reference) == list(model.SUPPLY_POINTS)
+    assert reference[0.0] == (0.0, 0.0)
+    assert 0.35 < reference[0.5][0] < 0.37
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_replica.csv", "is not three numbers"),
+    ("replica_without_bias.csv", "has no columns"),
+    ("replica_twice.csv", "given twice"),
+    ("replica_empty.csv", "holds no row"),
+    ("absent.csv", "is missing"),
+])
+def test_bad_replica_reference_fails(name, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.read_reference(CASES / name)
+
+
+def test_reference_reads_back_as_written(tmp_path):
+    vdd = np.linspace(0.0, model.SUPPLY_STOP, round(model.SUPPLY_STOP / model.SUPPLY_STEP) + 1)
+    sweep = {"vdd": vdd, "bias": 0.4 * vdd, "supply": 1e-5 * vdd}
+    path = tmp_path / "replica.csv"
+    path.write_text(model.reference_text(sweep, "ss", "a test sweep"))
+    reference = model.read_reference(path)
+    assert reference[0.97] == pytest.approx((0.388, 9.7), rel=1e-6)
+    assert "mos_ss" in path.read_text().splitlines()[0]
+
+
+@pytest.mark.parametrize("ours, theirs, verdict", [
+    (0.36100, 0.36000, "met"), (0.36000, 0.36100, "met"),
+    (0.36101, 0.36000, "missed"), (0.36000, 0.36101, "missed"),
+])
+def test_bias_limit_in_both_orders(ours, theirs, verdict):
+    lines, misses = model.compare_bias([0.5], [ours], [theirs])
+    assert lines[0].endswith(verdict)
+    assert misses == ([0.5] if verdict == "missed" else [])
+
+
+def test_a_missing_bias_misses():
+    lines, misses = model.compare_bias([0.0, 0.5], [0.0, math.nan], [0.0, 0.36])
+    assert misses == [0.5]
+    assert "missing" in lines[1]
+
+
+def test_unequal_bias_arrays_fail():
+    with pytest.raises(model.ModelError, match="equal"):
+        model.compare_bias([0.0, 0.5], [0.0], [0.0, 0.36])
+
+
+def test_replica_is_zero_with_no_supply():
+    law, body, temp_volt = replica_card()
+    assert model.replica_bias([0.0], *law, body, temp_volt)[0] == 0.0
+    with pytest.raises(model.ModelError, match="0 V and above"):
+        model.replica_bias([-0.1], *law, body, temp_volt)
+
+
+def synthetic_sweep(r_chain, vth, beta, slope, body=1.13, temp_volt=0.025865):
+    vdd = np.linspace(0.0, model.SUPPLY_STOP, round(model.SUPPLY_STOP / model.SUPPLY_STEP) + 1)
+    bias = model.replica_bias(vdd, r_chain, vth, beta, slope, body, temp_volt)
+    return {"vdd": vdd, "bias": bias, "supply": (vdd - bias) / r_chain}
+
+
+def test_replica_fit_recovers_known_parameters():
+    truth = {"r_chain": 18.7e3, "replica_vth": 0.41, "replica_beta": 0.033, "replica_slope": 1.18}
+    fit = model.fit_replica(synthetic_sweep(*truth.values()), 1.13, 0.025865)
+    for name, value in truth.items():
+        assert fit[name] == pytest.approx(value, rel=1e-4), name
+    assert fit["replica_error_mv"] < 1e-3
+
+
+def test_replica_fit_refuses_a_bias_it_cannot_follow():
+    # a step of 3 mV in BIAS above VDD = 0.8 V is beyond any smooth law within 1 mV
+    sweep = synthetic_sweep(18.7e3, 0.41, 0.033, 1.18)
+    sweep["bias"] = sweep["bias"] + np.where(sweep["vdd"] > 0.8, 3e-3, 0.0)
+    with pytest.raises(model.ModelError, match="misses the extracted BIAS"):
+        model.fit_replica(sweep, 1.13, 0.025865)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("short", "eight points or more"),
+    ("nan", "not finite"),
+    ("reversed", "not positive"),
+])
+def test_replica_fit_refuses_a_bad_sweep(change, message):
+    sweep = synthetic_sweep(18.7e3, 0.41, 0.033, 1.18)
+    if change == "short":
+        sweep = {name: values[:5] for name, values in sweep.items()}
+    elif change == "nan":
+        sweep["bias"][100] = math.nan
+    else:
+        sweep["supply"] = -sweep["supply"]
+    with pytest.raises(model.ModelError, match=message):
+        model.fit_replica(sweep, 1.13, 0.025865)
+
+
+def test_a_supply_point_off_the_sweep_fails():
+    sweep = synthetic_sweep(18.7e3, 0.41, 0.033, 1.18)
+    with pytest.raises(model.ModelError, match="no single point"):
+        model.at_supply(sweep, 0.4975)
+
+
+@pytest.fixture(scope="module")
+def model_sweep(osdi, tmp_path_factory):
+    run_dir = tmp_path_factory.mktemp("replica")
+    return model.supply_sweep(model.with_model(model.BIAS_DECK, "tt"), run_dir, osdi)
+
+
+@pytest.mark.parametrize("vdd", [0.0, 0.5])
+def test_compiled_replica_meets_the_extracted_reference(model_sweep, vdd):
+    bias, supply = model.read_reference(REPLICA_TT)[vdd]
+    ours, our_supply = model.at_supply(model_sweep, vdd)
+    lines, misses = model.compare_bias([vdd], [ours], [bias])
+    assert not misses, lines[0]
+    assert our_supply * 1e6 == pytest.approx(supply, abs=0.1)
+
+
+def test_replica_by_hand_agrees_with_the_compiled_model(model_sweep):
+    (r_chain, vth, beta, slope), body, temp_volt = replica_card()
+    vdd = 0.97
+
+    # bisection on the current balance at BIAS: chain in, fingers out
+    low, high = 0.0, vdd
+    for _ in range(60):
+        bias = (low + high) / 2
+        fingers = model.channel_current(bias, bias, 0.0, vth, beta, slope, body, 0.0, temp_volt)
+        if fingers > (vdd - bias) / r_chain:
+            high = bias
+        else:
+            low = bias
+    assert model.at_supply(model_sweep, vdd)[0] == pytest.approx(bias, abs=1e-6)

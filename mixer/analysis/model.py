@@ -47,7 +47,15 @@ VDS_GATES = (0.0, 0.075, 0.15)
 CAPS = ("c_lop_ff", "c_lop_rfp_ff", "c_lop_ifp_ff", "c_rfp_ff", "c_ifp_ff")
 BIAS = ("b_lo", "i_supply_ua", "r_bias")
 PARAMETERS = ("vth", "beta", "slope", "body", "theta", "temp_volt", "c_gate_rf", "c_gate_if", "c_rf",
-              "c_if", "c_lo", "b_lo", "r_bias", "r_supply")
+              "c_if", "c_lo", "r_chain", "replica_vth", "replica_beta", "replica_slope")
+REPLICA = ("r_chain", "replica_vth", "replica_beta", "replica_slope")
+
+# supply sweep of the replica in bias_output.sp, and the points that the page and the test
+# reference take from it
+SUPPLY_STOP = 1.19
+SUPPLY_STEP = 5e-3
+SUPPLY_POINTS = (0.0, 0.5, 0.97, 1.08, 1.19)
+REPLICA_LIMIT_MV = 1.0
 BENCHES = {"conversion": post.conversion, "twotone": post.twotone, "compression": post.compression}
 FIGURES = {"conversion": "gain_db", "twotone": "iip3_dbm", "compression": "p1db_dbm"}
 
@@ -57,7 +65,7 @@ FIGURES = {"conversion": "gain_db", "twotone": "iip3_dbm", "compression": "p1db_
 VALIDITY = (
     *[(f"LO amplitude {alo:g} V", {"alo": alo}, None) for alo in (0.05, 0.1, 0.2, 0.3, 0.4)],
     *[(f"IF load {cload * 1e12:g} pF", {"cload": cload}, None) for cload in (30e-15, 100e-15, 1e-12, 3e-12)],
-    *[(f"VDD {vdd:g} V", {}, (vdd, 27.0)) for vdd in (0.97, 1.19)],
+    *[(f"VDD {vdd:g} V", {}, (vdd, 27.0)) for vdd in (0.0, 0.97, 1.19)],
     *[(f"temperature {temp:g} C", {}, (1.08, temp)) for temp in (-40.0, 85.0)],
 )
 
@@ -200,24 +208,176 @@ def channel_sweep(corner, channel, run_dir, netlists):
     return columns["v_gate"], columns["i_ifp"] / columns["v_ds"]
 
 
+def with_model(source, corner, cards=CARDS, settings=None):
+    """A mixer_bias deck with the model's card in place of the cell, its switch pins at VSS."""
+    lines = Path(source).read_text().splitlines()
+    head = [f".include {Path(cards).resolve()}", ".subckt mixer_bias VDD BIAS VSS",
+            f"N1 VSS VSS VSS VSS VSS VSS BIAS VDD VSS {MODULE}_{corner}", ".ends"]
+    return spice.set_params("\n".join([lines[0], *head, *lines[1:]]) + "\n", settings, Path(source).name)
+
+
+def supply_sweep(text, run_dir, osdi=None):
+    """The printed figures of bias_output.sp at its own VDD and its supply sweep, on an extracted
+    mixer_bias or, given osdi, on the model. The waveform is cleared first so that a run that
+    writes none cannot pass on old data."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    waveform = run_dir / "bias_output.dat"
+    waveform.unlink(missing_ok=True)
+    deck = run_dir / BIAS_DECK.name
+    deck.write_text(text)
+    output = spice.run(deck, run_dir, models=osdi is None, osdi=() if osdi is None else (osdi,))
+    figures = spice.printed(output, BIAS)
+
+    columns = tones.read_waveform(waveform, scale="v-sweep")
+    missing = [name for name in ("v_bias", "i_supply") if name not in columns]
+    if missing:
+        raise ModelError(f"{waveform} has no column {', '.join(missing)}")
+    count = round(SUPPLY_STOP / SUPPLY_STEP) + 1
+    if columns["v-sweep"].size != count or not np.allclose(
+            columns["v-sweep"], np.linspace(0.0, SUPPLY_STOP, count), rtol=0, atol=1e-6):
+        raise ModelError(f"{waveform} does not sweep VDD from 0 to {SUPPLY_STOP:g} V")
+    return {**figures, "vdd": columns["v-sweep"], "bias": columns["v_bias"], "supply": columns["i_supply"]}
+
+
+def at_supply(sweep, vdd):
+    """BIAS and the supply current of a sweep at one of its VDD points."""
+    index = np.flatnonzero(np.abs(np.asarray(sweep["vdd"]) - vdd) < 1e-6)
+    if index.size != 1:
+        raise ModelError(f"the supply sweep has no single point at VDD = {vdd:g} V")
+    return float(sweep["bias"][index[0]]), float(sweep["supply"][index[0]])
+
+
+def replica_current(bias, vth, beta, slope, body, temp_volt):
+    """Current of the replica's fingers, gate and drain at bias and source at VSS, as model/mixer.va
+    computes it."""
+    return channel_current(bias, bias, 0.0, vth, beta, slope, body, 0.0, temp_volt)
+
+
+def replica_bias(vdd, r_chain, vth, beta, slope, body, temp_volt):
+    """BIAS of the model's replica at each supply voltage, by bisection between VSS and VDD."""
+    supply = np.atleast_1d(np.asarray(vdd, dtype=float))
+    if np.any(supply < 0) or not np.all(np.isfinite(supply)):
+        raise ModelError("the replica is solved for supply voltages of 0 V and above only")
+    low, high = np.zeros_like(supply), supply.copy()
+    for _ in range(60):
+        middle = (low + high) / 2
+        excess = replica_current(middle, vth, beta, slope, body, temp_volt) > (supply - middle) / r_chain
+        low, high = np.where(excess, low, middle), np.where(excess, middle, high)
+    return (low + high) / 2
+
+
+def compare_bias(vdd, model, extracted, limit=REPLICA_LIMIT_MV):
+    """One line per supply voltage and the voltages that miss; the printed difference, in mV, is
+    what is judged."""
+    vdd, ours, theirs = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (vdd, model, extracted))
+    if not (vdd.shape == ours.shape == theirs.shape) or vdd.ndim != 1:
+        raise ModelError("the supply voltages and both BIAS figures must be equal 1-d arrays")
+    lines, misses = [], []
+    for supply, mine, other in zip(vdd, ours, theirs):
+        if not (math.isfinite(mine) and math.isfinite(other)):
+            lines.append(f"VDD {supply:.3f} V: model {mine}, extracted {other}: a figure is missing")
+            misses.append(float(supply))
+            continue
+        difference = round((mine - other) * 1e3, 2)
+        verdict = "met" if abs(difference) <= limit else "missed"
+        lines.append(f"VDD {supply:.3f} V: model {mine:.4f} V, extracted {other:.4f} V, "
+                     f"difference {difference:+.2f} mV against {limit:.2f} mV: {verdict}")
+        if verdict == "missed":
+            misses.append(float(supply))
+    return lines, misses
+
+
+def fit_replica(sweep, body, temp_volt):
+    """r_chain from the chain's drop against the supply current, then vth, beta and slope of the
+    replica's fingers fitted to BIAS over the whole supply sweep."""
+    vdd, bias, supply = (np.asarray(sweep[name], dtype=float) for name in ("vdd", "bias", "supply"))
+    if vdd.ndim != 1 or not (vdd.shape == bias.shape == supply.shape) or vdd.size < 8:
+        raise ModelError("the replica fit needs equal 1-d sweeps of eight points or more")
+    if not all(np.all(np.isfinite(values)) for values in (vdd, bias, supply)):
+        raise ModelError("the supply sweep holds a value that is not finite")
+    if np.any(supply[vdd > 0] <= 0):
+        raise ModelError("the supply current is not positive at every VDD above 0 V")
+    r_chain = float(np.sum((vdd - bias) * supply) / np.sum(supply ** 2))
+
+    def residual(p):
+        # the current error over the slope of both branches is the error of BIAS, to first order
+        step = 1e-6
+        rise = (replica_current(bias + step, *p, body, temp_volt)
+                - replica_current(bias - step, *p, body, temp_volt)) / (2 * step)
+        return (replica_current(bias, *p, body, temp_volt) - supply) / (rise + 1 / r_chain)
+
+    result = least_squares(residual, [0.35, 0.01, 1.2], bounds=([0.0, 1e-6, 1.0], [1.0, 10.0, 4.0]),
+                           x_scale=[0.1, 0.01, 0.3], xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ModelError(f"the replica fit did not converge: {result.message}")
+    fit = dict(zip(REPLICA, (r_chain, *(float(value) for value in result.x))))
+    solved = replica_bias(vdd, *(fit[name] for name in REPLICA), body, temp_volt)
+    lines, misses = compare_bias(vdd, solved, bias)
+    if misses:
+        first = next(line for line in lines if not line.endswith(": met"))
+        raise ModelError(f"the replica fit misses the extracted BIAS at {len(misses)} of {vdd.size} "
+                         f"supply voltages, first at {first}")
+    fit["replica_error_mv"] = float(np.max(np.abs(solved - bias)) * 1e3)
+    return fit
+
+
+def reference_text(sweep, corner, source):
+    lines = [f"# BIAS and supply current of the extracted mixer_bias at mos_{corner}, from the supply sweep of",
+             f"# mixer/bias_output.sp on {source},",
+             f"# written by python -m mixer.analysis.model replica --corner {corner} at {revision()}",
+             "vdd_v,bias_v,i_supply_ua"]
+    for vdd in SUPPLY_POINTS:
+        bias, supply = at_supply(sweep, vdd)
+        lines.append(f"{vdd:g},{round(bias, 7) + 0.0:.7f},{round(supply * 1e6, 4) + 0.0:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def read_reference(path):
+    """BIAS in V and the supply current in uA at each VDD of a reference written by reference_text."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(rows)
+    needed = {"vdd_v", "bias_v", "i_supply_ua"}
+    if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+        raise ModelError(f"{path} has no columns {', '.join(sorted(needed))}")
+    reference = {}
+    for record in reader:
+        try:
+            vdd, bias, supply = (float(record[name]) for name in ("vdd_v", "bias_v", "i_supply_ua"))
+        except (TypeError, ValueError):
+            raise ModelError(f"{path}: the row {record} is not three numbers") from None
+        if not all(math.isfinite(value) for value in (vdd, bias, supply)):
+            raise ModelError(f"{path}: the row at VDD = {vdd:g} V is not finite")
+        if vdd in reference:
+            raise ModelError(f"{path}: VDD = {vdd:g} V is given twice")
+        reference[vdd] = (bias, supply)
+    if not reference:
+        raise ModelError(f"{path} holds no row")
+    return reference
+
+
 def characterise(corner, run_dir, netlists=EXTRACTED, conditions=None):
     conditions = conditions or corner_conditions()
     vdd, temperature = conditions[corner]
     run_dir = Path(run_dir)
     temp_volt = BOLTZMANN_OVER_Q * (temperature + 273.15)
 
-    bias = run_printed(with_netlist(BIAS_DECK, corner, netlists, "mixer_bias", {"vdd": vdd}),
-                       run_dir / "bias", BIAS, BIAS_DECK.name)
+    bias = supply_sweep(with_netlist(BIAS_DECK, corner, netlists, "mixer_bias", {"vdd": vdd}), run_dir / "bias")
     sweeps = {channel: channel_sweep(corner, channel, run_dir / f"channel_{channel:+.2f}", netlists)
               for channel in CHANNELS}
     law = fit_switch(sweeps, bias["b_lo"], temp_volt)
+    replica = {"b_lo": bias["b_lo"], **fit_replica(bias, law["body"], temp_volt)}
     caps = run_printed(with_netlist(CAPS_DECK, corner, netlists, "mixer_core", {"vgate": bias["b_lo"]}),
                        run_dir / "caps", CAPS, CAPS_DECK.name)
-    return parameters(law, caps, bias, vdd, temp_volt)
+    return parameters(law, caps, replica, temp_volt)
 
 
-def parameters(law, caps, bias, vdd, temp_volt):
-    """Model parameters from the fitted law, the capacitances at b_lo and the bias output."""
+def parameters(law, caps, replica, temp_volt):
+    """Model parameters from the fitted law, the capacitances at b_lo and the fitted replica; b_lo
+    and the two fit errors are kept beside them."""
     femto = 1e-15
     c_gate_rf = caps["c_lop_rfp_ff"] * femto
     c_gate_if = caps["c_lop_ifp_ff"] * femto
@@ -231,11 +391,11 @@ def parameters(law, caps, bias, vdd, temp_volt):
         "c_rf": caps["c_rfp_ff"] * femto - 2 * c_gate_rf,
         "c_if": caps["c_ifp_ff"] * femto - 2 * c_gate_if,
         "c_lo": caps["c_lop_ff"] * femto - 2 * (c_gate_rf + c_gate_if),
-        "b_lo": bias["b_lo"],
-        "r_bias": bias["r_bias"],
-        "r_supply": vdd / (bias["i_supply_ua"] * 1e-6),
+        **{name: replica[name] for name in REPLICA},
+        "b_lo": replica["b_lo"],
+        "fit_error_pct": law["fit_error_pct"],
+        "replica_error_mv": replica["replica_error_mv"],
     }
-    values["fit_error_pct"] = law["fit_error_pct"]
     negative = [name for name, value in values.items() if not (math.isfinite(value) and value >= 0)]
     if negative:
         raise ModelError(f"parameters {', '.join(negative)} are negative or not finite")
@@ -275,6 +435,9 @@ def read_cards(path=CARDS):
         missing = [name for name in PARAMETERS if name not in values]
         if missing:
             raise ModelError(f"{path}: {fields[1]} has no {', '.join(missing)}")
+        unknown = [name for name in values if name not in PARAMETERS]
+        if unknown:
+            raise ModelError(f"{path}: {fields[1]} has {', '.join(unknown)}, which the model does not take")
         table[match.group(1)] = values
     absent = [corner for corner in spice.CORNERS if corner not in table]
     if absent:
@@ -379,6 +542,19 @@ def command_cards(args):
         print(f"mos_{corner}: vth {values['vth']:.4f} V, beta {values['beta'] * 1e3:.3f} mA/V2, "
               f"slope {values['slope']:.3f}, body {values['body']:.3f}, theta {values['theta']:.3f} 1/V, "
               f"fit within {values['fit_error_pct']:.1f} %")
+        print(f"mos_{corner}: r_chain {values['r_chain'] * 1e-3:.3f} kohm, replica vth "
+              f"{values['replica_vth']:.4f} V, beta {values['replica_beta'] * 1e3:.3f} mA/V2, slope "
+              f"{values['replica_slope']:.3f}, BIAS within {values['replica_error_mv']:.2f} mV "
+              f"from 0 to {SUPPLY_STOP:g} V")
+    return 0
+
+
+def command_replica(args):
+    vdd = corner_conditions()[args.corner][0]
+    sweep = supply_sweep(with_netlist(BIAS_DECK, args.corner, args.netlists, "mixer_bias", {"vdd": vdd}),
+                         args.runs / "replica" / args.corner)
+    args.out.write_text(reference_text(sweep, args.corner, args.source or str(args.netlists)))
+    print(f"model: wrote {args.out}")
     return 0
 
 
@@ -417,16 +593,58 @@ PAGE_PARAMETERS = (
     ("c_rf", "fF", 1e15, "{:.2f}", "each RF pin to VSS"),
     ("c_if", "fF", 1e15, "{:.2f}", "each IF pin to VSS, the dummy included"),
     ("c_lo", "fF", 1e15, "{:.2f}", "each LO pin to VSS"),
-    ("b_lo", "V", 1, "{:.4f}", "open-circuit voltage of BIAS"),
-    ("r_bias", "ohm", 1, "{:.0f}", "output resistance of BIAS"),
-    ("r_supply", "kohm", 1e-3, "{:.2f}", "VDD over the supply current of the bias"),
+    ("r_chain", "kohm", 1e-3, "{:.3f}", "VDD to BIAS, the rppd chain with its wiring"),
+    ("replica_vth", "V", 1, "{:.4f}", "threshold of the replica's law"),
+    ("replica_beta", "mA/V2", 1e3, "{:.2f}", "conductance slope of the replica, four fingers of 5 um"),
+    ("replica_slope", "", 1, "{:.3f}", "subthreshold slope factor of the replica"),
     ("fit_error_pct", "%", 1, "{:.1f}", "greatest error of the fitted conductance (not a parameter)"),
+    ("replica_error_mv", "mV", 1, "{:.2f}", "greatest error of the fitted BIAS over the supply sweep "
+                                            "(not a parameter)"),
 )
 
 
-def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
+def fixed(value, digits, sign=""):
+    """A number to a fixed count of decimals, with no minus sign on a zero."""
+    return f"{round(value, digits) + 0.0:{sign}.{digits}f}"
+
+
+def replica_tables(replica, conditions):
+    """The page's three tables of BIAS against VDD: mos_tt at each point, each corner at its own
+    VDD, and the difference at each point and corner."""
+    typical = []
+    for vdd in SUPPLY_POINTS:
+        (ours, our_supply), (theirs, their_supply) = (at_supply(replica["tt"][side], vdd)
+                                                      for side in ("model", "extracted"))
+        typical.append([f"{vdd:g}", fixed(ours, 4), fixed(theirs, 4), fixed((ours - theirs) * 1e3, 2, "+"),
+                        fixed(our_supply * 1e6, 2), fixed(their_supply * 1e6, 2)])
+    nominal = []
+    for corner in spice.CORNERS:
+        ours, theirs = replica[corner]["model"], replica[corner]["extracted"]
+        nominal.append([f"mos_{corner}", f"{conditions[corner][0]:g}", fixed(ours["b_lo"], 4),
+                        fixed(theirs["b_lo"], 4), fixed((ours["b_lo"] - theirs["b_lo"]) * 1e3, 2, "+"),
+                        fixed(ours["i_supply_ua"], 2), fixed(theirs["i_supply_ua"], 2),
+                        fixed(ours["r_bias"], 0), fixed(theirs["r_bias"], 0)])
+    spread = []
+    for vdd in SUPPLY_POINTS:
+        row = [f"{vdd:g}"]
+        for corner in spice.CORNERS:
+            ours, theirs = (at_supply(replica[corner][side], vdd)[0] for side in ("model", "extracted"))
+            row.append(fixed((ours - theirs) * 1e3, 2, "+"))
+        spread.append(row)
+    return typical, nominal, spread
+
+
+def page_text(fit, figures, extracted, model_run, extracted_run, away, third, replica, conditions):
     corners = [f"mos_{corner}" for corner in spice.CORNERS]
     table = fit["corners"]
+    typical, nominal, spread = replica_tables(replica, conditions)
+    worst = max(float(np.max(np.abs(replica[corner]["model"]["bias"] - replica[corner]["extracted"]["bias"])))
+                for corner in spice.CORNERS)
+    power_down = dict(zip((label for label, _, _ in VALIDITY), away))["VDD 0 V"]
+    supply_gap = [ours - theirs for (label, _, _), (ours, theirs) in zip(VALIDITY, away)
+                  if label in ("VDD 0.97 V", "VDD 1.19 V")]
+    hot = dict(zip((label for label, _, _ in VALIDITY), away))["temperature 85 C"]
+    ceiling = float(replica["tt"]["extracted"]["supply"].max())
     parameter_rows = []
     for name, unit, scale, style, meaning in PAGE_PARAMETERS:
         parameter_rows.append([f"``{name}``" + (f" ({unit})" if unit else ""), meaning,
@@ -451,9 +669,10 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "",
         "model/mixer.va (module ``passive_mixer``) describes the mixer as four switch "
         "conductances between the RF and the IF pins, each driven by the LO pin on its gate, "
-        "with the capacitances of the drawn switches and a Thevenin source in place of the "
-        "replica bias. It has the pins of the mixer cell in the same order (RFP RFN LOP LON IFP "
-        "IFN BIAS VDD VSS) and is compiled by OpenVAF into build/model/mixer.osdi, which ngspice "
+        "with the capacitances of the drawn switches, and the replica bias as it is built, a "
+        "resistor chain from VDD to BIAS and diode-connected fingers from BIAS to VSS. It has the "
+        "pins of the mixer cell in the same order (RFP RFN LOP LON IFP IFN BIAS VDD VSS) and is "
+        "compiled by OpenVAF into build/model/mixer.osdi, which ngspice "
         "loads with ``osdi``. model/mixer_corners.lib holds one card for each corner "
         "(``passive_mixer_tt`` and so on).",
         "",
@@ -474,6 +693,21 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "With both ends at V its conductance is beta q s / (1 + theta q), where s = 1 / (1 + "
         "exp(-x)) and x is the argument of the exponential in q(V).",
         "",
+        "Replica bias",
+        "------------",
+        "",
+        "BIAS is modelled as mixer_bias is built. A resistance r_chain, the 16 rppd units with "
+        "their wiring, runs from VDD to BIAS, and the four diode-connected fingers run from BIAS "
+        "to VSS. The current of the fingers is the switch law above with the gate and the drain at "
+        "BIAS and the source at VSS, and with vth, beta and slope replaced by replica_vth, "
+        "replica_beta and replica_slope. The supply current is (V_DD - V_BIAS) / r_chain, so BIAS "
+        "and the supply current both follow VDD, down to zero with no supply.",
+        "",
+        "theta is held at zero in the replica, because over the replica's currents it trades with "
+        "replica_beta and the supply sweep does not determine it. body is the switch's, because "
+        "it acts only through the charge at the drain, which matters only while BIAS is within "
+        "about 0.1 V of VSS, where the fingers carry almost nothing and BIAS follows VDD.",
+        "",
         "Characterisation",
         "----------------",
         "",
@@ -489,12 +723,46 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "transcapacitances from LOP to RFP and IFP, with the gates at B_LO and the channel at "
         "VSS. The transcapacitances give c_gate_rf and c_gate_if, and the pin capacitances less "
         "the gate terms give c_rf, c_if and c_lo.",
-        "- bias_output.sp gives B_LO and the supply current of mixer_bias, and the resistance "
-        "of BIAS from a current of +-1 uA drawn from it.",
+        "- bias_output.sp gives B_LO and the supply current of mixer_bias at the corner's VDD, "
+        "the resistance of BIAS from a current of +-1 uA drawn from it, and BIAS and the supply "
+        f"current with VDD swept from 0 to {SUPPLY_STOP:g} V in {SUPPLY_STEP * 1e3:g} mV steps. "
+        "r_chain is the least-squares ratio of the drop across the chain, VDD - BIAS, to the "
+        "supply current over the sweep. replica_vth, replica_beta and replica_slope are then "
+        "fitted to BIAS over the whole sweep, and the cards are refused when the model's BIAS, "
+        f"solved by bisection, misses the extracted BIAS by more than {REPLICA_LIMIT_MV:g} mV at "
+        "any point of it.",
         "",
         f"The values below come from {fit['source']}.",
         "",
         *list_table(["Parameter", "Meaning", *corners], parameter_rows),
+        "",
+        "Replica against VDD",
+        "-------------------",
+        "",
+        "bias_output.sp was run on the model, with the switch pins of its card at VSS, and on the "
+        f"extracted mixer_bias of {extracted_run} ({model_run}). At mos_tt:",
+        "",
+        *list_table(["VDD (V)", "BIAS model (V)", "BIAS extracted (V)", "Difference (mV)",
+                     "Supply model (uA)", "Supply extracted (uA)"], typical),
+        "",
+        "At the VDD of each corner, with the resistance of BIAS from a current of +-1 uA drawn "
+        "from it:",
+        "",
+        *list_table(["Corner", "VDD (V)", "B_LO model (V)", "B_LO extracted (V)", "Difference (mV)",
+                     "Supply model (uA)", "Supply extracted (uA)", "Resistance model (ohm)",
+                     "Resistance extracted (ohm)"], nominal),
+        "",
+        "The difference of BIAS, model less extracted, in mV at each corner:",
+        "",
+        *list_table(["VDD (V)", *corners], spread),
+        "",
+        f"Over the whole sweep the model's BIAS lies within {worst * 1e3:.2f} mV of the extracted "
+        f"BIAS at every corner. With VDD at 0 V the model's BIAS is {typical[0][1]} V and its "
+        f"supply current {typical[0][4]} uA, as on the extracted replica, so a power-down "
+        "simulation with the model shows the switches turned off. The LO common mode that the "
+        "testbenches take from BIAS falls to VSS, and the conversion gain at mos_tt falls to "
+        f"{power_down[0]:.2f} dB on the model and {power_down[1]:.2f} dB on the extracted mixer "
+        "(the row VDD 0 V under Range of validity).",
         "",
         "Against the extracted mixer",
         "---------------------------",
@@ -532,8 +800,9 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "Range of validity",
         "-----------------",
         "",
-        "The parameters are measured at 27 C and VDD = 1.08 V, with the gates near B_LO and the "
-        "channel within 0.1 V of VSS. The conversion testbench was also run at mos_tt away from "
+        "The switch parameters are measured at 27 C and VDD = 1.08 V, with the gates near B_LO "
+        "and the channel within 0.1 V of VSS, and the replica's at 27 C with VDD from 0 to "
+        f"{SUPPLY_STOP:g} V. The conversion testbench was also run at mos_tt away from "
         "its own conditions, one setting at a time, on the model and on the extracted netlist of "
         f"the same signoff run ({model_run}):",
         "",
@@ -544,8 +813,10 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "At an LO amplitude of 0.45 V the testbench's tone fit refuses the record of either "
         "netlist (a residual of 2.4 % on the model and 2.3 % extracted, against its limit of 2 %), "
         "because the record holds products that its tone list does not model, so the "
-        "comparison stops at 0.4 V. The model ignores temperature and VDD, and its gain "
-        "drifts from the extracted figure as they move, by 0.3 dB at 85 C. Note also the "
+        "comparison stops at 0.4 V. The model follows VDD through its "
+        f"replica, and at 0.97 and 1.19 V its gain lies within {max(map(abs, supply_gap)):.2f} dB "
+        "of the extracted figure. It ignores temperature, so its gain drifts from the extracted "
+        f"figure as the temperature moves, by {hot[0] - hot[1]:+.2f} dB at 85 C. Note also the "
         "following:",
         "",
         "- The fitted conductance is accurate to the error in the table inside the window. "
@@ -557,7 +828,9 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third):
         "so the model is not meant for LO feedthrough, or for frequencies much above the LO.",
         "- The four switches are identical and the model has no mismatch and no noise, so it "
         "gives no IF offset, no LO leakage and no noise figure.",
-        "- B_LO is fixed per corner and does not follow VDD.",
+        "- The replica is fitted at 27 C with nothing drawn from BIAS. The law of its fingers "
+        f"holds over the currents of the supply sweep, up to {ceiling * 1e6:.1f} uA at mos_tt, and "
+        "is not meant for a load on BIAS that drives them beyond it.",
         "- The channel law has no velocity saturation or drain-induced effects, which is "
         "harmless at the few tens of millivolts across a conducting switch but not beyond.",
         "",
@@ -574,6 +847,23 @@ def third_order(card, run_dir, netlists):
         v_ds, current = vds_sweep("tt", gate, Path(run_dir) / f"{offset:.3f}", netlists)
         rows.append((gate, cubic(v_ds, current), cubic(v_ds, channel_current(gate, v_ds, 0.0, **law))))
     return rows
+
+
+def replica_sweeps(netlists, run_dir, conditions, workers, cards=CARDS, osdi=None):
+    """The supply sweep of bias_output.sp at each corner, on the model and on the extracted
+    mixer_bias."""
+    osdi = osdi or OSDI
+    if not Path(osdi).is_file():
+        raise ModelError(f"{osdi} is missing; run make first, which compiles it with openvaf")
+
+    def both(corner):
+        settings = {"vdd": conditions[corner][0]}
+        folder = Path(run_dir) / corner
+        return {"model": supply_sweep(with_model(BIAS_DECK, corner, cards, settings), folder / "model", osdi),
+                "extracted": supply_sweep(with_netlist(BIAS_DECK, corner, netlists, "mixer_bias", settings),
+                                          folder / "extracted")}
+
+    return each_corner(both, workers)
 
 
 def extracted_rows(path):
@@ -605,8 +895,10 @@ def command_page(args):
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         away = list(pool.map(validity, range(len(VALIDITY))))
     third = third_order(fit["corners"]["tt"], args.runs / "page" / "vds", netlist.parent)
+    replica = replica_sweeps(netlist.parent, args.runs / "page" / "replica", conditions, args.workers)
     model_run = f"``make model-page`` at {revision()}"
-    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run, away, third))
+    PAGE.write_text(page_text(fit, figures, extracted, model_run, args.extracted_run, away, third,
+                              replica, conditions))
     print(f"model: wrote {PAGE.relative_to(ROOT)}")
     return 0
 
@@ -623,13 +915,19 @@ def main(argv=None):
     page.add_argument("--values", type=Path, default=VALUES)
     page.add_argument("--extracted-run", required=True,
                       help="the signoff run that wrote the values, as the page names it")
-    for command in (cards, check, page):
+    replica = commands.add_parser("replica", help="write BIAS and the supply current of the extracted "
+                                                  "replica at the page's supply voltages, a test reference")
+    replica.add_argument("--corner", choices=spice.CORNERS, default="tt")
+    replica.add_argument("--netlists", type=Path, default=EXTRACTED)
+    replica.add_argument("--source", help="the run that made the netlists, written into the reference")
+    replica.add_argument("--out", type=Path, required=True)
+    for command in (cards, check, page, replica):
         command.add_argument("--runs", type=Path, default=RUNS)
         command.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        return {"cards": command_cards, "check": command_check,
-                "page": command_page}[args.command](args)
+        return {"cards": command_cards, "check": command_check, "page": command_page,
+                "replica": command_replica}[args.command](args)
     except (ModelError, spice.SpiceError, tones.ToneError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -102,7 +102,7 @@ The testbenches (mixer/conversion.sp, twotone.sp, compression.sp, lo_only.sp, no
 
 ## Behavioural model
 
-model/mixer.va is a Verilog-A model of the mixer with the cell's pins: four smooth switch conductances driven by the LO pins, their capacitances, and BIAS as a Thevenin source. `make` compiles it with OpenVAF into build/model/mixer.osdi. Its parameters, one card a corner in model/mixer_corners.lib, are measured on the extracted netlists of mixer_core and mixer_bias by mixer/channel_conductance.sp, mixer/switch_caps.sp and mixer/bias_output.sp, never on the mixer's own figures. `make model-check`, the last step of `make test`, runs the conversion testbench on the model at the five corners and fails when its gain differs by more than 1 dB from the extracted conversion gain in build/signoff/mixer/spec/values.csv, or when either figure is missing. doc/mixer_model.rst gives the parameters, the comparison and the range of validity.
+model/mixer.va is a Verilog-A model of the mixer with the cell's pins: four smooth switch conductances driven by the LO pins, their capacitances, and the replica bias as it is built, a resistance from VDD to BIAS and a diode-connected channel from BIAS to VSS, so that BIAS and the supply current follow VDD. `make` compiles it with OpenVAF into build/model/mixer.osdi. Its parameters, one card a corner in model/mixer_corners.lib, are measured on the extracted netlists of mixer_core and mixer_bias by mixer/channel_conductance.sp, mixer/switch_caps.sp and mixer/bias_output.sp, never on the mixer's own figures. `make model-check`, the last step of `make test`, runs the conversion testbench on the model at the five corners and fails when its gain differs by more than 1 dB from the extracted conversion gain in build/signoff/mixer/spec/values.csv, or when either figure is missing. doc/mixer_model.rst gives the parameters, the comparison and the range of validity.
 
 ## Layout check
 
