@@ -758,8 +758,9 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third, re
         "",
         f"Over the whole sweep the model's BIAS lies within {worst * 1e3:.2f} mV of the extracted "
         f"BIAS at every corner. With VDD at 0 V the model's BIAS is {typical[0][1]} V and its "
-        f"supply current {typical[0][4]} uA, as on the extracted replica, so a power-down "
-        "simulation with the model shows the switches turned off. The LO common mode that the "
+        f"supply current {typical[0][4]} uA, against {typical[0][2]} V and {typical[0][5]} uA on the "
+        "extracted replica, so a power-down simulation with the model shows the switches turned "
+        "off. The LO common mode that the "
         "testbenches take from BIAS falls to VSS, and the conversion gain at mos_tt falls to "
         f"{power_down[0]:.2f} dB on the model and {power_down[1]:.2f} dB on the extracted mixer "
         "(the row VDD 0 V under Range of validity).",
