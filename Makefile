@@ -52,9 +52,14 @@ leaves:
 
 test: own-tests prelayout signoff model-check
 
+# one pytest worker a core of the CPU affinity. xdist's -n auto counts every core of
+# the host whenever psutil can be imported, and nproc follows OMP_NUM_THREADS, so the
+# count is taken from sched_getaffinity. Each test file goes to one worker, because a
+# module fixture that runs simulations would otherwise run again on every worker
 own-tests: all check-layout check-parasitics check-antenna $(VENV)/installed
 	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -rxX -p no:cacheprovider --dist loadfile \
+	    -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') tests
 
 check-layout: layouts
 	tclsh check/layout.tcl
