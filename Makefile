@@ -52,10 +52,10 @@ leaves:
 
 test: own-tests prelayout signoff model-check
 
-# one pytest worker a core of the CPU affinity. xdist's -n auto counts every core of
-# the host whenever psutil can be imported, and nproc follows OMP_NUM_THREADS, so the
-# count is taken from sched_getaffinity. Each test file goes to one worker, because a
-# module fixture that runs simulations would otherwise run again on every worker
+# one pytest worker for each core of the CPU affinity, counted by sched_getaffinity,
+# because xdist's -n auto counts every core of the host whenever psutil can be imported
+# and nproc follows OMP_NUM_THREADS. Each test file stays on one worker, so that a
+# module fixture that runs simulations runs once
 own-tests: all check-layout check-parasitics check-antenna $(VENV)/installed
 	tclsh tests/all.tcl
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -rxX -p no:cacheprovider --dist loadfile \
