@@ -11,7 +11,7 @@ set cases tests/cases/prelayout
 # the outputs under met/, missed/, pair/ and about/ were recorded by
 # tclsh check/prelayout.tcl run tests/cases/prelayout/NAME.toml, copied from build/prelayout/NAME
 proc run {args} {
-    set status [catch {exec [info nameofexecutable] check/prelayout.tcl {*}$args 2>@1} output options]
+    set status [catch {exec [info nameofexecutable] [file join $::root check prelayout.tcl] {*}$args 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -132,8 +132,17 @@ test prelayout-garbled-config {a garbled configuration line fails} -body {
     judge garbled.toml met/bias
 } -match glob -result {1 *garbled.toml:16: cannot read 'min 0.3'*}
 
-test prelayout-missing-bench {a binding row on a bench the configuration lacks fails without a run} -body {
+# run writes build/prelayout/NAME under the working folder, so this case runs in a scratch
+# folder that holds a copy of its configuration and limits at the same relative paths
+test prelayout-missing-bench {a binding row on a bench the configuration lacks fails without a run} -setup {
+    file delete -force $scratch
+    file mkdir [file join $scratch $cases]
+    file copy $cases/missing.toml $cases/bias.limits.toml [file join $scratch $cases]
+    cd $scratch
+} -body {
     run run $cases/missing.toml
+} -cleanup {
+    cd $root
 } -match regexp -result {^1 (?!.*signoff sim).*conversion_gain \(conversion.gain_db\) fails, conversion is not a bench}
 
 test prelayout-project {the project's configuration is read} -body {
