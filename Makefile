@@ -66,9 +66,14 @@ test:
 	echo "time: make test $$took s ($$(( took / 60 )) min $$(( took % 60 )) s)"; \
 	exit $$status
 
+# one pytest worker for each core of the CPU affinity, counted by sched_getaffinity,
+# because xdist's -n auto counts every core of the host whenever psutil can be imported
+# and nproc follows OMP_NUM_THREADS. Each test file stays on one worker, so that a
+# module fixture that runs simulations runs once
 own-tests: all check-layout check-parasitics check-antenna $(VENV)/installed
 	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -rxX -p no:cacheprovider --dist loadfile \
+	    -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') tests
 
 check-layout: layouts
 	tclsh check/layout.tcl
