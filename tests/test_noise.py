@@ -368,3 +368,20 @@ def test_bench_with_a_missing_netlist_fails(tmp_path, capsys):
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TNOISE": "1e-9"}
     assert noise_bench.main(environment) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_bench_runs_the_short_record_unless_told(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
+                   "SIGNOFF_DIR": str(tmp_path)}
+    assert noise_bench.main(environment) == 1
+    for index in (1, 2):
+        assert (tmp_path / f"noise_{index}" / "noise.sp").read_text().splitlines()[-2] == \
+            ".param tnoise=2.5e-07"
+
+
+def test_figure_of_record_keeps_the_long_record():
+    makefile = (spice.ROOT / "Makefile").read_text()
+    assert re.search(r"^NOISE_RECORDS \?= 6e-6$", makefile, re.MULTILINE)
+    assert noise_bench.RECORD == 0.5e-6

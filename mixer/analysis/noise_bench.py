@@ -7,7 +7,11 @@ from pathlib import Path
 from mixer.analysis import noise, post, spice, tones
 
 DECK = spice.ROOT / "mixer" / "noise.sp"
-RECORD = 6e-6
+
+# the short record of signoff run, whose nf_ssb spreads by about 0.8 dB (2 sigma) against
+# the stretch row's 2.5 dB margin; make noise-spread passes the long record of the figure
+# of record through --at tnoise
+RECORD = 0.5e-6
 
 # the record is split between runs side by side, one ngspice thread each, so that
 # the bench ends in half the time on two cores

@@ -13,11 +13,11 @@ Two commands set the project up and test it on a fresh machine:
 
 Both read the kit from `$PDK_ROOT/ihp-sg13g2`, so PDK_ROOT must be set. `make` needs magic (8.3), xschem and openvaf on PATH. `make test` needs in addition make, tclsh (8.6), python3 with its venv module and numpy, netgen, klayout, ngspice, openvaf and `signoff`, the sign-off command installed on the machine. Python 3.11 and 3.13 are supported.
 
-The first `make test` also reaches PyPI: it makes a virtual environment in build/venv from python3 with the packages pinned in requirements.txt (numpy, scipy, matplotlib and pytest), and runs the analysis, the antenna check and the tests with it. The environment is made again whenever requirements.txt changes, or when the interpreter that made it changes its path or version. Another interpreter is chosen with VENV_PYTHON, and VENV keeps its environment apart from build/venv:
+The first `make test` also reaches PyPI: it makes a virtual environment in build/venv from python3 with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest and pytest-xdist), and runs the analysis, the antenna check and the tests with it. The pytest suite runs on one worker for each core of the CPU affinity (two under `taskset -c 0,1`), with each test file on one worker. The environment is made again whenever requirements.txt changes, or when the interpreter that made it changes its path or version. Another interpreter is chosen with VENV_PYTHON, and VENV keeps its environment apart from build/venv:
 
     make test VENV_PYTHON=/usr/bin/python3.13 VENV=build/venv-3.13
 
-`make test PYTHON=...` runs the analysis and the tests with an interpreter that already has those packages.
+`make test PYTHON=...` runs the analysis and the tests with an interpreter that already has those packages, pytest-xdist among them.
 
 signoff runs the post script of each testbench and the noise testbench as `python3 -m ...`, with the first python3 on PATH and not the virtual environment. These scripts need numpy alone, so on Debian the python3-numpy package is enough.
 
@@ -27,7 +27,7 @@ Further targets:
     make sizing   # the switch sizing study and the tables of doc/mixer_sizing.rst, into doc/sizing/
     make leaves   # the committed leaf cells drawn again from leaf/draw.tcl
     make yield    # binding bench rows at 200 mismatch samples a corner, extracted (or NETLIST=schematic) on CORES cores, into doc/mixer_yield.rst (doc/mixer_yield_schematic.rst)
-    make noise-spread  # five runs of the noise testbench, for the spread of nf_ssb (NOISE_NETLIST=schematic for the schematic)
+    make noise-spread  # five runs of the noise testbench on its long record of 6 us, the figure of record of nf_ssb and its spread (NOISE_NETLIST=schematic for the schematic)
     make model-cards MODEL_SOURCE="..."   # the model's parameters from the extracted netlists of the last signoff run, into model/mixer_corners.lib
     make model-page EXTRACTED_RUN="..."   # doc/mixer_model.rst, the model against the extracted figures of the last signoff run
     make bias     # the bias testbench at every corner, on the schematic and extracted, into build/bias/mixer
@@ -35,7 +35,7 @@ Further targets:
 
 `make datasheet` reads the sign-off run in SIGNOFF_RUN (build/signoff/mixer), the pre-layout runs in PRELAYOUT_RUN (build/prelayout/mixer) and the bias runs in BIAS_RUN (build/bias/mixer), together with both yield pages, the sizing tables, the symbol, the GDS and the LEF. None of these runs records its commit, so REVISION is required and is printed on the page. The generator draws the symbol from xschem's SVG export and the layout with klayout, so it needs xschem and klayout on PATH. It stops on a missing or unreadable input, and when a figure that it reads again from the records disagrees with the run's own.
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) checks that the tools are on PATH, runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending and nothing else failed. CI (.ci/run) checks that the tools are on PATH, runs `make test`, fails when a `signoff run` ends in FAIL or ERROR, and prints signoff/pending. `make test` prints a line starting with `time:` for each of its steps (the build, the own tests, `make prelayout`, each `signoff run` and `make model-check`) and for itself, and .ci/run adds its own total.
 
 ## Pre-layout gate
 
@@ -98,7 +98,7 @@ signoff's LVS drops a device whose terminals all sit on one net (the VDD dummies
 
 mixer/layout.tcl, run by Magic from `make`, places mixer_bias above mixer_core, joins their guard rings with a Metal1 strap and brings the IF and RF pairs out of the core on straps, the first net of each pair on Metal4 and the second on Metal2, so that each pair keeps the core's mirror symmetry. It reads the pins of both cells from their .mag files and refuses a cell that has no pin it routes. Its LVS reference is mixer/mixer.sch, which holds the symbols of mixer_core and mixer_bias. The pins are RFP, RFN, LOP, LON, IFP, IFN, BIAS, VDD and VSS. The LO is DC-coupled to the switch gates, and BIAS gives the LO driver its common mode. doc/mixer.rst gives the pins, the testbenches and the figures, doc/mixer_sizing.rst the sizing, and doc/mixer_mismatch.rst the mismatch of the switches as the schematic and the extracted netlist draw it.
 
-The testbenches (mixer/conversion.sp, twotone.sp, compression.sp, lo_only.sp, noise.sp and noise_transfer.sp) are plain ngspice decks that signoff runs on the cell. signoff runs the noise testbench through a command, mixer/analysis/noise_bench.py, which runs noise.sp twice side by side and joins the two records. The noise testbenches share their control files, mixer/noise_densities.sp and mixer/noise_control.sp, with mixer/ideal_noise.sp, the noise testbench on ideal conductances. Each writes its waveforms with `wrdata`, and mixer/analysis/post.py, which needs numpy only, fits the tones and prints the figures. `make sizing` runs mixer/sizing/study.py, which runs the same decks on a sizing model of the mixer with the switch width, B_LO and the LO coupling swept, and writes doc/sizing/. It states its run count and time before it starts, keeps each run's figures in build/sizing so that a second call only writes the tables, and is not part of `make test`.
+The testbenches (mixer/conversion.sp, twotone.sp, compression.sp, lo_only.sp, noise.sp and noise_transfer.sp) are plain ngspice decks that signoff runs on the cell. signoff runs the noise testbench through a command, mixer/analysis/noise_bench.py, which runs noise.sp twice side by side and joins the two records. In `signoff run` the record is 0.5 us in all, a short form whose nf_ssb spreads by about 0.8 dB (2 sigma), and `make noise-spread` runs the long record of 6 us that gives the figure of record (doc/mixer_noise.rst). The noise testbenches share their control files, mixer/noise_densities.sp and mixer/noise_control.sp, with mixer/ideal_noise.sp, the noise testbench on ideal conductances. Each writes its waveforms with `wrdata`, and mixer/analysis/post.py, which needs numpy only, fits the tones and prints the figures. `make sizing` runs mixer/sizing/study.py, which runs the same decks on a sizing model of the mixer with the switch width, B_LO and the LO coupling swept, and writes doc/sizing/. It states its run count and time before it starts, keeps each run's figures in build/sizing so that a second call only writes the tables, and is not part of `make test`.
 
 ## Behavioural model
 
