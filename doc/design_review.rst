@@ -43,7 +43,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - high
      - lo_only runs for 1 ns plus 10 LO periods, the two tones are 50 MHz apart (40 ns window), and P1dB is bracketed in at most six runs. Switch fingers are about 5 um wide. The noise row runs at mos_tt only and the transistor-level record at one corner for 256 clocks. CI sets OMP_NUM_THREADS=1. The budget is replaced by measured times.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the time recorded in each closing note that changes a bench.
-     - Partly covered. ``taskset -c 0,1 bash .ci/run`` on a clean clone took 43 min 28 s at d8744c1, of which the mixer's testbenches took 27 minutes and its faults 9 minutes (doc/mixer.rst, Run time). The noise testbench at mos_tt ran for 17 min 28 s of the testbenches, as two runs of 3 us side by side that shared the two cores with the other testbenches. twotone needs 80 ns after its settling rather than 40 ns, because the tone fit resolves tones 50 MHz apart only over four periods of their spacing. The modulator's testbenches are not built yet.
+     - Partly covered. ``taskset -c 0,1 bash .ci/run`` on a clean clone took 28 min 9 s at 23a9783, of which the mixer's testbenches took 11 minutes and its faults 10 minutes (doc/mixer.rst, Run time). The noise testbench at mos_tt runs on a short record of 0.5 us in CI and took 156 s of the testbenches (T1). twotone needs 80 ns after its settling rather than 40 ns, because the tone fit resolves tones 50 MHz apart only over four periods of their spacing. The modulator's testbenches are not built yet.
    * - R5
      - With the layouts left out, signoff fails every row of a cell that has no layout. Six rows stay pending for good, so no release can be cut, and the drc and lvs faults of that variant cannot fail.
      - high
@@ -97,7 +97,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - medium
      - The specification's "in 100 ohm" is read as the RF pin voltage expressed as power in 100 ohm, which is how Table II of the paper states the LO amplitude. The available-power figure is printed beside it and tracked as a goal.
      - Each linearity bench prints both figures.
-     - Partly covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic). signoff's goals bound only the figures of a run (rows and cell figures), not a bench's printed figures, so the two are kept in every run's logs and in doc/mixer.rst rather than as goals.
+     - Partly covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic). signoff's goals bound only the figures of a run (rows and cell figures), not a bench's printed figures, so the two are kept in every run's logs, in doc/mixer.rst and, at every corner, in the datasheet (T3) rather than as goals.
 
 Second review
 -------------
@@ -190,3 +190,37 @@ The landed mixer was built again on a clean clone with other BLAS kernels and an
      - Both runs are made whole, the schematic one with the per-finger schematics of Q3.
      - ``make yield`` and ``make yield NETLIST=schematic`` (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst).
      - Covered. Both runs hold all 20 bench and corner pairs, 4015 ngspice runs each, and every sample meets every binding row at every corner on either netlist. The least margins are those of IIP3, 1.392 dB extracted and 1.347 dB on the schematic (mos_tt), and of P1dB, 1.740 dB extracted (mos_ff) and 1.715 dB on the schematic (mos_tt and mos_ff). Over 200 samples the schematic's LO leakage reads -69.11 to -69.44 dBm as mean + 3 sigma, 5.0 to 5.3 dB above the extracted -74.36 to -74.66 dBm, for the reason given in Q3.
+
+Review after the host, mismatch and views landings
+--------------------------------------------------
+
+The landed mixer was run again as CI on a clean clone on two cores, and its behavioural model was simulated a second time in a testbench of other sources against the extracted netlist. Each finding below comes from those runs, and each was fixed with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - T1
+     - At 7bb4bd5 on two cores the noise testbench ran alone for 15 min 12 s of a CI of 39 min 52 s, after every other testbench had ended, against the 3 minutes that the plan gave it. It holds only the stretch row nf_ssb at mos_tt, and on the development host CI took 62 to 69 minutes.
+     - high
+     - ``signoff run`` takes the noise testbench on a short record of 0.5 us, whose nf_ssb spreads by 0.82 dB (2 sigma) against the row's margin of about 2.5 dB. ``make noise-spread`` keeps the long record of 6 us and its five runs, which give the figure of record. pytest runs on every core of the CPU affinity, and ``make test`` prints the time of each step.
+     - Two CI runs in one session on one host (doc/mixer.rst, Run time), the record study of doc/mixer_noise.rst (section Record in CI), and tests/test_noise.py, which holds the short record of the command and the long record of ``make noise-spread``.
+     - Covered. On one host the noise testbench took 1086 s at 7bb4bd5 and 156 s at 23a9783, and CI 46 min 49 s and 28 min 9 s. The figure of record is 9.450 dB extracted at 23a9783. At 23a9783 the suite gave 733 passed and 11 xfailed in each of three runs with two workers and in one serial run.
+   * - T2
+     - The model's BIAS was a Thevenin source of B_LO. With VDD at 0 the extracted replica gives BIAS = 0 V and at 0.5 V gives 0.360 V (mos_tt), where the model gave 0.4218 V at both, so a power-down or supply-ramp simulation with the model held the switches on.
+     - medium
+     - The model draws the replica as it is built, a resistance from VDD to BIAS and the replica's diode-connected channel from BIAS to VSS, fitted to a supply sweep of the extracted mixer_bias at each corner. ``make model-cards`` refuses cards whose BIAS misses the extracted sweep by more than 1 mV anywhere.
+     - tests/test_model.py: the compiled model in ngspice at VDD = 0 and 0.5 V against the extracted replica at mos_tt within 1 mV, the comparison just inside and past its limit in both directions, a bisection by hand against the compiled model, and missing and garbled references.
+     - Covered. Over VDD from 0 to 1.19 V the model's BIAS lies within 0.30 mV of the extracted replica at every corner, and the conversion gain with VDD at 0 falls to -68.65 dB on the model and -67.00 dB extracted (doc/mixer_model.rst, ``make model-page`` at bfac057).
+   * - T3
+     - The datasheet gave IIP3 (+1.48 dBm) and P1dB (-8.24 dBm) as "in 100 ohm" without saying that they are the RF pin voltage expressed as power in 100 ohm at one tone level. Against the source's available power the same run gives about 5.4 dB less.
+     - medium
+     - The datasheet names the reference and the tone levels of both rows and gives, at every corner and on both netlists, the figures that the same runs printed against the available power, read from each run's post.log. The nf_ssb row names its record, read from the noise command's log.
+     - tests/test_datasheet.py: the new rows and the per-corner table, least and greatest in both orders, missing and garbled figures and records, and a pin figure one printed digit off the run's value.
+     - Covered. doc/mixer_datasheet.rst was generated again from the CI at 23a9783: IIP3 +1.48 dBm at the pins and -3.88 dBm available, P1dB -8.23 and -13.82 dBm, at mos_tt extracted.

@@ -49,3 +49,27 @@
      - -72.57 / -75.47
      - -72.61 / -75.36
      - 32.32 / 35.24
+   * - nf_ssb, stretch, one short record of 0.5 us, CI at 23a9783 (dB)
+     - at most 12
+     - -- / 9.37
+     - --
+     - --
+     - --
+     - --
+     - -- / 2.63
+   * - nf_ssb, stretch, figure of record, mean of five records of 6 us at 23a9783 (dB)
+     - at most 12
+     - 9.50 / 9.45
+     - --
+     - --
+     - --
+     - --
+     - 2.50 / 2.55
+   * - nf_transfer, stretch, CI at 23a9783 (dB)
+     - at most 12
+     - -- / 9.50
+     - --
+     - --
+     - --
+     - --
+     - -- / 2.50

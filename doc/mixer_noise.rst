@@ -61,7 +61,7 @@ The transfer testbench (mixer/noise_transfer.sp) measures H_k directly. It place
 Results
 -------
 
-The figures are at mos_tt. The noise testbench's figure is the mean of the five runs of 6 us under Spread below, at d8744c1, and its gain and switch figures come from the same runs. The transfer testbench's figures come from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt``, with ``--schematic`` for the schematic, at f0e4bdb, whose transfer testbench is unchanged since.
+The figures are at mos_tt, at 23a9783. The noise testbench's figure is the figure of record, the mean of the five runs of the long record of 6 us under Spread below, and its gain and switch figures come from the same runs. The transfer testbench's figures come from the CI at 23a9783 for the extracted netlist and from ``signoff sim signoff/mixer.toml noise_transfer --corner mos_tt --schematic`` for the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The figures are at mos_tt. The noise testbench's figure is the mean of the five 
      - Schematic
      - Extracted
    * - nf_ssb, noise testbench, mean of five runs of 6 us
-     - 9.550 dB
-     - 9.453 dB
+     - 9.497 dB
+     - 9.450 dB
    * - nf_transfer, transfer testbench
      - 9.498 dB
      - 9.497 dB
@@ -79,19 +79,19 @@ The figures are at mos_tt. The noise testbench's figure is the mean of the five 
      - 9.513 dB
      - 9.514 dB
    * - image band, against the RF band
-     - -0.061 dB
+     - -0.054 dB
      - -0.038 dB
    * - sidebands of the third LO harmonic, both together
-     - -17.11 dB
+     - -17.48 dB
      - -18.47 dB
    * - sidebands of the fifth LO harmonic, both together
-     - -36.54 dB
+     - -37.02 dB
      - -38.57 dB
    * - gain from the source EMF (noise testbench)
-     - -3.187 dB
+     - -3.184 dB
      - -3.224 dB
    * - gain from the probe at RFP (transfer testbench)
-     - -3.169 dB
+     - -3.166 dB
      - -3.204 dB
    * - switch noise resistance, 4kT / g_on over 4kT
      - 172.07 ohm
@@ -130,9 +130,9 @@ The record-length study ran the testbench in its first form, one ngspice run of 
      - 0.14 dB
      - 0.42, 0.22 dB
 
-One microsecond misses the target. Two and four microseconds gave about the same sigma in these runs, where a record twice as long should give 0.7 times the sigma, and 10 runs estimate sigma only to about 25 %. Splitting the 4 us records of the table into halves and quarters gives 0.26 dB for 40 records of 1 us, 0.16 dB for 20 of 2 us and 0.14 dB for the 10 of 4 us, close to the square-root law. Five runs of 4 us in the final form below, at 9b189d5, gave 0.21 dB, so 2 sigma was 0.28 to 0.43 dB at 4 us, and the testbench takes 6 us.
+One microsecond misses the target. Two and four microseconds gave about the same sigma in these runs, where a record twice as long should give 0.7 times the sigma, and 10 runs estimate sigma only to about 25 %. Splitting the 4 us records of the table into halves and quarters gives 0.26 dB for 40 records of 1 us, 0.16 dB for 20 of 2 us and 0.14 dB for the 10 of 4 us, close to the square-root law. Five runs of 4 us in the final form below, at 9b189d5, gave 0.21 dB, so 2 sigma was 0.28 to 0.43 dB at 4 us, and the long record of the figure of record is 6 us.
 
-The testbench runs the record as two records of 3 us side by side, each in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the noise command refuses runs whose source records correlate by 0.1 or more. Five runs of the final testbench at mos_tt, at d8744c1: on the schematic from ``python3 -m mixer.analysis.noise_spread --netlist schematic --records 6e-6 --runs 5``, and after extraction four from the same command with ``--netlist extracted`` and the fifth from a second call for one run, read from its command.log, because the first call's fifth run would have ended too late for this release:
+The testbench runs its record as two records side by side, each half of it in its own ngspice run, so that it ends in half the time on two cores. Each run draws its own noise, and the noise command refuses runs whose source records correlate by 0.1 or more. The figure of record is the mean of five runs of the long record at mos_tt, at 23a9783, from ``python3 -m mixer.analysis.noise_spread --netlist NETLIST --records 6e-6 --runs 5 --workers 3``, which is ``make noise-spread`` with three runs at a time:
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +143,51 @@ The testbench runs the record as two records of 3 us side by side, each in its o
      - Sigma
      - Largest less least
    * - schematic
-     - 9.596, 9.636, 9.632, 9.360, 9.528
-     - 9.550 dB
-     - 0.115 dB
-     - 0.277 dB
+     - 9.493, 9.524, 9.539, 9.562, 9.367
+     - 9.497 dB
+     - 0.077 dB
+     - 0.194 dB
    * - extracted
-     - 9.457, 9.570, 9.459, 9.420, 9.360
-     - 9.453 dB
-     - 0.076 dB
-     - 0.210 dB
+     - 9.358, 9.637, 9.462, 9.413, 9.382
+     - 9.450 dB
+     - 0.111 dB
+     - 0.278 dB
 
-Both keep 2 sigma within 0.3 dB, and in these sets all five runs also lie within 0.3 dB of each other. ngspice's Gaussian generator also drifts in scale within a run (in a trial run of the ideal quad with NT = 5 ps, before the testbench was committed, the common factor of the four sources was 1.04 over the first half of the record and 1.08 over the second), which the realised reference removes only on average over the record.
+Both keep 2 sigma within 0.3 dB, and in these sets all five runs also lie within 0.3 dB of each other. The same command at d8744c1, before each switch finger became a schematic instance of its own, gave a mean of 9.550 dB on the schematic and 9.453 dB extracted. The five extracted runs took 1945 s with three at a time on six cores, and the five schematic runs 381 s. ngspice's Gaussian generator also drifts in scale within a run (in a trial run of the ideal quad with NT = 5 ps, before the testbench was committed, the common factor of the four sources was 1.04 over the first half of the record and 1.08 over the second), which the realised reference removes only on average over the record.
+
+Record in CI
+------------
+
+``signoff run`` runs the noise testbench on a short record of 0.5 us, as two runs of 0.25 us side by side, because the long record held CI for a stretch row that gates nothing. The stretch limit of nf_ssb is unchanged at 12 dB, and the figure of record is still the mean of five runs of the long record of 6 us from ``make noise-spread`` (``NOISE_RECORDS`` 6e-6, the default). The short record comes from the study above and from two further sets of ten runs on the extracted netlist at mos_tt, from ``python3 -m mixer.analysis.noise_spread --netlist extracted --runs 10 --workers 1`` with ``--records 1e-6`` and ``--records 5e-7``, with the testbench and the noise command as they are at 7bb4bd5 (the option sets the record). Each run of 1 us holds two records of 0.5 us, one in each of its ngspice runs. ``noise.figures`` applied to each of them alone, with the gain of the run's first record, gives twenty more records of 0.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Records
+     - Mean
+     - Sigma
+     - Largest less least
+     - Time of one run
+   * - 1 us, two runs of 0.5 us
+     - 10
+     - 9.571 dB
+     - 0.347 dB
+     - 1.114 dB
+     - 168 to 198 s
+   * - 0.5 us, two runs of 0.25 us
+     - 10
+     - 9.648 dB
+     - 0.390 dB
+     - 1.150 dB
+     - 90 to 116 s
+   * - 0.5 us, one run of 0.5 us, from the runs of 1 us
+     - 20
+     - 9.564 dB
+     - 0.430 dB
+     - 1.806 dB
+     - --
+
+The thirty records of 0.5 us give sigma = 0.41 dB together, so 2 sigma of the short record is 0.82 dB, about a third of the margin of 2.5 dB that nf_ssb keeps to its limit. Every one of the thirty lies between 8.61 and 10.42 dB. At 1 us 2 sigma is 0.69 dB, for about twice the time. The times are those of one ``signoff sim`` with its extraction, on two cores while the machine's other cores ran other work. In the CI at 7bb4bd5 the long record ran for 18 min 6 s (1086 s) of ``signoff run``, and in the CI at 23a9783 on the same host the short record ran for 156 s, 0.14 of that time, sharing its two cores with the transfer testbench throughout as the long record did for its first 3 minutes, and read 9.37 dB (doc/mixer.rst, Run time).
+
+The means of the short records on the extracted netlist, 9.571 dB for the ten of 1 us and 9.592 dB for the thirty of 0.5 us, lie 0.12 and 0.14 dB above the figure of record of 9.450 dB. That is within two standard errors of each mean (0.11 and 0.075 dB), so these runs show no bias of the short record that stands out from its spread.
