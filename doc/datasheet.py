@@ -201,15 +201,19 @@ def table_status(text, netlist, where):
     return match.group(1) == "met"
 
 
-def post_figures(folder):
-    path = Path(folder) / "post.log"
-    figures = {}
+def logged_figures(path):
+    """Every 'name = value' line of a post.log or command.log, in order, as (name, value)."""
+    figures = []
     for index, line in enumerate(read_text(path).splitlines(), start=1):
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if not match:
             raise DatasheetError(f"{path}:{index}: cannot read '{line}'")
-        figures[match.group(1)] = number(match.group(2), f"{path}:{index}")
+        figures.append((match.group(1), number(match.group(2), f"{path}:{index}")))
     return figures
+
+
+def post_figures(folder):
+    return dict(logged_figures(Path(folder) / "post.log"))
 
 
 def figure_of(folder, name):
@@ -443,15 +447,12 @@ def linearity_sweeps(config, available, signoff_run, prelayout_run):
 
 # noise record
 
-def printed_line(text, name, path):
-    """Number of the one line 'name = value' of a log."""
-    lines = [line.strip() for line in text.splitlines() if re.match(rf"\s*{name}\b", line)]
-    if len(lines) != 1:
-        raise DatasheetError(f"{path}: {len(lines)} lines '{name} = ...', not one")
-    match = re.fullmatch(rf"{name} = (\S+)", lines[0])
-    if not match:
-        raise DatasheetError(f"{path}: cannot read '{lines[0]}'")
-    return number(match.group(1), f"{path}: {name}")
+def logged_value(figures, name, path):
+    """Value of the one line 'name = value' among a log's figures."""
+    values = [value for found, value in figures if found == name]
+    if len(values) != 1:
+        raise DatasheetError(f"{path}: {len(values)} lines '{name} = ...', not one")
+    return values[0]
 
 
 def noise_record(spec, figures, folder):
@@ -465,12 +466,12 @@ def noise_record(spec, figures, folder):
         if len(runs) != 1:
             raise DatasheetError(f"{folder}: {len(runs)} runs at {corner}, not one")
         path = runs[0] / "command.log"
-        text = read_text(path)
-        printed = printed_line(text, name, path)
+        logged = logged_figures(path)
+        printed = logged_value(logged, name, path)
         recorded = figures.bounds[corner][0]
         if abs(printed - recorded) > 1e-9 * max(1.0, abs(recorded)):
             raise DatasheetError(f"{path}: {name} = {printed}, the values give {recorded}")
-        records[corner] = printed_line(text, RECORD, path)
+        records[corner] = logged_value(logged, RECORD, path)
         if records[corner] <= 0:
             raise DatasheetError(f"{path}: {RECORD} = {records[corner]} is not a length")
     if len(set(records.values())) != 1:
