@@ -25,7 +25,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - high
      - The LO is AC-coupled through at least 30 times the extracted gate-net capacitance, or DC-coupled with its common mode taken from the replica. The sizing sweep includes the LO network and the wiring, and picks W and B_LO by the IIP3 margin at the worst corner. The gate bootstrap first named as the next step was dropped after S1.
      - The sizing record (IIP3 against LO amplitude at the gates and against B_LO), and the iip3 row before and after extraction.
-     - Covered. The switch sizing (doc/mixer_sizing.rst) swept the width, B_LO and both couplings at the five corners with estimated wiring. With the same B_LO, AC coupling through mixer_lo_caps cost about 0.25 dB of IIP3 and 0.2 dB of P1dB at every corner, so the LO is DC-coupled with its common mode taken from the replica on a BIAS pin. IIP3 is 1.48 to 1.64 dBm on the schematic and after extraction (``make prelayout`` and ``signoff run`` in CI at 641dc00).
+     - Covered. The switch sizing (doc/mixer_sizing.rst) swept the width, B_LO and both couplings at the five corners with estimated wiring. With the same B_LO, AC coupling through mixer_lo_caps cost about 0.25 dB of IIP3 at -30 dBm tones and 0.2 dB of P1dB at every corner, so the LO is DC-coupled with its common mode taken from the replica on a BIAS pin. IIP3 at -30 dBm tones is 1.48 to 1.64 dBm on the schematic and after extraction (``make prelayout`` and ``signoff run`` in CI at 641dc00).
    * - R2
      - The quad_half_width patch edits the dict, which writes both the layout and the netlist that LVS compares it with. Netgen matches, and nothing catches the fault.
      - high
@@ -97,7 +97,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - medium
      - The specification's "in 100 ohm" is read as the RF pin voltage expressed as power in 100 ohm, which is how Table II of the paper states the LO amplitude. The available-power figure is printed beside it and tracked as a goal.
      - Each linearity bench prints both figures.
-     - Partly covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic). signoff's goals bound only the figures of a run (rows and cell figures), not a bench's printed figures, so the two are kept in every run's logs, in doc/mixer.rst and, at every corner, in the datasheet (T3) rather than as goals.
+     - Partly covered. The twotone and compression testbenches print iip3_avail_dbm and p1db_avail_dbm beside the pin-referred figures, about 5.5 dB lower (-3.92 dBm and -13.84 dBm at mos_tt on the schematic, IIP3 at -30 dBm tones). signoff's goals bound only the figures of a run (rows and cell figures), not a bench's printed figures, so the two are kept in every run's logs, in doc/mixer.rst and, at every corner, in the datasheet (T3) rather than as goals.
 
 Second review
 -------------
@@ -119,7 +119,7 @@ A second review of the plan found four more cases by reading the plan and the sp
      - high
      - The bootstrap step is dropped. Before layout, the sizing study must show by simulation with estimated R+C at all five corners that the chosen W, B_LO and LO coupling, or another topology, meets IIP3 with a margin for extraction that the sizing record states.
      - The sizing record, then the iip3 row before and after extraction.
-     - Covered. The sizing study's model carried the wiring of the extracted 50 um core scaled to each width, and kept 1.47 dB of IIP3 margin at the worst corner. After extraction the margin is 1.48 dB (mos_tt), because the drawn wiring adds less resistance than the scaled estimate.
+     - Covered. The sizing study's model carried the wiring of the extracted 50 um core scaled to each width, and kept 1.47 dB of IIP3 margin (-30 dBm tones) at the worst corner. After extraction the margin is 1.48 dB (mos_tt), because the drawn wiring adds less resistance than the scaled estimate.
    * - S2
      - The plan set parasitics = "rc" only where Magic's resistance extraction works. If it fails on the top cell mixer, the cell falls back to capacitance alone, and every row can be reported as met and a release cut without the R+C extraction that the binding rows require.
      - high
@@ -189,7 +189,7 @@ The landed mixer was built again on a clean clone with other BLAS kernels and an
      - medium
      - Both runs are made whole, the schematic one with the per-finger schematics of Q3.
      - ``make yield`` and ``make yield NETLIST=schematic`` (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst).
-     - Covered. Both runs hold all 20 bench and corner pairs, 4015 ngspice runs each, and every sample meets every binding row at every corner on either netlist. The least margins are those of IIP3, 1.392 dB extracted and 1.347 dB on the schematic (mos_tt), and of P1dB, 1.740 dB extracted (mos_ff) and 1.715 dB on the schematic (mos_tt and mos_ff). Over 200 samples the schematic's LO leakage reads -69.11 to -69.44 dBm as mean + 3 sigma, 5.0 to 5.3 dB above the extracted -74.36 to -74.66 dBm, for the reason given in Q3.
+     - Covered. Both runs hold all 20 bench and corner pairs, 4015 ngspice runs each, and every sample meets every binding row at every corner on either netlist. The least margins are those of IIP3 at -30 dBm tones, 1.392 dB extracted and 1.347 dB on the schematic (mos_tt), and of P1dB, 1.740 dB extracted (mos_ff) and 1.715 dB on the schematic (mos_tt and mos_ff). Over 200 samples the schematic's LO leakage reads -69.11 to -69.44 dBm as mean + 3 sigma, 5.0 to 5.3 dB above the extracted -74.36 to -74.66 dBm, for the reason given in Q3.
 
 Review after the host, mismatch and views landings
 --------------------------------------------------
@@ -219,8 +219,8 @@ The landed mixer was run again as CI on a clean clone on two cores, and its beha
      - tests/test_model.py: the compiled model in ngspice at VDD = 0 and 0.5 V against the extracted replica at mos_tt within 1 mV, the comparison just inside and past its limit in both directions, a bisection by hand against the compiled model, and missing and garbled references.
      - Covered. Over VDD from 0 to 1.19 V the model's BIAS lies within 0.30 mV of the extracted replica at every corner, and the conversion gain with VDD at 0 falls to -68.65 dB on the model and -67.00 dB extracted (doc/mixer_model.rst, ``make model-page`` at bfac057).
    * - T3
-     - The datasheet gave IIP3 (+1.48 dBm) and P1dB (-8.24 dBm) as "in 100 ohm" without saying that they are the RF pin voltage expressed as power in 100 ohm at one tone level. Against the source's available power the same run gives about 5.4 dB less.
+     - The datasheet gave IIP3 (+1.48 dBm at -30 dBm tones) and P1dB (-8.24 dBm) as "in 100 ohm" without saying that they are the RF pin voltage expressed as power in 100 ohm at one tone level. Against the source's available power the same run gives about 5.4 dB less.
      - medium
      - The datasheet names the reference and the tone levels of both rows and gives, at every corner and on both netlists, the figures that the same runs printed against the available power, read from each run's post.log. The nf_ssb row names its record, read from the noise command's log.
      - tests/test_datasheet.py: the new rows and the per-corner table, least and greatest in both orders, missing and garbled figures and records, and a pin figure one printed digit off the run's value.
-     - Covered. doc/mixer_datasheet.rst was generated again from the CI at 23a9783: IIP3 +1.48 dBm at the pins and -3.88 dBm available, P1dB -8.23 and -13.82 dBm, at mos_tt extracted.
+     - Covered. doc/mixer_datasheet.rst was generated again from the CI at 23a9783: IIP3 (-30 dBm tones) +1.48 dBm at the pins and -3.88 dBm available, P1dB -8.23 and -13.82 dBm, at mos_tt extracted.

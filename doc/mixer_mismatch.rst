@@ -130,6 +130,6 @@ The random part of the schematic fell by 6.6 dB and lies 2.7 dB above that of th
 Other rows and run time
 -----------------------
 
-Drawing every finger as an instance changes the schematic's junction areas as above, and moves the other binding rows of ``make prelayout`` by 0.02 dB or less at every corner. At commit f6a9994 the conversion gain rose by 0.014 to 0.017 dB, IIP3 fell by 0.016 to 0.023 dB and P1dB by 0.010 to 0.012 dB, against the same run with the mixer/mixer_core.sch of 3e1581c put back. ``make prelayout`` passes both ways.
+Drawing every finger as an instance changes the schematic's junction areas as above, and moves the other binding rows of ``make prelayout`` by 0.02 dB or less at every corner. At commit f6a9994 the conversion gain rose by 0.014 to 0.017 dB, IIP3 at -30 dBm tones fell by 0.016 to 0.023 dB and P1dB by 0.010 to 0.012 dB, against the same run with the mixer/mixer_core.sch of 3e1581c put back. ``make prelayout`` passes both ways.
 
 The schematic has 24 switch devices in place of four, and the lo_only bench takes longer. The 200 runs of the schematic lo_only sweep (five corners of 40 samples) on two cores took 124 s at 3e1581c and 151 s at f6a9994. Run back to back at f6a9994, with the mixer/mixer_core.sch of 3e1581c put back for the first, they took 100 s and 165 s, and the median ngspice run grew from 0.53 s to 1.16 s. ``make prelayout`` took 2 min 57 s with the old schematic and 4 min 16 s with the new one, in the same way. The machine's other cores were running a long Monte Carlo, so these times hold to about 20 %. ``make test`` therefore grows by about 1.5 minutes, against its budget of 60 minutes.

@@ -29,16 +29,16 @@ The two slots of a switch in the quad's rows (AB--CD over DC--BA) share a diffus
 Gate bias
 ---------
 
-The tables below give the figures of the 30 um switches against B_LO at each corner. The IM3 slope is the larger of the two products' slopes between the two tone levels.
+The tables below give the figures of the 30 um switches against B_LO at each corner, with IIP3 at -30 dBm tones. The IM3 slope is the larger of the two products' slopes between the two tone levels.
 
 .. include:: sizing/bias.rst
 
-As B_LO rises the gain falls, because the switches overlap and both conduct, while IIP3 rises to about 1.8 dBm. The third-order product then heads for a null near B_LO = 0.6 V at mos_tt, and its slope between -30 and -25 dBm grows past 3.3. The twotone bench reads no IIP3 there, as it must, because the product is no longer cubic and an intercept read from it means nothing. Below the threshold the switches break before they make, and IIP3 and P1dB fall fast. The usable window at each corner lies between a B_LO where IIP3 and P1dB still hold their limits and one where the slope leaves 3 ± 0.3, which at mos_tt is 0.365 to about 0.51 V. IIP3 has about 2 dB of margin at most anywhere in it.
+As B_LO rises the gain falls, because the switches overlap and both conduct, while IIP3 at -30 dBm tones rises to about 1.8 dBm. The third-order product then heads for a null near B_LO = 0.6 V at mos_tt, and its slope between -30 and -25 dBm grows past 3.3. The twotone bench reads no IIP3 there, as it must, because the product is no longer cubic and an intercept read from it means nothing. Below the threshold the switches break before they make, and IIP3 and P1dB fall fast. The usable window at each corner lies between a B_LO where IIP3 and P1dB still hold their limits and one where the slope leaves 3 ± 0.3, which at mos_tt is 0.365 to about 0.51 V. IIP3 has about 2 dB of margin at most anywhere in it.
 
 LO coupling
 -----------
 
-With the same B_LO, an AC-coupled LO loses part of its amplitude to the array's own capacitance and the gate nets, which costs about 0.25 dB of IIP3 and 0.2 dB of P1dB at every corner (the AC tables above). No row is better with AC coupling, so the LO is DC-coupled. The mixer has a BIAS pin that gives the LO driver its common mode, and mixer_lo_caps stays in the library without being placed in the mixer. Note that the LO driver must then hold its output common mode at BIAS. An error of 15 mV moves IIP3 by about 0.2 dB and the IM3 slope by about 0.03 at mos_tt.
+With the same B_LO, an AC-coupled LO loses part of its amplitude to the array's own capacitance and the gate nets, which costs about 0.25 dB of IIP3 at -30 dBm tones and 0.2 dB of P1dB at every corner (the AC tables above). No row is better with AC coupling, so the LO is DC-coupled. The mixer has a BIAS pin that gives the LO driver its common mode, and mixer_lo_caps stays in the library without being placed in the mixer. Note that the LO driver must then hold its output common mode at BIAS. An error of 15 mV moves IIP3 by about 0.2 dB and the IM3 slope by about 0.03 at mos_tt.
 
 Replica
 -------
@@ -50,18 +50,18 @@ B_LO of the replica depends on the product of its fingers and its rppd units, be
 Choice
 ------
 
-Each candidate below is a width, a coupling and a replica product. The study interpolates every figure at the replica's B_LO of each corner and gives the worst-corner margin of each row, with the corner where it lies. The choice is the tileable width whose least row margin is largest, among those whose IM3 slope stays at least 0.1 inside its window at every corner, so that the bench still reads an IIP3 after extraction.
+Each candidate below is a width, a coupling and a replica product. The study interpolates every figure at the replica's B_LO of each corner and gives the worst-corner margin of each row (IIP3 at -30 dBm tones), with the corner where it lies. The choice is the tileable width whose least row margin is largest, among those whose IM3 slope stays at least 0.1 inside its window at every corner, so that the bench still reads an IIP3 after extraction.
 
 .. include:: sizing/choice.rst
 
-The chosen design keeps 1.47 dB of IIP3 margin at the worst corner (mos_tt), 1.74 dB of P1dB margin and 3.29 dB of gain margin, all with the estimated wiring in the model. These are the margins kept for extraction. A product of 48 would gain 0.14 dB of IIP3 margin but leave only 0.077 of slope margin. The replica splits the product of 64 into 4 fingers under 16 units, which keeps the chain of the earlier replica and runs it at 33 to 38 uA.
+The chosen design keeps 1.47 dB of IIP3 margin (-30 dBm tones) at the worst corner (mos_tt), 1.74 dB of P1dB margin and 3.29 dB of gain margin, all with the estimated wiring in the model. These are the margins kept for extraction. A product of 48 would gain 0.14 dB of IIP3 margin but leave only 0.077 of slope margin. The replica splits the product of 64 into 4 fingers under 16 units, which keeps the chain of the earlier replica and runs it at 33 to 38 uA.
 
 The ratio of eq. (25) for the chosen switch is 0.73 at mos_tt and 0.73 to 0.79 over the corners with 300 fF on each IF pin, between the two limits of Section III (about 0.40 and 9.0), so only the exact solution of the Appendix gives its gain (doc/mixer_analysis.rst, Ratio of the drawn switch).
 
 Figures of the drawn mixer
 --------------------------
 
-The cell mixer as drawn holds every binding row at the five corners, on the schematic and after R+C extraction. The table below gives the schematic and extracted figures from ``make prelayout`` and ``signoff run signoff/mixer.toml`` in ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit 641dc00 (doc/mixer.rst, Figures). The extracted IIP3 margin of 1.48 dB at mos_tt matches the 1.47 dB that the study kept with its estimated wiring, because the drawn wiring adds 8.5 to 9.5 ohm to each switch against the 12.8 ohm of the scaled estimate, and the gain and P1dB move by 0.02 dB or less.
+The cell mixer as drawn holds every binding row at the five corners, on the schematic and after R+C extraction. The table below gives the schematic and extracted figures from ``make prelayout`` and ``signoff run signoff/mixer.toml`` in ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit 641dc00 (doc/mixer.rst, Figures), with IIP3 at -30 dBm tones. The extracted IIP3 margin of 1.48 dB at mos_tt matches the 1.47 dB that the study kept with its estimated wiring, because the drawn wiring adds 8.5 to 9.5 ohm to each switch against the 12.8 ohm of the scaled estimate, and the gain and P1dB move by 0.02 dB or less.
 
 .. include:: mixer_figures.rst
 
