@@ -433,6 +433,46 @@ test tiler-bias-3 {the bias mirror passes the layout check} -body {
     layout_check $work
 } -result {0 {check/layout: 1 cells pass}}
 
+# centre height of the rail of a route cell, and of each metal3 pin, in the cell's units
+proc rail_centre {mag} {
+    set ys {}
+    set layer ""
+    foreach line [split [contents $mag] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {$layer eq "metal2" && [regexp {^rect -?\d+ (-?\d+) -?\d+ (-?\d+)$} $line -> y1 y2]} {
+            lappend ys $y1 $y2
+        }
+    }
+    expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}
+}
+
+proc pin_centres {mag} {
+    set pins {}
+    foreach {-> y1 y2 net} [regexp -all -inline -line {^rlabel metal3 -?\d+ (-?\d+) -?\d+ (-?\d+) \d+ (\S+)$} [contents $mag]] {
+        dict set pins $net [expr {($y1 + $y2) / 2.0}]
+    }
+    return $pins
+}
+
+test tiler-mirror-1 {a mirror of two matched letters beside a diode passes the layout check} -body {
+    lassign [build_case small_mirror] status work
+    list $status {*}[layout_check $work]
+} -result {0 0 {check/layout: 1 cells pass}}
+
+test tiler-mirror-2 {the pins of the matched drains sit on their rails, and BIAS midway between the matched gate rails} -body {
+    lassign [build_case small_mirror] status work
+    set folder [file join $work build mag]
+    set pins [pin_centres [file join $folder small_mirror.mag]]
+    set rails {}
+    foreach route {Bd Cd Bg Cg} {
+        dict set rails $route [rail_centre [file join $folder small_mirror_route_$route.mag]]
+    }
+    list [expr {[dict get $pins OUTN] == [dict get $rails Bd]}] [expr {[dict get $pins OUTP] == [dict get $rails Cd]}] \
+        [expr {[dict get $pins BIAS] == ([dict get $rails Bg] + [dict get $rails Cg]) / 2.0}]
+} -result {1 1 1}
+
 test tiler-caparray-1 {the array places its units inside a dummy border} -body {
     lassign [build_case small_caparray] status work
     set placed [instances [file join $work build mag small_caparray.mag] cmim*]

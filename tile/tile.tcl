@@ -230,7 +230,45 @@ proc tile::plan_trunks {cell plan} {
     }
     set heights [lsort -real $heights]
     set pin_y [rules::snap [expr {([lindex $heights 0] + [lindex $heights end]) / 2.0}]]
-    dict merge $plan [dict create ring $ring trunks $trunks pin_y $pin_y]
+    dict for {net trunk} $trunks {
+        dict set trunks $net pin $pin_y
+    }
+
+    # the matched letters of a mirror stack their rails at different heights
+    # in its one row, so a trunk that carries their rails takes its pin midway
+    # between them and every matched route climbs the same height to it
+    set matched {}
+    foreach group [matched_letters $cell] {
+        foreach letter $group {
+            foreach terminal {d s g} {
+                set net [dict get $cell devices $letter $terminal]
+                if {$net ne $ring_net} {
+                    dict lappend matched $net [dict get [lindex $layout 0] rails $letter$terminal]
+                }
+            }
+        }
+    }
+    dict for {net rails} $matched {
+        set rails [lsort -real $rails]
+        dict set trunks $net pin [rules::snap [expr {([lindex $rails 0] + [lindex $rails end]) / 2.0}]]
+    }
+    dict merge $plan [dict create ring $ring trunks $trunks]
+}
+
+# letters of a mirror with equal fingers, W, L and source net, in groups of two or more
+proc tile::matched_letters {cell} {
+    if {[dict get $cell kind] ne "mirror"} {
+        return {}
+    }
+    set groups {}
+    dict for {letter device} [dict get $cell devices] {
+        dict with device {
+            dict lappend groups [list $fingers [expr {double($W)}] [expr {double($L)}] $s] $letter
+        }
+    }
+    lmap group [dict values $groups] {
+        expr {[llength $group] > 1 ? $group : [continue]}
+    }
 }
 
 # where a trunk runs at one height: below the pins on its low slot, above on its high one
@@ -275,6 +313,7 @@ proc tile::draw_routes {cell plan} {
                     set to [dict get $ring outer_right]
                 } else {
                     set trunk [dict get $trunks $net]
+                    set pin_y [dict get $trunk pin]
                     set x [trunk_x $trunk $rail_y $pin_y]
                     set end [expr {$x + [dict get $trunk sign] * $rules::trunk / 2.0}]
                     set from [expr {min($end, -0.2)}]
@@ -323,7 +362,7 @@ proc tile::draw_routes {cell plan} {
                 }
             }
             if {$net ne $ring_net && [dict get $trunks $net role] ne ""} {
-                crossing [dict get $trunks $net] $pin_y
+                crossing [dict get $trunks $net] [dict get $trunks $net pin]
             }
             save $route
             lappend routes $route [list $letter $terminal $net]
@@ -465,6 +504,7 @@ proc tile::draw_trunks {cell plan} {
             continue
         }
         set trunk [dict get $trunks $net]
+        set pin_y [dict get $trunk pin]
         if {[dict get $trunk role] eq ""} {
             set layer m3
             set x [dict get $trunk low]

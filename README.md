@@ -71,7 +71,9 @@ Fingers are placed as leaf instances named by letter (A_1, A_2 and so on). The d
 
 Every device terminal has its own route cell (NAME_route_Ad and so on), which holds the whole route from the device to the pin: one Metal2 rail per row, doubled by Metal3 over the row, a Via1 on each diffusion column of that terminal or a Metal1 strap and Via1 on each gate, the five Via2 where the rail lands on its trunk, and the trunk from there to the pin. A rail runs from the far edge of the row to the outer edge of its trunk. The rails of a row are stacked letter by letter in the dict's order, and neighbouring letters meet on the same terminal, so in mixer_core each RF rail lies beside one IFP and one IFN rail, and the stack ends on RFP at the bottom and RFN at the top. Every row has the same order, so a trunk reaches each rail of one letter over the same total length. Grounded Metal2 and Metal3 shields lie below the stack, above it (between the source and drain rails and the gate rails) and above the gate rails, all at the same spacing, and are tied to the ring on both sides. A rail on the ring net lands on the ring through a Via1 where it crosses it.
 
-Metal3 trunks outside the ring carry the pins, all at one height midway between the lowest and the highest rail that lands on a trunk. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. A crossed pair, such as {IFP IFN}, occupies two slots: the first net runs in the inner slot below the pins and in the outer slot above them, and the second net the other way round. They swap slots between the two middle rows, the first net on a Metal4 hop and the second on a Metal2 hop, mirror images of each other, with three rows of five Via3 or Via2 at each end and the pin on the hop. Every switch of mixer_core therefore reaches its IF and RF pins through the inner slot in one row and the outer slot in the other, and each net of a pair runs beside the same neighbours for the same length. The rows are spread apart far enough to keep the Metal2 hop clear of the rails. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side. An ntap ring sits in one NWell that also covers every pfet finger inside it.
+Metal3 trunks outside the ring carry the pins. In a quad or a pair every pin sits at one height, midway between the lowest and the highest rail that lands on a trunk. Each rail lands on its trunk through five Via2, because a single Via2 is about 9 ohm in the kit's extraction. A crossed pair, such as {IFP IFN}, occupies two slots: the first net runs in the inner slot below the pins and in the outer slot above them, and the second net the other way round. They swap slots between the two middle rows, the first net on a Metal4 hop and the second on a Metal2 hop, mirror images of each other, with three rows of five Via3 or Via2 at each end and the pin on the hop. Every switch of mixer_core therefore reaches its IF and RF pins through the inner slot in one row and the outer slot in the other, and each net of a pair runs beside the same neighbours for the same length. The rows are spread apart far enough to keep the Metal2 hop clear of the rails. The ring is tiled from tap strips at exactly the dict's spacing, closed by a filler at the far end of each side. An ntap ring sits in one NWell that also covers every pfet finger inside it.
+
+A mirror has one row, so the rails of its matched letters, those with equal fingers, W and L and the same source net, stand at different heights. Each trunk that carries a rail of a matched letter takes its pin midway between the lowest and the highest of those rails, and the matched routes climb equal heights to their pins. In dsm_load_mirror the OUTN and OUTP pins sit on the drain rails of M3 and M4, and the PBIAS pin midway between their gate rails. A trunk with no rail of a matched letter keeps the common height, as every trunk of mixer_bias, a mirror of one device, does.
 
 Source and drain rails run over the diffusion, two for each letter of a row, so a row of n letters needs W of at least 1.2 n - 0.1 um. This is why the load mirror uses a 4 um pfet leaf, and why the 2 um pfet leaf holds only one letter a row.
 
