@@ -418,8 +418,43 @@ proc read_cell {file} {
             }
         }
     }
+    if {[catch {matched_groups [dict get $text kind] [dict get $text devices]} groups]} {
+        flag $name "cannot read $where: $groups"
+        return {}
+    }
     dict create name $name kind [dict get $text kind] pattern [dict get $text pattern] ring $ring \
-        devices [dict keys [dict get $text devices]] letters [lsort -unique $letters] nets $nets
+        devices [dict keys [dict get $text devices]] letters [lsort -unique $letters] nets $nets groups $groups
+}
+
+# letters whose routes must be equal: all of a quad or a pair, and in a
+# mirror each set of two or more with equal fingers, W, L and source net
+proc matched_groups {kind devices} {
+    if {$kind in {quad pair}} {
+        return [list [dict keys $devices]]
+    }
+    if {$kind ne "mirror"} {
+        return {}
+    }
+    set groups {}
+    dict for {letter device} $devices {
+        set values {}
+        foreach key {fingers W L s} {
+            if {[catch {dict get $device $key} value]} {
+                error "devices letter $letter has no $key"
+            }
+            if {$key eq "fingers" && !([string is integer -strict $value] && $value > 0)} {
+                error "devices letter $letter fingers '$value' is not a positive whole number"
+            }
+            if {$key in {W L} && !([string is double -strict $value] && $value > 0)} {
+                error "devices letter $letter $key '$value' is not a positive number"
+            }
+            lappend values [expr {$key in {W L} ? double($value) : $value}]
+        }
+        dict lappend groups $values $letter
+    }
+    lmap group [dict values $groups] {
+        expr {[llength $group] > 1 ? $group : [continue]}
+    }
 }
 
 # unit instances placed in the top cell
@@ -814,9 +849,9 @@ proc reaches_pin {mag use net} {
     return "it does not reach the pin $net"
 }
 
-# invariant 4: routes of one terminal are equally long, each from its device
-# terminals up to the pin of its net
-proc check_routes {cell devices nets ring mag} {
+# invariant 4: routes of one terminal are equally long within each matched
+# group, each from its device terminals up to the pin of its net
+proc check_routes {cell devices groups nets ring mag} {
     set lengths {}
     foreach use [dict get $mag uses] {
         if {![regexp "^${cell}_route_(\[A-Z\])(\[dsg\])\$" [dict get $use cell] -> letter terminal]} {
@@ -841,23 +876,28 @@ proc check_routes {cell devices nets ring mag} {
         }
     }
     foreach terminal $::terminals {
-        set found {}
         foreach letter $devices {
             if {![dict exists $lengths $terminal $letter]} {
                 flag $cell "routes of terminal $terminal: letter $letter has no route cell ${cell}_route_$letter$terminal"
-            } else {
-                lappend found [list $letter [dict get $lengths $terminal $letter]]
             }
         }
-        if {[llength $found] < 2} {
-            continue
-        }
-        set found [lsort -integer -index 1 $found]
-        lassign [lindex $found 0] short_letter short
-        lassign [lindex $found end] long_letter long
-        if {$long - $short > $::tolerance} {
-            flag $cell "routes of terminal $terminal differ by [expr {$long - $short}] nm:\
-                $long_letter is $long nm, $short_letter is $short nm"
+        foreach group $groups {
+            set found {}
+            foreach letter $group {
+                if {[dict exists $lengths $terminal $letter]} {
+                    lappend found [list $letter [dict get $lengths $terminal $letter]]
+                }
+            }
+            if {[llength $found] < 2} {
+                continue
+            }
+            set found [lsort -integer -index 1 $found]
+            lassign [lindex $found 0] short_letter short
+            lassign [lindex $found end] long_letter long
+            if {$long - $short > $::tolerance} {
+                flag $cell "routes of terminal $terminal differ by [expr {$long - $short}] nm:\
+                    $long_letter is $long nm, $short_letter is $short nm"
+            }
         }
     }
 }
@@ -882,8 +922,8 @@ proc check_cell {dict} {
     check_centroids $cell [dict get $dict letters] $placed
     check_rows $cell [dict get $dict kind] [dict get $dict devices] [dict get $dict pattern] $placed
     check_ring $cell [dict get $dict ring] $top
-    if {[dict get $dict kind] eq "quad"} {
-        check_routes $cell [dict get $dict devices] [dict get $dict nets] [dict get $dict ring] $mag
+    if {[dict get $dict kind] ne "caparray"} {
+        check_routes $cell [dict get $dict devices] [dict get $dict groups] [dict get $dict nets] [dict get $dict ring] $mag
     }
 }
 

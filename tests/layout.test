@@ -37,6 +37,13 @@ proc run_rule {case rule} {
     list $status [join [lsearch -all -inline [split $output \n] "*: $rule *"] \n]
 }
 
+# status and output without the route lines, for cases drawn for another rule
+# that hold no route cells
+proc run_unrouted {case} {
+    lassign [run $case] status output
+    list $status [join [lsearch -all -inline -not [split $output \n] "*: routes of terminal *"] \n]
+}
+
 proc lines {case args} {
     join [lmap line $args {string cat "check/layout: $case: " $line}] \n
 }
@@ -56,9 +63,9 @@ test layout-pass-1 {two letters in one row with end dummies, a closed ring and e
     run small_quad
 } -result {0 {check/layout: 1 cells pass}}
 
-test layout-pass-2 {a ring of arrayed tap tiles, two sides turned} -body {
-    run arrayed_ring
-} -result {0 {check/layout: 1 cells pass}}
+test layout-pass-2 {a ring of arrayed tap tiles, two sides turned, fails nothing but its routes, which it does not draw} -body {
+    run_unrouted arrayed_ring
+} -result {1 {}}
 
 # centroids
 # moving fingers in x also unevens their pitch, which these two cases leave aside
@@ -72,18 +79,18 @@ test layout-centroid-2 {letters 10 nm off in x fail} -body {
     "centroid of letter A is dx = 10 nm, dy = 0 nm from the centroid of group fin" \
     "centroid of letter B is dx = -10 nm, dy = 0 nm from the centroid of group fin"]]
 
-test layout-centroid-3 {a top row 20 nm high leaves letters 5 nm off in y and passes} -body {
-    run centroid_y_one_step
-} -result {0 {check/layout: 1 cells pass}}
+test layout-centroid-3 {a top row 20 nm high leaves letters 5 nm off in y and fails nothing but its routes, which it does not draw} -body {
+    run_unrouted centroid_y_one_step
+} -result {1 {}}
 
 test layout-centroid-4 {a top row 40 nm high leaves letters 10 nm off in y and fails} -body {
-    run centroid_y_two_steps
+    run_unrouted centroid_y_two_steps
 } -result [list 1 [lines centroid_y_two_steps \
     "centroid of letter A is dx = 0 nm, dy = 10 nm from the centroid of group fin" \
     "centroid of letter B is dx = 0 nm, dy = -10 nm from the centroid of group fin"]]
 
 test layout-centroid-5 {a letter with no instance fails} -body {
-    run missing_letter
+    run_unrouted missing_letter
 } -result [list 1 [lines missing_letter "centroid of letter C cannot be taken: no instance C_N is placed"]]
 
 # routes
@@ -114,56 +121,112 @@ test layout-routes-6 {a net with no pin label fails its routes} -body {
     run pin_missing
 } -result [list 1 [lines pin_missing "route pin_missing_route_Bg: its net INN has no pin label in the top cell"]]
 
+# routes of a pair and of a mirror's matched letters
+test layout-routes-pair-1 {pair routes 5 nm apart, at the limit, pass} -body {
+    run pair_routes_at_limit
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-routes-pair-2 {pair routes 6 nm apart fail, the longer on the first letter} -body {
+    run pair_routes_past_first
+} -result [list 1 [lines pair_routes_past_first \
+    "routes of terminal d differ by 6 nm: A is 7406 nm, B is 7400 nm"]]
+
+test layout-routes-pair-3 {pair routes 6 nm apart fail, the longer on the second letter} -body {
+    run pair_routes_past_second
+} -result [list 1 [lines pair_routes_past_second \
+    "routes of terminal d differ by 6 nm: B is 7406 nm, A is 7400 nm"]]
+
+test layout-routes-mirror-1 {a mirror letter of other fingers is unmatched, and its longer drain route passes} -body {
+    run mirror_groups -cells fingers
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-routes-mirror-2 {a mirror letter of other W is unmatched} -body {
+    run mirror_groups -cells width
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-routes-mirror-3 {a mirror letter of other L is unmatched} -body {
+    run mirror_groups -cells length
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-routes-mirror-4 {a mirror letter of another source net is unmatched} -body {
+    run mirror_groups -cells source
+} -result {0 {check/layout: 1 cells pass}}
+
+test layout-routes-mirror-5 {a mirror letter equal in fingers, W (1.0 against 1), L and source net is matched, and its longer drain route fails} -body {
+    run mirror_groups -cells matched
+} -result [list 1 [lines mirror_groups "routes of terminal d differ by 10 nm: A is 8410 nm, B is 8400 nm"]]
+
+test layout-routes-mirror-6 {matched mirror routes 10 nm apart fail} -body {
+    run mirror_matched_differs
+} -result [list 1 [lines mirror_matched_differs "routes of terminal d differ by 10 nm: C is 8410 nm, B is 8400 nm"]]
+
+test layout-routes-mirror-7 {a matched mirror letter with no gate route fails} -body {
+    run mirror_route_missing
+} -result [list 1 [lines mirror_route_missing \
+    "routes of terminal g: letter C has no route cell mirror_route_missing_route_Cg"]]
+
+test layout-routes-mirror-8 {an unmatched mirror letter whose route misses its pin fails} -body {
+    run mirror_groups -cells off_pin
+} -result [list 1 [lines mirror_groups "route mirror_groups_route_Ad: it does not reach the pin SRC"]]
+
+test layout-routes-mirror-9 {a mirror device with no L cannot be grouped and fails} -body {
+    run mirror_groups -cells no_length
+} -result [list 1 [lines mirror_groups "cannot read no_length/mirror_groups.tcl: devices letter B has no L"]]
+
+test layout-routes-mirror-10 {a mirror device whose W is no number fails} -body {
+    run mirror_groups -cells bad_width
+} -result [list 1 [lines mirror_groups "cannot read bad_width/mirror_groups.tcl: devices letter B W '1um' is not a positive number"]]
+
 # rings
 test layout-ring-1 {a ring with no left side} -body {
-    run open_left
+    run_unrouted open_left
 } -result [list 1 [lines open_left "ring over x -0.5..3.4 um, y -0.5..1.5 um is open" $no_ring]]
 
 test layout-ring-2 {a ring with no right side} -body {
-    run open_right
+    run_unrouted open_right
 } -result [list 1 [lines open_right "ring over x -0.5..3.4 um, y -0.5..1.5 um is open" $no_ring]]
 
 test layout-ring-3 {a ring with no bottom side} -body {
-    run open_bottom
+    run_unrouted open_bottom
 } -result [list 1 [lines open_bottom "ring over x -0.5..3.4 um, y -0.3..1.5 um is open" $no_ring]]
 
 test layout-ring-4 {a ring with no top side} -body {
-    run open_top
+    run_unrouted open_top
 } -result [list 1 [lines open_top "ring over x -0.5..3.4 um, y -0.5..1.3 um is open" $no_ring]]
 
 test layout-ring-5 {a closed ring inside an open one names the open one} -body {
-    run two_rings
+    run_unrouted two_rings
 } -result [list 1 [lines two_rings "ring over x -1..3.9 um, y -1..1.8 um is open"]]
 
 test layout-ring-5b {two rings of one tap, the open one listed first, fail on the open one only} -body {
-    run two_rings_open_first
+    run_unrouted two_rings_open_first
 } -result [list 1 [lines two_rings_open_first "ring over x -0.5..3.4 um, y -0.5..1.5 um is open"]]
 
 test layout-ring-6 {a dict with a ring and no tap paint} -body {
-    run no_tap
+    run_unrouted no_tap
 } -result [list 1 [lines no_tap $no_ring]]
 
 # rows and pattern
 test layout-row-1 {a row that starts with a letter} -body {
-    run first_not_dummy
+    run_unrouted first_not_dummy
 } -result [list 1 [lines first_not_dummy "row at y=0um does not end in dummies: first is A_1 (fin)"]]
 
 test layout-row-2 {a row that ends with a letter} -body {
-    run last_not_dummy
+    run_unrouted last_not_dummy
 } -result [list 1 [lines last_not_dummy "row at y=0um does not end in dummies: last is A_2 (fin)"]]
 
 test layout-row-3 {dummy and letter instances that place the wrong cell} -body {
-    run dummy_names
+    run_unrouted dummy_names
 } -result [list 1 [lines dummy_names \
     "instance dummy_1 places fin, which is no dummy cell" \
     "instance A_1 places fin_dummy, a dummy cell"]]
 
 test layout-row-4 {a pattern row with no layout row} -body {
-    run missing_pattern_row
+    run_unrouted missing_pattern_row
 } -result [list 1 [lines missing_pattern_row "pattern row 2 (BAAB) has no layout row"]]
 
 test layout-row-5 {a layout row that reads differently from its pattern row} -body {
-    run pattern_misread
+    run_unrouted pattern_misread
 } -result [list 1 [lines pattern_misread "pattern row 1 (BAAB) reads ABA in the layout row at y=0um"]]
 
 test layout-row-7 {a pattern row with a dummy between letters, read where the layout has none} -body {
@@ -175,7 +238,7 @@ test layout-row-8 {an end dummy on its own island, 200 nm beyond the row's pitch
 } -result [list 1 [lines dummy_island "row at y=0um is not evenly pitched: A_2 and dummy_2 are 700 nm apart, other neighbours 500 nm (fin)"]]
 
 test layout-row-6 {devices letters in two leaf groups cannot be matched to the pattern} -body {
-    run two_leaves
+    run_unrouted two_leaves
 } -result [list 1 [lines two_leaves "pattern rows cannot be matched: devices letters sit in fin, fin_long"]]
 
 test layout-caparray {a miscentred borderless capacitor array fails centroids and dummies} -body {

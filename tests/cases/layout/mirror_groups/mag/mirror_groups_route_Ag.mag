@@ -1,0 +1,12 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797711989
+<< metal2 >>
+rect -60 220 330 240
+rect 350 220 740 240
+<< via1 >>
+rect 330 220 350 240
+<< metal3 >>
+rect -60 220 740 240
+<< end >>

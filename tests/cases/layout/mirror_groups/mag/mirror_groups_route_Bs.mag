@@ -1,0 +1,12 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797711989
+<< metal2 >>
+rect -60 120 150 140
+rect 170 120 740 140
+<< via1 >>
+rect 150 120 170 140
+<< metal3 >>
+rect -60 120 740 140
+<< end >>

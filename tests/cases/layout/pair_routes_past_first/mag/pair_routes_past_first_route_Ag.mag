@@ -1,0 +1,12 @@
+magic
+tech ihp-sg13g2
+magscale 1 10
+timestamp 1797711989
+<< metal2 >>
+rect -300 1100 650 1200
+rect 750 1100 3200 1200
+<< via1 >>
+rect 650 1100 750 1200
+<< metal3 >>
+rect -300 1100 3200 1200
+<< end >>

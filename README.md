@@ -117,9 +117,13 @@ model/mixer.va is a Verilog-A model of the mixer with the cell's pins: four smoo
 | pitch (not in a caparray) | centre to centre between neighbours of one leaf group on one row | all equal within 5 nm, so no dummy stands apart from its row |
 | pattern | rows holding letter instances, bottom up, with runs of one letter merged and dummies between letters read as - | equal to the dict's pattern rows |
 | ring | each connected region of tap diffusion and its contacts, filled from inside its own bounding box | every region encloses a hole; a dict with a ring needs a closed ring of its tap type |
-| routes (quad only) | each route cell's metal, with its vias counted on both faces and rebuilt into bands, each band counting its width plus its height | routes of one terminal (d, s, g) equal within 5 nm, and each route touches a pin label of its net in the top cell on one of its layers |
+| routes (not in a caparray) | each route cell's metal, with its vias counted on both faces and rebuilt into bands, each band counting its width plus its height | routes of one terminal (d, s, g) of matched letters equal within 5 nm, every letter has a route cell for each terminal, and each route touches a pin label of its net in the top cell on one of its layers |
 
 A missing file, an unknown record, an empty cell, a garbled line or a cell that holds itself fails as well.
+
+Routes are compared among matched letters. In a quad or a pair every letter is matched with every other. In a mirror, letters are matched when they have equal fingers, W and L and the same source net, so in dsm_load_mirror the output legs M3 (B) and M4 (C) are compared and the diode M5 (A), of 2 fingers, is not. A letter in no matched group, such as the one device of mixer_bias, is not compared, but its routes must reach their pins all the same. A mirror device without fingers, W, L or a source net fails.
+
+The trunk draws in tests/cases/layout/trunk_draws hold each modulator cell's dict with only its trunks changed, and tests/trunk_draws.test tiles every draw and runs the layout check on it. Eight draws put one net of a matched pair of nets one to three slots further out than the other and fail on the route lengths that the test gives for each. The ninth, dsm_load_mirror_3 (left {OUTN}, right {OUTP PBIAS}), leaves OUTN and OUTP each next to the ring and passes.
 
 `make check-antenna` runs check/antenna.py, which runs the kit's KLayout antenna deck (rules Ant.a to Ant.i) on the GDS of each cell in ANTENNA_CELLS, by default the mixer top cell, and keeps its reports in build/antenna/. signoff does not run these rules. The check fails on any item in a report, and also when klayout, the deck or the GDS is missing, the deck stops, or its report is missing or lacks any of the 31 rule categories. The deck counts any contacted source or drain diffusion on a gate's net as a protection diode, which raises the net's metal ratio from 200 to 20000. Each cell takes about 5 s, and `make test` runs it on the mixer. `make check-antenna ANTENNA_CELLS="mixer_core mixer_bias"` checks the parts of the mixer alone.
 
