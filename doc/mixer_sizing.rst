@@ -61,7 +61,7 @@ The ratio of eq. (25) for the chosen switch is 0.73 at mos_tt and 0.73 to 0.79 o
 Figures of the drawn mixer
 --------------------------
 
-The cell mixer as drawn holds every binding row at the five corners, on the schematic and after R+C extraction. The table below gives the schematic and extracted figures from ``make prelayout`` and ``signoff run signoff/mixer.toml`` in ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit 641dc00 (doc/mixer.rst, Figures), with IIP3 at -30 dBm tones. The extracted IIP3 margin of 1.48 dB at mos_tt matches the 1.47 dB that the study kept with its estimated wiring, because the drawn wiring adds 8.5 to 9.5 ohm to each switch against the 12.8 ohm of the scaled estimate, and the gain and P1dB move by 0.02 dB or less.
+The cell mixer as drawn holds every binding row at the five corners, on the schematic and after R+C extraction. The table below gives the schematic and extracted figures from ``make prelayout`` and ``signoff run signoff/mixer.toml`` in ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit 9b6fc2b (doc/mixer.rst, Figures), with IIP3 at -30 dBm tones. The extracted IIP3 margin of 1.48 dB at mos_tt (the same at 641dc00) matches the 1.47 dB that the study kept with its estimated wiring, because the drawn wiring adds 8.5 to 9.5 ohm to each switch against the 12.8 ohm of the scaled estimate, and the gain and P1dB move by 0.02 dB or less.
 
 .. include:: mixer_figures.rst
 
