@@ -28,8 +28,8 @@ build/mag/%.mag build/gds/%.gds build/lef/%.lef build/dict/%.spice &: cells/%.tc
 	mkdir -p build && rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef build/dict/$*.spice
 	CELL=$* $(MAGIC) tile/build.tcl > build/$*.tile.log 2>&1 || { cat build/$*.tile.log >&2; exit 1; }
 
-build/spice/%.spice: mixer/%.sch mixer/netlist.sh
-	mixer/netlist.sh $< $@
+build/spice/%.spice: mixer/%.sch bench/netlist.sh
+	bench/netlist.sh $< $@
 
 build/spice/mixer.spice: mixer/mixer_core.sch mixer/mixer_bias.sch $(wildcard mixer/*.sym)
 
@@ -38,8 +38,8 @@ build/mag/mixer.mag build/gds/mixer.gds build/lef/mixer.lef &: mixer/layout.tcl 
 	mkdir -p build && rm -f build/mag/mixer.mag build/gds/mixer.gds build/lef/mixer.lef
 	$(MAGIC) mixer/layout.tcl > build/mixer.layout.log 2>&1 || { cat build/mixer.layout.log >&2; exit 1; }
 
-build/spice/%.spice: dsm/%.sch mixer/netlist.sh
-	mixer/netlist.sh $< $@
+build/spice/%.spice: dsm/%.sch bench/netlist.sh
+	bench/netlist.sh $< $@
 
 model: build/model/mixer.osdi
 
@@ -116,7 +116,7 @@ sizing: netlists $(VENV)/installed
 NETLIST ?= extracted
 CORES ?=
 yield: all $(VENV)/installed
-	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.yields run --netlist $(NETLIST) $(if $(CORES),--cores $(CORES))
+	OMP_NUM_THREADS=1 $(PYTHON) -m bench.yields run --netlist $(NETLIST) $(if $(CORES),--cores $(CORES))
 
 # tables and plots of doc/mixer_analysis.rst
 analysis: netlists $(VENV)/installed

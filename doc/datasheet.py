@@ -24,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from mixer.analysis import post, tones  # noqa: E402
+from bench import tones  # noqa: E402
+from mixer.analysis import post  # noqa: E402
 
 TYPICAL = "mos_tt"
 NETLISTS = ("schematic", "extracted")

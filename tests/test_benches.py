@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from mixer.analysis import post, spice, switching, conductance, tones
+from bench import spice, tones
+from mixer.analysis import post, switching, conductance
 from mixer.sizing import study
 
 # behavioural mixers whose figures follow by hand: the rf pins see the source emf

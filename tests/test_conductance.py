@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from mixer.analysis import conductance, spice, tones
+from bench import spice, tones
+from mixer.analysis import conductance
 
 WIDTH = 30e-6
 

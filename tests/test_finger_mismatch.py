@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from mixer.analysis import finger_mismatch, spice
+from bench import spice
+from mixer.analysis import finger_mismatch
 
 CASES = spice.ROOT / "tests" / "cases"
 

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from mixer.analysis import conductance, ideal, spice, switching, tones
+from bench import spice, tones
+from mixer.analysis import conductance, ideal, switching
 
 CASES = "tests/cases/analysis"
 POINTS = [(drive, r, regime) for drive, r in ideal.cases() for regime in ideal.REGIMES]

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from mixer.analysis import leakage_parts, post, tones
+from bench import tones
+from mixer.analysis import leakage_parts, post
 
 STEP = 10e-12
 STOP = 1e-9 + 10 / post.F_LO

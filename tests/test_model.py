@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from mixer.analysis import model, spice
+from bench import spice
+from mixer.analysis import model
 
 CASES = spice.ROOT / "tests" / "cases" / "model"
 EXTRACTED_TT = -2.5771

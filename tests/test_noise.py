@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from mixer.analysis import (ideal_noise, noise, noise_bench, noise_spread, post, spice, switching,
-                            tones)
+from bench import spice, tones
+from mixer.analysis import ideal_noise, noise, noise_bench, noise_spread, post, switching
 
 BOLTZMANN = 1.380649e-23
 SOURCE = 4 * BOLTZMANN * 300.15 * 50

@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from mixer.analysis import spice, square_law, tones
+from bench import spice, tones
+from mixer.analysis import square_law
 
 GRID = np.linspace(0.0, 1.08, 1081)
 

@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from mixer.analysis import tones
-from mixer.analysis.tones import ToneError
+from bench import tones
+from bench.tones import ToneError
 
 RF = 1.57542e9
 LO = 1.40042e9

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mixer.analysis import yields
-from mixer.analysis.yields import YieldError
+from bench import yields
+from bench.yields import YieldError
 
 CASES = Path(__file__).parent / "cases" / "yields"
 CONFIG = yields.configuration()

@@ -6,7 +6,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from mixer.analysis import spice, switching, tones
+from bench import spice, tones
+from mixer.analysis import switching
 
 DECK = spice.ROOT / "mixer" / "conductance.sp"
 NETLISTS = spice.ROOT / "build" / "spice"

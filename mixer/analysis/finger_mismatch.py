@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mixer.analysis import spice
+from bench import spice
 
 DECK = spice.ROOT / "mixer" / "finger_mismatch.sp"
 FORMS = ("instance", "fingers", "single")

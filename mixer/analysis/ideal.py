@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mixer.analysis import conductance, spice, switching, tones
+from bench import spice, tones
+from mixer.analysis import conductance, switching
 
 DECK = spice.ROOT / "mixer" / "ideal.sp"
 SLOPE = 100e-6

@@ -3,7 +3,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mixer.analysis import ideal, noise, spice, switching, tones
+from bench import spice, tones
+from mixer.analysis import ideal, noise, switching
 
 DECK = spice.ROOT / "mixer" / "ideal_noise.sp"
 GAIN_SETTLING = 2e-9

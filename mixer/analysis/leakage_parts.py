@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mixer.analysis import post, tones
+from bench import tones
+from mixer.analysis import post
 
 HARMONICS = 5
 

@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from mixer.analysis import conductance, post, spice, tones
-from mixer.analysis.yields import revision
+from bench import spice, tones
+from bench.yields import revision
+from mixer.analysis import conductance, post
 
 ROOT = spice.ROOT
 OSDI = ROOT / "build" / "model" / "mixer.osdi"

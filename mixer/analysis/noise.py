@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mixer.analysis import tones
+from bench import tones
 
 F_LO = 1.40042e9
 F_RF = 1.57542e9

@@ -4,7 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mixer.analysis import noise, post, spice, tones
+from bench import spice, tones
+from mixer.analysis import noise, post
 
 DECK = spice.ROOT / "mixer" / "noise.sp"
 

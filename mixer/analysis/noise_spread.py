@@ -7,7 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mixer.analysis import ideal_noise, spice
+from bench import spice
+from mixer.analysis import ideal_noise
 
 CONFIG = "signoff/mixer.toml"
 FIGURE = re.compile(r"^nf_ssb_db = (\S+)$", re.MULTILINE)

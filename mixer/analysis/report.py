@@ -9,7 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from mixer.analysis import conductance, ideal, spice, square_law, switching  # noqa: E402
+from bench import spice  # noqa: E402
+from mixer.analysis import conductance, ideal, square_law, switching  # noqa: E402
 
 RUNS = spice.ROOT / "build" / "analysis"
 R_FINE = np.linspace(0, 0.99, 100)

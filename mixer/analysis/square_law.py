@@ -4,7 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from mixer.analysis import conductance, spice
+from bench import spice
+from mixer.analysis import conductance
 
 DECK = spice.ROOT / "mixer" / "replica_iv.sp"
 WAVEFORM = "replica_iv.dat"

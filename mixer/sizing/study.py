@@ -8,7 +8,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mixer.analysis import post, spice, tones
+from bench import spice, tones
+from mixer.analysis import post
 from mixer.analysis.report import revision, table
 
 ROOT = spice.ROOT

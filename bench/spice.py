@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")

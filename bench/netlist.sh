@@ -2,7 +2,7 @@
 set -eu
 
 if [ $# -ne 2 ]; then
-    echo "usage: mixer/netlist.sh SCHEMATIC OUTPUT" >&2
+    echo "usage: bench/netlist.sh SCHEMATIC OUTPUT" >&2
     exit 2
 fi
 schematic=$1
