@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bench.pages import revision, table
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "mixer.toml"
 RUNS = ROOT / "build" / "yield"
@@ -353,15 +355,6 @@ def stored_parts(config, netlist, samples=SAMPLES, root=RUNS):
     return found
 
 
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
-
-
 # simulation
 
 def signoff_command(bench, corner, samples, out, cores, netlist, config=CONFIG):
@@ -514,17 +507,6 @@ def worst_corner(results, corners):
         if worst is None or key < worst_key:
             worst, worst_key = corner, key
     return worst
-
-
-def table(headers, rows):
-    cells = [headers] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(headers))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(headers, widths)).rstrip(),
-             rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-              for row in cells[1:]]
-    return "\n".join(lines + [rule]) + "\n"
 
 
 def limit_text(row):

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from bench import spice, tones
-from bench.yields import revision
+from bench.pages import revision
 from mixer.analysis import conductance, post
 
 ROOT = spice.ROOT

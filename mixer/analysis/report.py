@@ -1,5 +1,5 @@
+import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,30 +10,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from bench import spice  # noqa: E402
+from bench.pages import revision, table  # noqa: E402
 from mixer.analysis import conductance, ideal, square_law, switching  # noqa: E402
 
 RUNS = spice.ROOT / "build" / "analysis"
 R_FINE = np.linspace(0, 0.99, 100)
 LOWEST = 1e-4
 HIGHEST = 1e4
-
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
-
-
-def table(headers, rows):
-    cells = [headers] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(headers))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(headers, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in cells[1:]]
-    return "\n".join(lines + [rule]) + "\n"
 
 
 def db(value):
@@ -205,11 +188,7 @@ def write_square_law(folder, stamp):
     write(folder, "square_law.rst", stamp, fits + "\n" + replica)
 
 
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    stamp = f"revision {revision()}"
-
+def analyse(folder, stamp):
     points = ideal.run_all(RUNS / "ideal")
     resistive = ideal.run_resistive_all(RUNS / "resistive")
     sweeps = conductance.sweep_corners(RUNS / "conductance")
@@ -249,7 +228,22 @@ def main(folder):
           f"{worst:.4f} dB at {len(checked)} points")
 
 
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m mixer.analysis.report")
+    parser.add_argument("folder")
+    parser.add_argument("--square-law", action="store_true",
+                        help="write the square-law table alone")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the square-law table alone carries the same writer and stamp as the whole run
+    stamp = f"revision {revision()}"
+    if arguments.square_law:
+        write_square_law(folder, stamp)
+    else:
+        analyse(folder, stamp)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python -m mixer.analysis.report FOLDER")
-    main(sys.argv[1])
+    main(sys.argv[1:])

@@ -203,15 +203,3 @@ def replica_rows(result):
             ["g_m / I_D of a finger at B_LO", f"{transconductance_ratio(result):.1f} 1/V"],
             ["largest local k of a finger", f"{peak * 1e3:.2f} mA/V2 at {at:.3f} V"]]
 
-
-if __name__ == "__main__":
-    import sys
-
-    from mixer.analysis import report
-
-    # writes the table of `make analysis` alone, with the same writer and stamp
-    if len(sys.argv) != 2:
-        sys.exit("usage: python -m mixer.analysis.square_law FOLDER")
-    folder = Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    report.write_square_law(folder, f"revision {report.revision()}")

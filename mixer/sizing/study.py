@@ -9,8 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bench import spice, tones
+from bench.pages import revision, table
 from mixer.analysis import post
-from mixer.analysis.report import revision, table
 
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "sizing"
