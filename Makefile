@@ -116,7 +116,7 @@ sizing: netlists $(VENV)/installed
 NETLIST ?= extracted
 CORES ?=
 yield: all $(VENV)/installed
-	OMP_NUM_THREADS=1 $(PYTHON) -m bench.yields run --netlist $(NETLIST) $(if $(CORES),--cores $(CORES))
+	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.mismatch_yield run --netlist $(NETLIST) $(if $(CORES),--cores $(CORES))
 
 # tables and plots of doc/mixer_analysis.rst
 analysis: netlists $(VENV)/installed

@@ -8,18 +8,16 @@ import subprocess
 import sys
 import time
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from bench import spice
 from bench.pages import revision, table
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "mixer.toml"
-RUNS = ROOT / "build" / "yield"
-PAGES = {"extracted": ROOT / "doc" / "mixer_yield.rst",
-         "schematic": ROOT / "doc" / "mixer_yield_schematic.rst"}
-NETLISTS = tuple(PAGES)
+ROOT = spice.ROOT
+NETLISTS = ("extracted", "schematic")
 SAMPLES = 200
 RESULTS = "figures.json"
 PROBE_CORNER = "mos_tt"
@@ -28,17 +26,6 @@ PROBE_SAMPLES = 2
 # signoff sim exits 1 when a row is missed or a run gave no figure; the run
 # folders decide which
 SIM_EXITS = (0, 1)
-
-# seconds of set-up and of one run of each bench on one core, from "python -m
-# mixer.analysis.yields probe --netlist NETLIST" at 059f287 (two samples and the nominal
-# run at mos_tt) while a yield ran on five other cores; the schematic's one instance per
-# switch finger about doubled its times
-TIMES = {
-    "extracted": {"conversion": (4.7, 11.1), "twotone": (4.4, 63.6),
-                  "compression": (2.9, 55.1), "lo_only": (4.2, 3.8)},
-    "schematic": {"conversion": (1.0, 2.7), "twotone": (1.1, 15.0),
-                  "compression": (0.8, 12.7), "lo_only": (1.3, 2.0)},
-}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -54,6 +41,21 @@ class YieldError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Study:
+    """The yield run of one configuration: the cell it names, where its runs and pages go, the
+    measured seconds of set-up and of one run of each bench by netlist, the make target and
+    module that run it, and a sentence of the page for any bench that needs one."""
+    config: Path
+    cell: str
+    runs: Path
+    pages: dict
+    times: dict
+    make: str
+    module: str
+    notes: dict = field(default_factory=dict)
+
+
 def read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
@@ -61,7 +63,7 @@ def read_toml(path):
         raise YieldError(f"cannot read {path}: {error}") from error
 
 
-def configuration(path=CONFIG):
+def configuration(path):
     """Benches, corners and binding bench rows of a configuration and its includes, in file order."""
     path = Path(path)
     root = path.parent.parent
@@ -104,8 +106,8 @@ def configuration(path=CONFIG):
     # included, has no samples
     nominal = {name: any("samples" not in row for row in rows
                          if row.get("figure", "").partition(".")[0] == name) for name in used}
-    return {"benches": {name: benches[name] for name in used}, "nominal": nominal,
-            "corners": corners, "rows": binding}
+    return {"path": path, "files": files, "benches": {name: benches[name] for name in used},
+            "nominal": nominal, "corners": corners, "rows": binding}
 
 
 def figures_of(config, bench):
@@ -119,7 +121,7 @@ def run_count(config, samples=SAMPLES):
                for bench in config["benches"])
 
 
-def part_seconds(config, bench, netlist, cores, samples=SAMPLES, times=TIMES):
+def part_seconds(config, bench, netlist, cores, times, samples=SAMPLES):
     """Set-up, then the runs in waves of one run a core."""
     if cores < 1:
         raise YieldError(f"{cores} cores")
@@ -127,15 +129,15 @@ def part_seconds(config, bench, netlist, cores, samples=SAMPLES, times=TIMES):
         setup, run = times[netlist][bench]
     except KeyError:
         raise YieldError(f"no measured time of bench {bench} on the {netlist} netlist; "
-                         f"run 'python -m bench.yields probe'") from None
+                         f"the probe action measures it") from None
     return setup + math.ceil((samples + config["nominal"][bench]) / cores) * run
 
 
-def estimate(config, parts, netlist, cores, samples=SAMPLES, times=TIMES):
-    return sum(part_seconds(config, bench, netlist, cores, samples, times) for bench, _ in parts)
+def estimate(config, parts, netlist, cores, times, samples=SAMPLES):
+    return sum(part_seconds(config, bench, netlist, cores, times, samples) for bench, _ in parts)
 
 
-def plan(config, netlist, times=TIMES):
+def plan(config, netlist, times):
     """Every bench and corner, one corner at a time and the quickest bench first, so that a
     stopped run holds every row at the corners that it finished."""
     order = sorted(config["benches"], key=lambda bench: times.get(netlist, {}).get(bench, (0, 0))[1])
@@ -341,13 +343,13 @@ def load(path, bench, corner, netlist, figures, samples, nominal):
     return record
 
 
-def part_folder(netlist, bench, corner, root=RUNS):
+def part_folder(netlist, bench, corner, root):
     return Path(root) / netlist / f"{bench}_{corner}"
 
 
-def stored_parts(config, netlist, samples=SAMPLES, root=RUNS):
+def stored_parts(config, netlist, root, samples=SAMPLES):
     found = {}
-    for bench, corner in plan(config, netlist):
+    for bench, corner in plan(config, netlist, {}):
         record = load(part_folder(netlist, bench, corner, root) / RESULTS, bench, corner, netlist,
                       figures_of(config, bench), samples, config["nominal"][bench])
         if record is not None:
@@ -357,10 +359,10 @@ def stored_parts(config, netlist, samples=SAMPLES, root=RUNS):
 
 # simulation
 
-def signoff_command(bench, corner, samples, out, cores, netlist, config=CONFIG):
+def signoff_command(config, bench, corner, samples, out, cores, netlist):
     if netlist not in NETLISTS:
         raise YieldError(f"netlist {netlist!r} is neither {' nor '.join(NETLISTS)}")
-    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), bench, "--corner", corner,
+    command = ["signoff", "sim", os.path.relpath(config["path"], ROOT), bench, "--corner", corner,
                "--samples", str(samples), "--out", str(out), "-j", str(cores)]
     return command + (["--schematic"] if netlist == "schematic" else [])
 
@@ -384,12 +386,12 @@ def simulate(command):
     return output
 
 
-def run_part(config, bench, corner, netlist, cores, started_at, samples=SAMPLES, root=RUNS):
+def run_part(config, bench, corner, netlist, cores, started_at, root, samples=SAMPLES):
     out = part_folder(netlist, bench, corner, root)
     out.parent.mkdir(parents=True, exist_ok=True)
     figures = figures_of(config, bench)
     start = time.time()
-    output = simulate(signoff_command(bench, corner, samples, out, cores, netlist))
+    output = simulate(signoff_command(config, bench, corner, samples, out, cores, netlist))
     seconds = time.time() - start
     (out / "signoff.log").write_text(output)
     part = read_part(out, bench, corner, figures, samples, config["nominal"][bench],
@@ -410,14 +412,13 @@ def run_part(config, bench, corner, netlist, cores, started_at, samples=SAMPLES,
     return record
 
 
-def probe(netlist, folder=RUNS / "probe"):
+def probe(config, netlist, folder):
     """Seconds of set-up and of one run of each bench, from one short run on a single core."""
-    config = configuration()
     figures = {}
     for bench in config["benches"]:
         out = Path(folder) / netlist / bench
         start = time.time()
-        simulate(signoff_command(bench, PROBE_CORNER, PROBE_SAMPLES, out, 1, netlist))
+        simulate(signoff_command(config, bench, PROBE_CORNER, PROBE_SAMPLES, out, 1, netlist))
         stop = time.time()
         decks = list((out / "spec" / bench).glob("*/run.sp"))
         expected = PROBE_SAMPLES + config["nominal"][bench]
@@ -517,7 +518,7 @@ def limit_text(row):
     return f"at least {row['min']:g} {row['unit']}"
 
 
-def remaining_seconds(config, missing, parts, netlist, cores, samples):
+def remaining_seconds(config, missing, parts, netlist, cores, times, samples):
     """Time of the missing parts at the rate that each bench ran here, or at the probe's rate for
     a bench that has not run."""
     total = 0.0
@@ -526,7 +527,7 @@ def remaining_seconds(config, missing, parts, netlist, cores, samples):
         if done:
             total += sum(record["seconds"] * record["cores"] for record in done) / len(done) / cores
         else:
-            total += part_seconds(config, bench, netlist, cores, samples)
+            total += part_seconds(config, bench, netlist, cores, times, samples)
     return total
 
 
@@ -538,12 +539,12 @@ def measured(config, results):
                 yield row, corner, results[row["name"]][corner]
 
 
-def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None):
+def page(study, config, parts, netlist, samples=SAMPLES, failures=None, generator=None):
     """The text of the yield page from the stored parts."""
     if not parts:
-        raise YieldError(f"no part of the {netlist} run is stored in {RUNS / netlist}")
+        raise YieldError(f"no part of the {netlist} run is stored in {Path(study.runs) / netlist}")
     corners = config["corners"]
-    order = plan(config, netlist)
+    order = plan(config, netlist, study.times)
     missing = [part for part in order if part not in parts]
     revisions = {}
     for record in parts.values():
@@ -551,39 +552,38 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
     used = sorted({record["cores"] for record in parts.values()})
     seconds = sum(record["seconds"] for record in parts.values())
     runs = sum(samples + config["nominal"][bench] for bench, _ in parts)
-    command = "make yield" + (" NETLIST=schematic" if netlist == "schematic" else "")
+    commands = {name: study.make + (" NETLIST=schematic" if name == "schematic" else "")
+                for name in NETLISTS}
+    command = commands[netlist]
     generator = generator or command
+    other = "schematic" if netlist == "extracted" else "extracted"
     sampled = ", ".join(bench for bench in config["benches"] if not config["nominal"][bench])
+    named = [os.path.relpath(path, ROOT) for path in config["files"]]
+    limits = ", ".join(named[1:] or named[:1])
+    notes = "".join(study.notes[bench] + " " for bench in config["benches"] if bench in study.notes)
 
     text = ["Mismatch yield", "==============", "",
             f".. generated by ``{generator}`` (bench/yields.py) at {revision()}; do not "
             f"edit", ""]
     text.append(
         f"The binding rows of the specification that a bench measures are run here at "
-        f"{samples} mismatch samples a corner, on the {netlist} netlist of the cell mixer. Every "
-        f"bench and corner is one call of ``signoff sim signoff/mixer.toml BENCH --corner CORNER "
+        f"{samples} mismatch samples a corner, on the {netlist} netlist of the cell {study.cell}. "
+        f"Every bench and corner is one call of ``signoff sim {named[0]} BENCH --corner CORNER "
         f"--samples {samples}``"
         + (" with ``--schematic``" if netlist == "schematic" else "")
         + f", which draws the samples with seeds 1 to {samples} from the kit's mismatch "
         f"sections and adds a run without mismatch (the nominal run) for every bench but "
         f"{sampled}. The figure of each sample is read from its own run folder and must agree "
-        f"with the range and sigma that signoff prints. The same run on the "
-        + ("extracted netlist is ``make yield`` and writes doc/mixer_yield.rst."
-           if netlist == "schematic" else
-           "schematic netlist is ``make yield NETLIST=schematic`` and writes "
-           "doc/mixer_yield_schematic.rst."))
+        f"with the range and sigma that signoff prints. The same run on the {other} netlist is "
+        f"``{commands[other]}`` and writes {os.path.relpath(study.pages[other], ROOT)}.")
     text.append("")
     text.append(
-        "A sample meets a row when its figure lies within the row's limits in "
-        "signoff/mixer.limits.toml, the limit itself included, and the yield is the share of "
-        "the samples that meet it. A run that the bench or the simulator refused prints no "
-        "figure. It is counted as a sample that misses every row of its bench and is listed "
-        "under Failed runs, and the three-sigma figure of a corner with such a run is not "
-        "given. "
-        + ("The compression testbench adds up to four levels 2 dB above its fixed ones, to -2 "
-           "dBm of available power, while the gain has fallen less than 1.25 dB, so a sample that "
-           "compresses late still gets a figure, and one that has not compressed by then is "
-           "refused. " if "compression" in config["benches"] else "")
+        f"A sample meets a row when its figure lies within the row's limits in {limits}, the "
+        "limit itself included, and the yield is the share of the samples that meet it. A run "
+        "that the bench or the simulator refused prints no figure. It is counted as a sample "
+        "that misses every row of its bench and is listed under Failed runs, and the three-sigma "
+        "figure of a corner with such a run is not given. "
+        + notes
         + "A run folder that is missing or holds a figure that cannot be read stops its "
         "bench and corner, which is then not stored and is listed as missing. The worst corner "
         "of a row is the corner of least yield. Among corners of equal yield it is the one "
@@ -603,7 +603,8 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
     if missing:
         rows = sorted({row["name"] for row in config["rows"]
                        for bench, _ in missing if row["bench"] == bench})
-        need = remaining_seconds(config, missing, parts, netlist, max(used), samples)
+        need = remaining_seconds(config, missing, parts, netlist, max(used), study.times,
+                                 samples)
         text.append(
             f"The run is partial. {len(missing)} of {len(order)} bench and corner pairs are "
             f"missing, which leaves out rows {', '.join(rows)} at the corners below. They need "
@@ -713,8 +714,8 @@ def page(config, parts, netlist, samples=SAMPLES, failures=None, generator=None)
 
 # commands
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bench.yields")
+def main(argv, study):
+    parser = argparse.ArgumentParser(prog=f"python -m {study.module}")
     parser.add_argument("action", choices=("run", "plan", "report", "probe"))
     parser.add_argument("--netlist", choices=NETLISTS, default="extracted")
     parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
@@ -724,18 +725,19 @@ def main(argv=None):
         parser.error(f"--cores {cores}")
 
     try:
+        config = configuration(study.config)
         if arguments.action == "probe":
-            print(json.dumps(probe(netlist)))
+            print(json.dumps(probe(config, netlist, Path(study.runs) / "probe")))
             return 0
-        config = configuration()
-        order = plan(config, netlist)
-        parts = stored_parts(config, netlist)
+        order = plan(config, netlist, study.times)
+        parts = stored_parts(config, netlist, study.runs)
         left = [part for part in order if part not in parts]
         print(f"yield: {netlist} netlist, {len(config['benches'])} benches x "
               f"{len(config['corners'])} corners x ({SAMPLES} samples + nominal where a bench has "
               f"one) = {run_count(config)} ngspice runs; {len(parts)} of {len(order)} bench and "
               f"corner pairs stored, {len(left)} to run, about "
-              f"{duration(estimate(config, left, netlist, cores))} on {cores} cores", flush=True)
+              f"{duration(estimate(config, left, netlist, cores, study.times))} on {cores} cores",
+              flush=True)
         if arguments.action == "plan":
             return 0
 
@@ -748,7 +750,8 @@ def main(argv=None):
             for index, (bench, corner) in enumerate(left, 1):
                 started = time.time()
                 try:
-                    record = run_part(config, bench, corner, netlist, cores, started_at)
+                    record = run_part(config, bench, corner, netlist, cores, started_at,
+                                      study.runs)
                 except YieldError as error:
                     failures[(bench, corner)] = "failed: " + str(error).splitlines()[0][:160]
                     print(f"yield: {bench} at {corner} FAILED: {error}", file=sys.stderr,
@@ -759,12 +762,13 @@ def main(argv=None):
                 print(f"yield: [{index}/{len(left)}] {bench} at {corner}: {SAMPLES} samples, "
                       f"{refused} failed runs, {time.time() - started:.0f} s", flush=True)
 
-        path = PAGES[netlist]
+        path = Path(study.pages[netlist])
         generator = None
         if arguments.action == "report":
-            generator = "python -m bench.yields report" + (
+            generator = f"python -m {study.module} report" + (
                 " --netlist schematic" if netlist == "schematic" else "")
-        path.write_text(page(config, parts, netlist, failures=failures, generator=generator))
+        path.write_text(page(study, config, parts, netlist, failures=failures,
+                             generator=generator))
         missing = [part for part in order if part not in parts]
         print(f"yield: {os.path.relpath(path, ROOT)} written from {len(parts)} of {len(order)} bench "
               f"and corner pairs", flush=True)
@@ -779,6 +783,3 @@ def main(argv=None):
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import shutil
@@ -8,9 +9,11 @@ import pytest
 
 from bench import yields
 from bench.yields import YieldError
+from mixer.analysis.mismatch_yield import STUDY
 
 CASES = Path(__file__).parent / "cases" / "yields"
-CONFIG = yields.configuration()
+CONFIG = yields.configuration(STUDY.config)
+TIMES = STUDY.times
 ROWS = {row["name"]: row for row in CONFIG["rows"]}
 CORNERS = CONFIG["corners"]
 
@@ -382,10 +385,10 @@ def test_estimate_arithmetic():
 
 
 def test_estimate_of_the_measured_times():
-    parts = yields.plan(CONFIG, "extracted")
+    parts = yields.plan(CONFIG, "extracted", TIMES)
     expected = sum(setup * 5 + math.ceil((200 + CONFIG["nominal"][bench]) / 5) * run * 5
-                   for bench, (setup, run) in yields.TIMES["extracted"].items())
-    assert yields.estimate(CONFIG, parts, "extracted", 5) == pytest.approx(expected)
+                   for bench, (setup, run) in TIMES["extracted"].items())
+    assert yields.estimate(CONFIG, parts, "extracted", 5, TIMES) == pytest.approx(expected)
 
 
 def test_estimate_refuses_a_bench_without_a_time():
@@ -395,11 +398,11 @@ def test_estimate_refuses_a_bench_without_a_time():
 
 def test_estimate_refuses_no_cores():
     with pytest.raises(YieldError):
-        yields.part_seconds(CONFIG, "twotone", "extracted", 0)
+        yields.part_seconds(CONFIG, "twotone", "extracted", 0, TIMES)
 
 
 def test_plan_runs_one_corner_at_a_time_the_quickest_bench_first():
-    order = yields.plan(CONFIG, "extracted")
+    order = yields.plan(CONFIG, "extracted", TIMES)
     assert order[:4] == [("lo_only", "mos_tt"), ("conversion", "mos_tt"),
                          ("compression", "mos_tt"), ("twotone", "mos_tt")]
     assert [corner for _, corner in order[::4]] == CORNERS
@@ -496,12 +499,13 @@ def test_run_part_stores_nothing_when_a_sample_is_missing(tmp_path, monkeypatch)
 
 
 def test_signoff_command():
-    command = yields.signoff_command("twotone", "mos_fs", 200, "build/yield/x", 5, "schematic")
+    command = yields.signoff_command(CONFIG, "twotone", "mos_fs", 200, "build/yield/x", 5,
+                                     "schematic")
     assert command[:4] == ["signoff", "sim", "signoff/mixer.toml", "twotone"]
     assert command[4:] == ["--corner", "mos_fs", "--samples", "200", "--out", "build/yield/x",
                            "-j", "5", "--schematic"]
     with pytest.raises(YieldError, match="nokit"):
-        yields.signoff_command("twotone", "mos_fs", 200, "x", 5, "nokit")
+        yields.signoff_command(CONFIG, "twotone", "mos_fs", 200, "x", 5, "nokit")
 
 
 # configuration
@@ -532,7 +536,7 @@ def test_a_configuration_without_corners_fails(tmp_path):
 
 def full_parts(samples=4, refused=None):
     parts = {}
-    for bench, corner in yields.plan(CONFIG, "extracted"):
+    for bench, corner in yields.plan(CONFIG, "extracted", TIMES):
         part = record(bench, corner, samples)
         part["samples"] = [dict(run) for run in part["samples"]]
         for index, run in enumerate(part["samples"]):
@@ -546,7 +550,7 @@ def full_parts(samples=4, refused=None):
 
 
 def test_page_of_a_whole_run():
-    text = yields.page(CONFIG, full_parts(), "extracted", samples=4)
+    text = yields.page(STUDY, CONFIG, full_parts(), "extracted", samples=4)
     assert "``make yield``" in text and "seeds 1 to 4" in text
     gain = next(line for line in text.splitlines() if line.startswith("conversion_gain "))
     assert gain.split()[5:] == ["4", "(100.0", "%)"] * 5 + ["mos_tt"]
@@ -557,7 +561,7 @@ def test_page_of_a_whole_run():
 def test_page_of_a_partial_run_with_a_refused_sample():
     parts = full_parts(refused=("compression", "mos_ff"))
     del parts[("twotone", "mos_fs")]
-    text = yields.page(CONFIG, parts, "extracted", samples=4,
+    text = yields.page(STUDY, CONFIG, parts, "extracted", samples=4,
                        failures={("twotone", "mos_fs"): "failed: sample 3 has no run folder"})
     assert "The run is partial. 1 of 20 bench and corner pairs are missing" in text
     assert "rows iip3 at the corners below" in text
@@ -573,31 +577,32 @@ def test_page_of_a_partial_run_with_a_refused_sample():
 
 def test_page_of_nothing_fails():
     with pytest.raises(YieldError, match="no part"):
-        yields.page(CONFIG, {}, "extracted")
+        yields.page(STUDY, CONFIG, {}, "extracted")
 
 
 # commands
 
 def test_plan_prints_the_count_and_the_estimate(monkeypatch, capsys):
-    monkeypatch.setattr(yields, "stored_parts", lambda config, netlist: {})
-    assert yields.main(["plan", "--cores", "5"]) == 0
+    monkeypatch.setattr(yields, "stored_parts", lambda config, netlist, root: {})
+    assert yields.main(["plan", "--cores", "5"], STUDY) == 0
     printed_line = capsys.readouterr().out
     assert "= 4015 ngspice runs" in printed_line
-    assert f"about {yields.duration(yields.estimate(CONFIG, yields.plan(CONFIG, 'extracted'), 'extracted', 5))} on 5 cores" in printed_line
+    parts = yields.plan(CONFIG, "extracted", TIMES)
+    assert f"about {yields.duration(yields.estimate(CONFIG, parts, 'extracted', 5, TIMES))} on 5 cores" in printed_line
 
 
 def test_a_failed_corner_fails_the_run_and_names_the_sample(tmp_path, monkeypatch, capsys):
     parts = full_parts(samples=200)
     del parts[("conversion", "mos_fs")]
 
-    def run_part(config, bench, corner, netlist, cores, started_at):
+    def run_part(config, bench, corner, netlist, cores, started_at, root):
         raise YieldError(f"{bench} at {corner}, sample 17: {tmp_path}/post.log:1: cannot read "
                          f"gain_db from 'gain_db = -2.5.8'")
 
-    monkeypatch.setattr(yields, "stored_parts", lambda config, netlist: dict(parts))
+    monkeypatch.setattr(yields, "stored_parts", lambda config, netlist, root: dict(parts))
     monkeypatch.setattr(yields, "run_part", run_part)
-    monkeypatch.setattr(yields, "PAGES", {"extracted": tmp_path / "yield.rst"})
-    assert yields.main(["run", "--cores", "5"]) == 1
+    study = dataclasses.replace(STUDY, pages={**STUDY.pages, "extracted": tmp_path / "yield.rst"})
+    assert yields.main(["run", "--cores", "5"], study) == 1
     assert "conversion at mos_fs FAILED: conversion at mos_fs, sample 17" in capsys.readouterr().err
     text = (tmp_path / "yield.rst").read_text()
     assert "conversion  mos_fs  failed: conversion at mos_fs, sample 17" in text
