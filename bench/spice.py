@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -10,7 +11,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 ERROR_LINE = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*aborted)",
                         re.IGNORECASE)
-PRINT_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -74,17 +75,39 @@ def run(deck, run_dir, models=False, osdi=()):
     return output
 
 
-def printed(output, names):
+def figures(text, source, names=None):
+    """(name, value) of each 'name = value' line of a log, in order. Without names every line
+    must be one. With names only their lines are read, in either case and under the name as
+    asked, and any other line is passed over."""
+    wanted = None if names is None else {name.lower(): name for name in names}
+    found = []
+    for index, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.match(line)
+        if wanted is None and not match:
+            raise SpiceError(f"{source}:{index}: cannot read '{line}'")
+        if not match or (wanted is not None and match.group(1).lower() not in wanted):
+            continue
+        name = match.group(1) if wanted is None else wanted[match.group(1).lower()]
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"{source}:{index}: cannot read {name} from '{match.group(2)}', "
+                             f"which is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{source}:{index}: cannot read {name} from '{match.group(2)}', "
+                             f"which is not finite")
+        found.append((name, value))
+    return found
+
+
+def printed(output, names, source="ngspice"):
     """Values printed as 'name = number'; every name asked for must be there exactly once."""
     values = {}
-    for line in output.splitlines():
-        match = PRINT_LINE.match(line)
-        if match:
-            name = match.group(1).lower()
-            if name in values:
-                raise SpiceError(f"{name} is printed twice")
-            values[name] = float(match.group(2))
-    missing = [name for name in names if name.lower() not in values]
+    for name, value in figures(output, source, names):
+        if name in values:
+            raise SpiceError(f"{source}: {name} is printed twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
     if missing:
-        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
-    return {name: values[name.lower()] for name in names}
+        raise SpiceError(f"{source} printed no value for {', '.join(missing)}")
+    return {name: values[name] for name in names}

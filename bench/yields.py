@@ -28,8 +28,6 @@ PROBE_SAMPLES = 2
 SIM_EXITS = (0, 1)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-NUMBER_TEXT = re.compile(rf"^\s*{NUMBER}\s*$")
 REFUSAL = re.compile(r"^post: (.+)$")
 SIMULATOR_ERROR = re.compile(r"^\s*error\b.*", re.IGNORECASE)
 RANGE = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
@@ -173,18 +171,17 @@ def read_run(folder, figures, post=True):
             raise YieldError(f"{folder}: no post.log, and run.log shows no simulator error")
         return {"failed": f"ngspice: {reason}"}
 
-    lines = record.read_text(errors="replace").splitlines()
+    text = record.read_text(errors="replace")
+    lines = text.splitlines()
     found = {}
-    for number, line in enumerate(lines, 1):
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in figures:
-            continue
-        name, value = match.groups()
-        if not NUMBER_TEXT.match(value) or not math.isfinite(float(value)):
-            raise YieldError(f"{record}:{number}: cannot read {name} from '{line.strip()}'")
+    try:
+        logged = spice.figures(text, record, figures)
+    except spice.SpiceError as error:
+        raise YieldError(str(error)) from None
+    for name, value in logged:
         if name in found:
-            raise YieldError(f"{record}:{number}: {name} is printed twice")
-        found[name] = float(value)
+            raise YieldError(f"{record}: {name} is printed twice")
+        found[name] = value
     if len(found) == len(figures):
         return found
     if found:

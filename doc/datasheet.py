@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from bench import tones  # noqa: E402
+from bench import spice, tones  # noqa: E402
 from mixer.analysis import post  # noqa: E402
 
 TYPICAL = "mos_tt"
@@ -204,13 +204,10 @@ def table_status(text, netlist, where):
 
 def logged_figures(path):
     """Every 'name = value' line of a post.log or command.log, in order, as (name, value)."""
-    figures = []
-    for index, line in enumerate(read_text(path).splitlines(), start=1):
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise DatasheetError(f"{path}:{index}: cannot read '{line}'")
-        figures.append((match.group(1), number(match.group(2), f"{path}:{index}")))
-    return figures
+    try:
+        return spice.figures(read_text(path), path)
+    except spice.SpiceError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def post_figures(folder):
