@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from bench import spice, tones
-from mixer.analysis import ideal_noise, noise, noise_bench, noise_spread, post, switching
+from bench import repeated, spice, tones
+from mixer.analysis import ideal_noise, noise, noise_bench, post, switching
 
 BOLTZMANN = 1.380649e-23
 SOURCE = 4 * BOLTZMANN * 300.15 * 50
@@ -271,7 +271,7 @@ def test_transfer_bench_uses_the_noise_bench_step():
 
 @pytest.mark.parametrize("figures", [[9.4, 9.7, 9.6], [9.7, 9.4, 9.6]])
 def test_spread_of_runs(figures):
-    width, deviation = noise_spread.spread(figures)
+    width, deviation = repeated.spread(figures)
     assert width == pytest.approx(0.3)
     assert deviation == pytest.approx(0.15275, abs=1e-5)
 
@@ -279,7 +279,7 @@ def test_spread_of_runs(figures):
 @pytest.mark.parametrize("figures", [[9.4], [9.4, math.nan]])
 def test_spread_needs_two_finite_figures(figures):
     with pytest.raises(ValueError):
-        noise_spread.spread(figures)
+        repeated.spread(figures)
 
 
 # the switch density by hand
