@@ -11,6 +11,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 ERROR_LINE = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*aborted)",
                         re.IGNORECASE)
+INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 
 
@@ -44,6 +45,27 @@ def set_params(text, settings, name):
         text, count = pattern.subn(lambda match: match.group(1) + f"{value:.9g}", text)
         if count != 1:
             raise ValueError(f"{name} sets .param {key} {count} times, not once")
+    return text
+
+
+def includes_in_full(text, folder, count, name):
+    """A deck's text with every .include of a relative path named in full from folder; the deck
+    must hold exactly count of them, and each must name a file that exists."""
+    named = []
+
+    def full(match):
+        path = Path(match.group(1))
+        if path.is_absolute():
+            return match.group(0)
+        named.append(Path(folder) / path)
+        return f".include {named[-1]}"
+
+    text = INCLUDE_LINE.sub(full, text)
+    if len(named) != count:
+        raise SpiceError(f"{name} includes {len(named)} files by a relative path, not {count}")
+    missing = [path for path in named if not path.is_file()]
+    if missing:
+        raise SpiceError(f"{name} includes {missing[0]}, which does not exist")
     return text
 
 

@@ -1,5 +1,4 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,13 +16,7 @@ TOLERANCE_DB = 0.3
 
 def deck_text(settings):
     """The ideal noise bench with its defaults replaced and its control files named in full."""
-    text = ideal.deck_text(settings, DECK)
-    text, count = re.subn(r"^\.include (noise_\w+\.sp)$",
-                          lambda match: f".include {DECK.parent / match.group(1)}", text,
-                          flags=re.MULTILINE)
-    if count != 2:
-        raise ValueError(f"{DECK.name} includes {count} control files, not 2")
-    return text
+    return spice.includes_in_full(ideal.deck_text(settings, DECK), DECK.parent, 2, DECK.name)
 
 
 def gain(folder):

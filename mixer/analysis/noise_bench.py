@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,11 +23,7 @@ def deck_text(header, netlist, record):
     in full and its record set last, where it overrides the header's."""
     lines = DECK.read_text().splitlines()
     body = "\n".join(lines[1:-1] if lines[-1].strip().lower() == ".end" else lines[1:])
-    body, count = re.subn(r"^\.include (noise_\w+\.sp)$",
-                          lambda match: f".include {DECK.parent / match.group(1)}", body,
-                          flags=re.MULTILINE)
-    if count != 2:
-        raise spice.SpiceError(f"{DECK.name} includes {count} control files, not 2")
+    body = spice.includes_in_full(body, DECK.parent, 2, DECK.name)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body,
                       f".param tnoise={record:.6g}", ".end"]) + "\n"
 
