@@ -116,6 +116,13 @@ def amplitude(fit, frequency):
     return float(fit.amplitudes[index])
 
 
+def product(waves, vector, frequency, start):
+    """Amplitude of one tone of a vector after start, fitted with every tone of tone_list()."""
+    fit = tones.fit_tones(waves["time"], waves[vector], tone_list(), start=start,
+                          residual_limit=RESIDUAL_LIMIT)
+    return amplitude(fit, frequency)
+
+
 def simulate(name, settings, run_root, table=None):
     """Run the bench once and return the IF over RF pin amplitude ratio."""
     run_dir = Path(run_root) / name
@@ -129,11 +136,8 @@ def simulate(name, settings, run_root, table=None):
     spice.run(deck, run_dir)
 
     waves = tones.read_waveform(run_dir / "ideal.dat")
-    frequencies = tone_list()
-    fits = {vector: tones.fit_tones(waves["time"], waves[vector], frequencies,
-                                    start=settings["tsettle"], residual_limit=RESIDUAL_LIMIT)
-            for vector in ("vrf", "vif")}
-    return amplitude(fits["vif"], switching.F_IF) / amplitude(fits["vrf"], switching.F_RF)
+    return (product(waves, "vif", switching.F_IF, settings["tsettle"])
+            / product(waves, "vrf", switching.F_RF, settings["tsettle"]))
 
 
 def timing(rho):

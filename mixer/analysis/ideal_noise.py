@@ -23,9 +23,7 @@ def gain(folder):
     """IF at the IF frequency over the source EMF at the RF, fitted with the square drive's products."""
     waves = tones.read_waveform(Path(folder) / "noise_gain.dat")
     emf = tones.fit_tones(waves["time"], waves["vsrc"], [switching.F_RF], start=GAIN_SETTLING)
-    fit = tones.fit_tones(waves["time"], waves["vif"], ideal.tone_list(), start=GAIN_SETTLING,
-                          residual_limit=ideal.RESIDUAL_LIMIT)
-    return ideal.amplitude(fit, switching.F_IF) / float(emf.amplitudes[0])
+    return ideal.product(waves, "vif", switching.F_IF, GAIN_SETTLING) / float(emf.amplitudes[0])
 
 
 def run(name, series_resistance, record, run_root):
