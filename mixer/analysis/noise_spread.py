@@ -48,7 +48,8 @@ def main(argv):
             return run_ideal(resistance, record, index, args.out)
         return run(args.netlist, record, index, args.out)
 
-    print(f"noise_spread: {len(cases) * args.runs} runs of the noise testbench on the "
+    count = len(cases) * args.runs
+    print(f"noise_spread: {count} run{'s' if count > 1 else ''} of the noise testbench on the "
           f"{args.netlist} netlist, {args.workers} at a time", flush=True)
     figures = repeated.repeat(measure, cases, args.runs, args.workers)
     for (resistance, record), values in figures.items():
