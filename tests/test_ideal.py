@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from bench import spice, tones
-from mixer.analysis import conductance, ideal, switching
+from mixer.analysis import conductance, ideal, ideal_noise, switching
 
 CASES = "tests/cases/analysis"
 POINTS = [(drive, r, regime) for drive, r in ideal.cases() for regime in ideal.REGIMES]
@@ -190,3 +190,19 @@ def test_printed_values_must_be_there_once():
         spice.printed("v(a) = 1\n", ["b_lo"])
     with pytest.raises(spice.SpiceError, match="twice"):
         spice.printed("b_lo = 1\nb_lo = 2\n", ["b_lo"])
+
+
+# the shared fit of the ideal benches
+
+def test_ideal_and_ideal_noise_read_the_if_through_one_fit(tmp_path):
+    time = np.arange(0, 30e-9, 5e-12)
+    image = switching.F_RF + switching.F_LO
+    columns = {"time": time, "vsrc": 0.5 * np.cos(2 * math.pi * switching.F_RF * time),
+               "vif": 0.3 * np.cos(2 * math.pi * switching.F_IF * time + 0.4)
+               + 0.05 * np.cos(2 * math.pi * image * time)}
+    rows = np.column_stack(list(columns.values()))
+    np.savetxt(tmp_path / "noise_gain.dat", rows, header=" ".join(columns), comments="")
+    waves = tones.read_waveform(tmp_path / "noise_gain.dat")
+    assert ideal.product(waves, "vif", switching.F_IF, 2e-9) == pytest.approx(0.3, rel=1e-6)
+    assert ideal.product(waves, "vif", image, 2e-9) == pytest.approx(0.05, rel=1e-6)
+    assert ideal_noise.gain(tmp_path) == pytest.approx(0.6, rel=1e-6)
