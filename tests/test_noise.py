@@ -385,3 +385,13 @@ def test_figure_of_record_keeps_the_long_record():
     makefile = (spice.ROOT / "Makefile").read_text()
     assert re.search(r"^NOISE_RECORDS \?= 6e-6$", makefile, re.MULTILINE)
     assert noise_bench.RECORD == 0.5e-6
+
+
+def test_a_noise_run_starts_without_the_last_run_records(tmp_path):
+    folder = tmp_path / "noise_1"
+    folder.mkdir()
+    for name in (*noise.WRITTEN, "noise.sp"):
+        (folder / name).write_text("old\n")
+    assert noise.clear_run(folder) == folder
+    assert sorted(path.name for path in folder.iterdir()) == ["noise.sp"]
+    assert noise.clear_run(tmp_path / "new").is_dir()

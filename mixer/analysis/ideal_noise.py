@@ -28,10 +28,7 @@ def gain(folder):
 
 def run(name, series_resistance, record, run_root):
     """One noise run of the ideal quad; the figures of the noise bench's own measurement."""
-    run_dir = Path(run_root) / name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for stale in ("noise.dat", "noise_gain.dat", "noise_densities.txt"):
-        (run_dir / stale).unlink(missing_ok=True)
+    run_dir = noise.clear_run(Path(run_root) / name)
     deck = run_dir / "ideal_noise.sp"
     deck.write_text(deck_text({"rswitch": series_resistance, "tnoise": record}))
     spice.run(deck, run_dir)

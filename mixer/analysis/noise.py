@@ -27,12 +27,23 @@ SAME_NOISE = 0.1
 
 DENSITY_NAMES = ("nt", "switch_density", "source_density")
 NOISE_COLUMNS = ("vif", "sourcep", "sourcen", "switchp", "switchn")
+WRITTEN = ("noise.dat", "noise_gain.dat", "noise_densities.txt")
 
 # the transfer bench's tones: lo harmonic, sideband and the if frequency each lands on
 PROBE = 1e-3
 TRANSFER_TONES = ((1, 1, 175e6), (1, -1, 165e6), (3, 1, 185e6), (3, -1, 195e6),
                   (5, 1, 205e6), (5, -1, 215e6))
 LO_HARMONICS = 5
+
+
+def clear_run(run_dir):
+    """The run folder, made if missing, without the files that the last run of a noise deck
+    wrote, so that a run that writes none cannot pass on old records."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for name in WRITTEN:
+        (run_dir / name).unlink(missing_ok=True)
+    return run_dir
 
 
 def read_densities(path):

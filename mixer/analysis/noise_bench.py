@@ -32,10 +32,7 @@ def simulate(header, netlist, record, folder, runs=RUNS):
     """Start every run, wait for all, and refuse a run that exited non-zero or printed an error."""
     started = []
     for index in range(1, runs + 1):
-        run_dir = Path(folder) / f"noise_{index}"
-        run_dir.mkdir(parents=True, exist_ok=True)
-        for stale in ("noise.dat", "noise_gain.dat", "noise_densities.txt"):
-            (run_dir / stale).unlink(missing_ok=True)
+        run_dir = noise.clear_run(Path(folder) / f"noise_{index}")
         deck = run_dir / "noise.sp"
         deck.write_text(deck_text(header, netlist, record / runs))
         log = open(run_dir / "ngspice.log", "w")
