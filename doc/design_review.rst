@@ -61,7 +61,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - medium
      - The windows are short. ``make yield`` states its run count and time before it starts, runs on every core, resumes per corner and bench, and stays out of CI.
      - One full ``make yield`` run, with its run count, time and yield recorded.
-     - Covered. ``make yield`` (mixer/analysis/yields.py) states its run count of 4015 and its estimate, runs every bench and corner through ``signoff sim --samples 200`` on the cores given, stores each finished bench and corner, and resumes from them. Both runs are whole (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst): the extracted one at 3e1581c took 8 h 59 min of signoff calls on 4 or 5 cores, and the schematic one at 9b6fc2b 3 h 50 min on 1, 3 or 4 cores. Each was started with ``make yield``, which printed its count and estimate. When the session that started them ended, the 9 extracted and 13 schematic pairs still missing ran through the same runner's run_part at the same commits, two pairs at a time on 4 cores each, after ``python -m mixer.analysis.yields plan`` printed what was left (2 h 56 min and 1 h 35 min on 4 cores estimated; they took 3 h 27 min of wall clock together). Every sample met every binding row (Q6).
+     - Covered. ``make yield`` (bench/yields.py, run on the mixer's configuration by mixer/analysis/mismatch_yield.py) states its run count of 4015 and its estimate, runs every bench and corner through ``signoff sim --samples 200`` on the cores given, stores each finished bench and corner, and resumes from them. Both runs are whole (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst): the extracted one at 3e1581c took 8 h 59 min of signoff calls on 4 or 5 cores, and the schematic one at 9b6fc2b 3 h 50 min on 1, 3 or 4 cores. Each was started with ``make yield``, which printed its count and estimate. When the session that started them ended, the 9 extracted and 13 schematic pairs still missing ran through the same runner's run_part at the same commits, two pairs at a time on 4 cores each, after the runner's plan action printed what was left (then ``python -m mixer.analysis.yields plan``, now ``python -m mixer.analysis.mismatch_yield plan``) (2 h 56 min and 1 h 35 min on 4 cores estimated; they took 3 h 27 min of wall clock together). Every sample met every binding row (Q6).
    * - R8
      - kT/C of 83 fF at an oversampling ratio of 64 is 56 uV rms in band. With a swing-limited reference of 0.32 V the loop is near 65 dB, while the noiseless model gives about 70 dB.
      - medium
@@ -79,7 +79,7 @@ The first five steps of the order of work exist so far. They contain the mixer a
      - low
      - P1dB is bracketed, then interpolated to 0.1 dB.
      - A test of the post script with a known compression curve.
-     - Covered. tests/test_tones.py: p1db_dbm of mixer/analysis/tones.py on a third-order curve whose true point (-10.4 dBm) lies between two 1 dB steps reads it within 0.01 dB, and a tanh curve in 2 dB steps within 0.1 dB. The compression testbench brackets the point with levels 2 dB apart, and tests/test_benches.py reads the P1dB of a behavioural cubic through the testbench within 0.1 dB.
+     - Covered. tests/test_tones.py: p1db_dbm of bench/tones.py on a third-order curve whose true point (-10.4 dBm) lies between two 1 dB steps reads it within 0.01 dB, and a tanh curve in 2 dB steps within 0.1 dB. The compression testbench brackets the point with levels 2 dB apart, and tests/test_benches.py reads the P1dB of a behavioural cubic through the testbench within 0.1 dB.
    * - P1
      - One switch at half width moved LO leakage to -46 to -61 dBm and the IF offset to 0.3 to 1.1 mV for W = 25 to 200 um at mos_tt, mos_ss and mos_ff. Both stay inside the limits of -40 dBm and 10 mV.
      - high

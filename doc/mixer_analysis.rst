@@ -108,7 +108,7 @@ The table sets both loads side by side at the same drives. The capacitive load r
 Tone fit
 --------
 
-mixer/analysis/tones.py reads the waveforms that every mixer testbench writes and fits its tones. It needs numpy only, so that a signoff post script can run it with the machine's python3.
+bench/tones.py reads the waveforms that every testbench writes and fits its tones. It needs numpy only, so that a signoff post script can run it with the machine's python3.
 
 - A waveform is an ngspice ``wrdata`` file written with ``wr_singlescale``, ``wr_vecnames`` and ``numdgt=15``. With the default precision, two time points closer than 1e-9 of their value print alike, and the reader refuses a scale that does not rise.
 - The fit is a weighted least-squares fit of dc and every listed tone, with a 4-term Blackman-Harris window times the trapezoid weight of each time step. The transient's uneven steps are used as they are. A fit fails when the span holds fewer than 4 periods of the closest tone spacing or of the lowest tone, when a step is longer than a quarter period of the highest tone, or when the windowed residual exceeds its limit (1 % of the signal by default).
