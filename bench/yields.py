@@ -779,4 +779,3 @@ def main(argv, study):
     except YieldError as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
-

@@ -202,4 +202,3 @@ def replica_rows(result):
             [f"{FINGERS} times one finger at B_LO", f"{FINGERS * finger * 1e6:.2f} uA"],
             ["g_m / I_D of a finger at B_LO", f"{transconductance_ratio(result):.1f} 1/V"],
             ["largest local k of a finger", f"{peak * 1e3:.2f} mA/V2 at {at:.3f} V"]]
-
