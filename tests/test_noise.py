@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from mixer.analysis import (ideal_noise, noise, noise_bench, noise_spread, post, spice, switching,
-                            tones)
+from bench import repeated, spice, tones
+from mixer.analysis import ideal_noise, noise, noise_bench, post, switching
 
 BOLTZMANN = 1.380649e-23
 SOURCE = 4 * BOLTZMANN * 300.15 * 50
@@ -271,7 +271,7 @@ def test_transfer_bench_uses_the_noise_bench_step():
 
 @pytest.mark.parametrize("figures", [[9.4, 9.7, 9.6], [9.7, 9.4, 9.6]])
 def test_spread_of_runs(figures):
-    width, deviation = noise_spread.spread(figures)
+    width, deviation = repeated.spread(figures)
     assert width == pytest.approx(0.3)
     assert deviation == pytest.approx(0.15275, abs=1e-5)
 
@@ -279,7 +279,7 @@ def test_spread_of_runs(figures):
 @pytest.mark.parametrize("figures", [[9.4], [9.4, math.nan]])
 def test_spread_needs_two_finite_figures(figures):
     with pytest.raises(ValueError):
-        noise_spread.spread(figures)
+        repeated.spread(figures)
 
 
 # the switch density by hand
@@ -385,3 +385,13 @@ def test_figure_of_record_keeps_the_long_record():
     makefile = (spice.ROOT / "Makefile").read_text()
     assert re.search(r"^NOISE_RECORDS \?= 6e-6$", makefile, re.MULTILINE)
     assert noise_bench.RECORD == 0.5e-6
+
+
+def test_a_noise_run_starts_without_the_last_run_records(tmp_path):
+    folder = tmp_path / "noise_1"
+    folder.mkdir()
+    for name in (*noise.WRITTEN, "noise.sp"):
+        (folder / name).write_text("old\n")
+    assert noise.clear_run(folder) == folder
+    assert sorted(path.name for path in folder.iterdir()) == ["noise.sp"]
+    assert noise.clear_run(tmp_path / "new").is_dir()

@@ -1,10 +1,10 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from mixer.analysis import noise, post, spice, tones
+from bench import spice, tones
+from mixer.analysis import noise, post
 
 DECK = spice.ROOT / "mixer" / "noise.sp"
 
@@ -23,11 +23,7 @@ def deck_text(header, netlist, record):
     in full and its record set last, where it overrides the header's."""
     lines = DECK.read_text().splitlines()
     body = "\n".join(lines[1:-1] if lines[-1].strip().lower() == ".end" else lines[1:])
-    body, count = re.subn(r"^\.include (noise_\w+\.sp)$",
-                          lambda match: f".include {DECK.parent / match.group(1)}", body,
-                          flags=re.MULTILINE)
-    if count != 2:
-        raise spice.SpiceError(f"{DECK.name} includes {count} control files, not 2")
+    body = spice.includes_in_full(body, DECK.parent, 2, DECK.name)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body,
                       f".param tnoise={record:.6g}", ".end"]) + "\n"
 
@@ -36,10 +32,7 @@ def simulate(header, netlist, record, folder, runs=RUNS):
     """Start every run, wait for all, and refuse a run that exited non-zero or printed an error."""
     started = []
     for index in range(1, runs + 1):
-        run_dir = Path(folder) / f"noise_{index}"
-        run_dir.mkdir(parents=True, exist_ok=True)
-        for stale in ("noise.dat", "noise_gain.dat", "noise_densities.txt"):
-            (run_dir / stale).unlink(missing_ok=True)
+        run_dir = noise.clear_run(Path(folder) / f"noise_{index}")
         deck = run_dir / "noise.sp"
         deck.write_text(deck_text(header, netlist, record / runs))
         log = open(run_dir / "ngspice.log", "w")

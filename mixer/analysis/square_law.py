@@ -4,7 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from mixer.analysis import conductance, spice
+from bench import spice
+from mixer.analysis import conductance
 
 DECK = spice.ROOT / "mixer" / "replica_iv.sp"
 WAVEFORM = "replica_iv.dat"
@@ -201,16 +202,3 @@ def replica_rows(result):
             [f"{FINGERS} times one finger at B_LO", f"{FINGERS * finger * 1e6:.2f} uA"],
             ["g_m / I_D of a finger at B_LO", f"{transconductance_ratio(result):.1f} 1/V"],
             ["largest local k of a finger", f"{peak * 1e3:.2f} mA/V2 at {at:.3f} V"]]
-
-
-if __name__ == "__main__":
-    import sys
-
-    from mixer.analysis import report
-
-    # writes the table of `make analysis` alone, with the same writer and stamp
-    if len(sys.argv) != 2:
-        sys.exit("usage: python -m mixer.analysis.square_law FOLDER")
-    folder = Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    report.write_square_law(folder, f"revision {report.revision()}")

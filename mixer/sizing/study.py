@@ -8,8 +8,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mixer.analysis import post, spice, tones
-from mixer.analysis.report import revision, table
+from bench import spice, tones
+from bench.pages import revision, table
+from mixer.analysis import post
 
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "sizing"
