@@ -88,7 +88,8 @@ def numbered(folder, stem):
     return [found[index] for index in sorted(found)]
 
 
-def twotone(folder):
+def twotone_levels(folder):
+    """RF pin and available power of each tone, with the IF tones and IM3 products, at each level."""
     names = numbered(folder, "twotone")
     if len(names) != 2:
         raise tones.ToneError(f"{folder}: {len(names)} twotone records, where two levels are needed")
@@ -107,6 +108,11 @@ def twotone(folder):
         available.append(tones.available_dbm(np.mean(emf)))
         fundamentals.append([fit.amplitudes[index.index(f)] for f in wanted])
         intermodulation.append([fit.amplitudes[index.index(f)] for f in unwanted])
+    return pins, available, fundamentals, intermodulation
+
+
+def twotone(folder):
+    pins, available, fundamentals, intermodulation = twotone_levels(folder)
     iip3, lower, upper = tones.iip3_dbm(pins, fundamentals, intermodulation)
     iip3_available, _, _ = tones.iip3_dbm(available, fundamentals, intermodulation)
     return {"iip3_dbm": iip3, "iip3_avail_dbm": iip3_available,

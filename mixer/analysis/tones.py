@@ -193,6 +193,18 @@ def gain_db(output_amplitude, input_amplitude):
     return 20 * math.log10(output_amplitude / input_amplitude)
 
 
+def im3_slopes(levels_dbm, products):
+    """Rise of the lower and the upper IM3 product in dB per dB of tone level, between two levels."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    unwanted = 20 * np.log10(np.asarray(products, dtype=float))
+    return (unwanted[1] - unwanted[0]) / (levels[1] - levels[0])
+
+
+def im3_slope_holds(slope):
+    # the edges are inclusive, with room for rounding in the dB arithmetic
+    return abs(slope - IM3_SLOPE) <= IM3_SLOPE_TOLERANCE + 1e-9
+
+
 def iip3_dbm(levels_dbm, fundamentals, products):
     """Two-tone IIP3 in dBm; returns (worst iip3 at the lower level, lower slope, upper slope)."""
     levels = np.asarray(levels_dbm, dtype=float)
@@ -212,10 +224,9 @@ def iip3_dbm(levels_dbm, fundamentals, products):
 
     wanted = 20 * np.log10(fundamentals.mean(axis=1))
     unwanted = 20 * np.log10(products)
-    slopes = (unwanted[1] - unwanted[0]) / (levels[1] - levels[0])
-    # the edges are inclusive, with room for rounding in the dB arithmetic
+    slopes = im3_slopes(levels, products)
     for side, slope in zip(("lower", "upper"), slopes):
-        if abs(slope - IM3_SLOPE) > IM3_SLOPE_TOLERANCE + 1e-9:
+        if not im3_slope_holds(slope):
             raise ToneError(f"the {side} IM3 product rises {slope:.3f} dB/dB, outside "
                             f"{IM3_SLOPE} +- {IM3_SLOPE_TOLERANCE}; no IIP3 is read from it")
     intercepts = levels[0] + (wanted[0] - unwanted[0]) / 2
