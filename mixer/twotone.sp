@@ -1,14 +1,14 @@
 two-tone intermodulation of the mixer, one run at each tone level
 * the tones are 50 mhz apart, so the if products repeat every 40 ns and a fit
 * that resolves them needs 80 ns after the settling
-* the runs are at the lower level and 5 db above it, each tone of that available power
-.param lower=-30
+* shift moves both levels together, so that a sweep of it reads IIP3 at other tone levels
+.param shift=0
 .param level=-30 flo=1.40042g f1=1.57542g f2=1.62542g alo=0.15 cload=300f
 .param emf={sqrt(8 * 100 * 1e-3 * pwr(10, level / 10))}
 .param tstep=10p tstop=81.5n
 .csparam tstep={tstep}
 .csparam tstop={tstop}
-.csparam lower={lower}
+.csparam shift={shift}
 
 X1 rfp rfn lop lon ifp ifn bias vdd 0 mixer
 vdd vdd 0 dc {vdd}
@@ -36,11 +36,11 @@ cifn ifn 0 {cload}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-let upper = lower + 5
-set levels = ( $&lower $&upper )
+set levels = ( -30 -25 )
 set index = 0
 foreach level $levels
-    alterparam level = $level
+    let shifted = $level + shift
+    alterparam level = $&shifted
     reset
     tran $&tstep $&tstop 0 $&tstep
     let vsrc = v(srcp) - v(srcn)

@@ -52,8 +52,12 @@ class Reading:
     iip3_avail_dbm: float | None
 
 
+def shift(level):
+    return float(level - RECORD_LEVEL)
+
+
 def run_folder(out, corner, level):
-    return Path(out) / "spec" / BENCH / f"{corner}_lower_{float(level):.1f}"
+    return Path(out) / "spec" / BENCH / f"{corner}_shift_{shift(level):.1f}"
 
 
 def part_folder(netlist, corner, root=RUNS):
@@ -67,7 +71,7 @@ def done(netlist, corner, levels=LEVELS, root=RUNS):
 
 def command(netlist, corner, levels, out, jobs):
     line = ["signoff", "sim", "signoff/mixer.toml", BENCH, "--corner", corner,
-            "--at", "lower=" + ",".join(f"{level:g}" for level in levels),
+            "--at", "shift=" + ",".join(f"{shift(level):g}" for level in levels),
             "--out", str(out), "-j", str(jobs)]
     return line + (["--schematic"] if netlist == "schematic" else [])
 
@@ -268,7 +272,7 @@ def page(readings, corners, stamp, seconds):
         "",
         f"The iip3 row holds IIP3 at the RF pins to at least {least:g} dBm, read by the twotone "
         f"testbench at tones of {RECORD_LEVEL} dBm and 5 dB above, each tone given as the "
-        "available power of the source. A passive mixer's third-order product does not rise "
+        "available power of the source, and the deck's parameter shift moves both levels together. A passive mixer's third-order product does not rise "
         "at exactly 3 dB/dB, so the intercept depends on the level at which it is read. "
         f"``make iip3-level`` ran the same testbench and post script with the lower level set to "
         f"{', '.join(f'{level:g}' for level in LEVELS)} dBm at the corners {', '.join(corners)}, "
