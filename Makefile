@@ -16,7 +16,7 @@ LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tile/*.tcl) leaf/device.tcl leaf/passive.tcl
 ANTENNA_CELLS ?= mixer
 
-.PHONY: all layouts netlists model leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread yield bias datasheet signoff model-check model-cards model-page clean FORCE
+.PHONY: all layouts netlists model leaves test own-tests check-layout check-parasitics check-antenna prelayout sizing analysis noise-spread iip3-level yield bias datasheet signoff model-check model-cards model-page clean FORCE
 .DELETE_ON_ERROR:
 
 all: layouts netlists model
@@ -128,6 +128,13 @@ NOISE_RECORDS ?= 6e-6
 NOISE_RUNS ?= 5
 noise-spread: all $(VENV)/installed
 	$(PYTHON) -m mixer.analysis.noise_spread --netlist $(NOISE_NETLIST) --records $(NOISE_RECORDS) --runs $(NOISE_RUNS)
+
+# IIP3 and the IM3 slopes of the twotone testbench from -40 to -18 dBm tones at every
+# corner, on the schematic and extracted, into doc/mixer_iip3_level.rst; about 25 minutes
+# on two cores, so it stays out of make test, and a second call only writes the page
+IIP3_CORES ?= 2
+iip3-level: all $(VENV)/installed
+	OMP_NUM_THREADS=1 $(PYTHON) -m mixer.analysis.iip3_level all --jobs $(IIP3_CORES)
 
 # the replica's B_LO and supply current at every corner, on the schematic and extracted,
 # for the datasheet's pin levels; signoff run does not run this bench, as no row uses it

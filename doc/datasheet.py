@@ -419,7 +419,9 @@ def sweep_levels(parsed, source):
     """Available power of each level of a deck's sweep in dBm, which must ascend."""
     if "levels" not in parsed["sweeps"]:
         raise DatasheetError(f"{source}: no 'set levels'")
-    levels = [number(item, f"{source}: levels") for item in parsed["sweeps"]["levels"].split()]
+    # the twotone deck moves its levels together by its parameter shift
+    shift = number(parsed["parameters"].get("shift", "0"), f"{source}: shift")
+    levels = [number(item, f"{source}: levels") + shift for item in parsed["sweeps"]["levels"].split()]
     if len(levels) < 2 or any(later <= earlier for earlier, later in zip(levels, levels[1:])):
         raise DatasheetError(f"{source}: levels {levels} are not two or more ascending levels")
     return levels

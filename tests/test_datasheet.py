@@ -421,12 +421,24 @@ def test_missing_linearity_run_fails(references):
     ("signoff/spec/twotone/mos_tt/run.sp", "( -30 -25 )", "( -30 -2x5 )", "not a number"),
     ("signoff/spec/compression/mos_tt/run.sp", "set levels = ( -40 -18 -16 )\n", "", "no 'set levels'"),
     ("prelayout/twotone/spec/twotone/mos_tt/run.sp", "( -30 -25 )", "( -30 -24 )", "on the schematic"),
+    ("signoff/spec/twotone/mos_tt/run.sp", ".param vdd=", ".param shift=-1O\n.param vdd=", "shift"),
+    ("signoff/spec/twotone/mos_tt/run.sp", ".param vdd=", ".param shift=-10\n.param vdd=", "extracted"),
 ])
 def test_broken_levels_fail(references, path, old, new, message):
     edit(references / path, old, new)
     config, _, available = reference_tables(references)
     with pytest.raises(DatasheetError, match=message):
         datasheet.linearity_sweeps(config, available, references / "signoff", references / "prelayout")
+
+
+@pytest.mark.parametrize("shift, levels", [("-10", [-40.0, -35.0]), ("10", [-20.0, -15.0])])
+def test_shifted_levels(references, shift, levels):
+    for netlist in ("signoff/spec", "prelayout/twotone/spec"):
+        edit(references / netlist / "twotone" / "mos_tt" / "run.sp", ".param vdd=",
+             f".param shift={shift}\n.param vdd=")
+    config, _, available = reference_tables(references)
+    sweeps = datasheet.linearity_sweeps(config, available, references / "signoff", references / "prelayout")
+    assert sweeps["twotone.iip3_dbm"] == levels
 
 
 # the record of the noise figure

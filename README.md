@@ -28,6 +28,7 @@ Further targets:
     make leaves   # the committed leaf cells drawn again from leaf/draw.tcl
     make yield    # binding bench rows at 200 mismatch samples a corner, extracted (or NETLIST=schematic) on CORES cores, into doc/mixer_yield.rst (doc/mixer_yield_schematic.rst)
     make noise-spread  # five runs of the noise testbench on its long record of 6 us, the figure of record of nf_ssb and its spread (NOISE_NETLIST=schematic for the schematic)
+    make iip3-level    # IIP3 and IM3 slopes of the twotone testbench from -40 to -18 dBm tones at every corner, schematic and extracted, into doc/mixer_iip3_level.rst
     make model-cards MODEL_SOURCE="..."   # the model's parameters from the extracted netlists of the last signoff run, into model/mixer_corners.lib
     make model-page EXTRACTED_RUN="..."   # doc/mixer_model.rst, the model against the extracted figures of the last signoff run
     make bias     # the bias testbench at every corner, on the schematic and extracted, into build/bias/mixer
