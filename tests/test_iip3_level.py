@@ -125,9 +125,19 @@ def test_failure_text_names_level_corner_and_slope():
     readings = [reading("mos_tt", -20, 0.6, (2.84, 2.79)), reading("mos_ss", -20, 0.7),
                 reading("mos_tt", -19, 0.4), reading("mos_ss", -19, None, (2.69, 2.75))]
     text = iip3_level.failure_text(readings, "extracted", 0.0)
-    assert text == ("On the extracted netlist the row first fails at -19 dBm tones, where no IIP3 is "
-                    "read at mos_ss, because an IM3 product rises 2.69 dB/dB, outside 3 ± 0.3. "
-                    "At -20 dBm every corner still holds it.")
+    assert text == ("On the extracted netlist the row first fails at -19 dBm tones, where 1 of 2 corners "
+                    "miss it, and at mos_ss no IIP3 is read, because an IM3 product rises 2.69 dB/dB, "
+                    "outside 3 ± 0.3. At -20 dBm every corner still holds it, with the least IIP3 "
+                    "0.60 dBm at mos_tt.")
+
+
+def test_failure_text_below_the_limit():
+    readings = [reading("mos_tt", -25, 0.2), reading("mos_ss", -25, 0.1),
+                reading("mos_tt", -20, -0.01), reading("mos_ss", -20, -0.02)]
+    text = iip3_level.failure_text(readings, "extracted", 0.0)
+    assert text == ("On the extracted netlist the row first fails at -20 dBm tones, where 2 of 2 corners "
+                    "miss it, and IIP3 at mos_ss is -0.02 dBm, below 0 dBm. At -25 dBm every corner "
+                    "still holds it, with the least IIP3 0.10 dBm at mos_ss.")
 
 
 def test_failure_text_when_every_level_holds():

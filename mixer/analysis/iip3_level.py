@@ -204,22 +204,27 @@ def level_table(readings, netlist, least):
 
 
 def failure_text(readings, netlist, least):
-    found = first_failure([reading for reading in readings if reading.netlist == netlist], least)
+    mine = [reading for reading in readings if reading.netlist == netlist]
+    found = first_failure(mine, least)
     if found is None:
-        top = max(reading.level for reading in readings)
+        top = max(reading.level for reading in mine)
         return f"On the {netlist} netlist every corner holds the row up to {top:g} dBm tones."
-    below = [reading for reading in readings
-             if reading.netlist == netlist and reading.level < found.level]
-    held = max(reading.level for reading in below) if below else None
+    there = [reading for reading in mine if reading.level == found.level]
+    missed = sum(not meets(reading, least) for reading in there)
     if found.iip3_dbm is None:
         slope = min(found.slopes, key=lambda value: -abs(value - tones.IM3_SLOPE))
-        why = (f"no IIP3 is read at {found.corner}, because an IM3 product rises {slope:.2f} "
-               f"dB/dB, outside {tones.IM3_SLOPE:g} ± {tones.IM3_SLOPE_TOLERANCE:g}")
+        why = (f"{missed} of {len(there)} corners miss it, and at {found.corner} no IIP3 is read, "
+               f"because an IM3 product rises {slope:.2f} dB/dB, outside "
+               f"{tones.IM3_SLOPE:g} ± {tones.IM3_SLOPE_TOLERANCE:g}")
     else:
-        why = f"IIP3 at {found.corner} is {found.iip3_dbm:.2f} dBm, below {least:g} dBm"
+        why = (f"{missed} of {len(there)} corners miss it, and IIP3 at {found.corner} is "
+               f"{found.iip3_dbm:.2f} dBm, below {least:g} dBm")
     text = f"On the {netlist} netlist the row first fails at {found.level:g} dBm tones, where {why}."
-    if held is not None:
-        text += f" At {held:g} dBm every corner still holds it."
+    below = [reading.level for reading in mine if reading.level < found.level]
+    if below:
+        held = worst([reading for reading in mine if reading.level == max(below)])
+        text += (f" At {held.level:g} dBm every corner still holds it, with the least IIP3 "
+                 f"{held.iip3_dbm:.2f} dBm at {held.corner}.")
     return text
 
 
@@ -239,10 +244,10 @@ def plot(readings, path, stamp):
                           if getattr(reading, field) is not None]
                 intercepts.plot(*zip(*points), styles[netlist], marker=marker,
                                 label=f"{netlist}, {label}, {reference}")
-            for side in (0, 1):
-                slopes.plot(levels, [reading.slopes[side] for reading in chosen], styles[netlist],
-                            marker=marker,
-                            label=f"{netlist}, {label}" if side == 0 else None)
+            line, = slopes.plot(levels, [reading.slopes[0] for reading in chosen], styles[netlist],
+                                marker=marker, label=f"{netlist}, {label}")
+            slopes.plot(levels, [reading.slopes[1] for reading in chosen], styles[netlist],
+                        marker=marker, color=line.get_color(), fillstyle="none")
     intercepts.axhline(limit(), color="red", linewidth=0.8)
     intercepts.set_xlabel("tone level, available power of each tone (dBm)")
     intercepts.set_ylabel("IIP3 (dBm)")
@@ -251,7 +256,7 @@ def plot(readings, path, stamp):
         slopes.axhline(tones.IM3_SLOPE + edge * tones.IM3_SLOPE_TOLERANCE, color="red",
                        linewidth=0.8)
     slopes.set_xlabel("tone level, available power of each tone (dBm)")
-    slopes.set_ylabel("IM3 slope (dB/dB), both products")
+    slopes.set_ylabel("IM3 slope (dB/dB), lower product filled, upper open")
     slopes.legend(fontsize=6)
     figure.suptitle(f"mixer IIP3 against tone level, {stamp}", fontsize=9)
     figure.tight_layout()
