@@ -168,12 +168,14 @@ def run_all(corners, jobs, levels=LEVELS, root=RUNS):
           f"({len(levels)} levels, {len(corners)} corners, {len(NETLISTS)} netlists); "
           f"{len(left) * len(levels)} to run, about {seconds / 60:.0f} min on {jobs} cores",
           flush=True)
+    revision = yields.revision()
     for netlist, corner in left:
         out = part_folder(netlist, corner, root)
         start = time.time()
         output = yields.simulate(command(netlist, corner, levels, out, jobs))
         (out / "signoff.log").write_text(output)
         (out / "seconds").write_text(f"{time.time() - start:.0f}\n")
+        (out / "revision").write_text(revision + "\n")
         print(f"{netlist} {corner}: {time.time() - start:.0f} s", flush=True)
 
 
@@ -265,7 +267,18 @@ def plot(readings, path, stamp):
     plt.close(figure)
 
 
-def page(readings, corners, stamp, seconds):
+def run_record(corners, root=RUNS):
+    """Seconds of the signoff calls, summed, and the commits they ran at."""
+    seconds, revisions = 0.0, []
+    for netlist in NETLISTS:
+        for corner in corners:
+            folder = part_folder(netlist, corner, root)
+            seconds += float((folder / "seconds").read_text())
+            revisions.append((folder / "revision").read_text().strip())
+    return seconds, ", ".join(dict.fromkeys(revisions))
+
+
+def page(readings, corners, stamp, seconds, revisions):
     least = limit()
     runs = len(readings)
     lines = [
@@ -281,7 +294,8 @@ def page(readings, corners, stamp, seconds):
         "at exactly 3 dB/dB, so the intercept depends on the level at which it is read. "
         f"``make iip3-level`` ran the same testbench and post script with the lower level set to "
         f"{', '.join(f'{level:g}' for level in LEVELS)} dBm at the corners {', '.join(corners)}, "
-        f"on the schematic and after extraction, {runs} runs in {seconds / 60:.0f} min. "
+        f"on the schematic and after extraction, {runs} runs at {revisions} that took "
+        f"{seconds / 60:.0f} min in all. "
         "Each run's IIP3 and slopes were read again from its records and agree with what the "
         "post script printed to its last digit. The table gives the power of each tone at the "
         "RF pins at mos_tt, IIP3 against both references, and the slopes of the lower and the "
@@ -310,9 +324,7 @@ def main(argv):
             run_all(corners, args.jobs, root=args.root)
         if args.step in ("page", "all"):
             readings = read_all(corners, root=args.root)
-            seconds = sum(float((part_folder(netlist, corner, args.root) / "seconds").read_text())
-                          for netlist in NETLISTS for corner in corners)
-            page(readings, corners, yields.revision(), seconds)
+            page(readings, corners, yields.revision(), *run_record(corners, args.root))
     except (LevelError, tones.ToneError, yields.YieldError, OSError, ValueError) as error:
         print(f"iip3_level: {error}", file=sys.stderr)
         return 1
