@@ -920,15 +920,18 @@ def status_text(figures):
     return "met" if figures.met else "unmet"
 
 
-def characteristics_rows(config, rows, available=None, records=None):
+def characteristics_rows(config, rows, available=None, records=None, sweeps=None):
     """One line a row: limit, then least, typical, greatest, margin and status on each netlist.
-    A linearity row is followed by its figures against the available power, which have no limit."""
+    A linearity row is followed by its figures against the available power, which have no limit,
+    and an intercept row names the tone level it is read at."""
     available = available or {netlist: {} for netlist in NETLISTS}
     records = records or {}
+    sweeps = sweeps or {}
     lines = []
     for spec in config["specs"]:
         referred = has_available(spec, available)
-        qualifiers = (["RF pins"] if referred else []) + (["stretch"] if spec.stretch else [])
+        tones = [f"{sweeps[spec.figure][0]:g} dBm tones"] if spec.figure in TONES and spec.figure in sweeps else []
+        qualifiers = (["RF pins"] if referred else []) + tones + (["stretch"] if spec.stretch else [])
         if spec.name in records:
             qualifiers.append(f"{record_us(records[spec.name])} us record")
         label = spec.name + (f" ({', '.join(qualifiers)})" if qualifiers else "")
@@ -948,7 +951,7 @@ def characteristics_rows(config, rows, available=None, records=None):
         if not referred:
             continue
 
-        line = [f"{spec.name} (available power)", "none", spec.unit]
+        line = [f"{spec.name} ({', '.join(['available power', *tones])})", "none", spec.unit]
         for netlist in NETLISTS:
             found = available[netlist].get(spec.name)
             if found is None:
@@ -1134,7 +1137,7 @@ def write_page(path, context):
             f"lies within its limits, the limit included. Stretch rows gate nothing.", ""]
     available, records = context["available"], context["records"]
     out += rst_table(CHARACTERISTICS_HEADER,
-                     characteristics_rows(config, rows, available, records)) + [""]
+                     characteristics_rows(config, rows, available, records, context["sweeps"])) + [""]
     not_run = [spec.name for spec in config["specs"]
                if spec.bench is not None and spec.name not in rows["schematic"]]
     if not_run:

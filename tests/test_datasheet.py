@@ -347,6 +347,15 @@ def test_linearity_rows_give_the_available_power(references):
     assert lines[3][8:] == ["-13.83", "-13.83", "-13.73", "--", "no limit"]
 
 
+def test_intercept_rows_name_their_tone_level(references):
+    config, rows, available = reference_tables(references)
+    sweeps = datasheet.linearity_sweeps(config, available, references / "signoff", references / "prelayout")
+    lines = datasheet.characteristics_rows(config, rows, available, {}, sweeps)
+    assert [line[0] for line in lines[:4]] == ["iip3 (RF pins, -30 dBm tones)",
+                                               "iip3 (available power, -30 dBm tones)", "p1db (RF pins)",
+                                               "p1db (available power)"]
+
+
 @pytest.mark.parametrize("value, least, greatest", [
     ("-3.7702", -3.9051, -3.7702),
     ("-4.0000", -4.0, -3.9051),
