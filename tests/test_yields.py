@@ -556,6 +556,7 @@ def test_page_of_a_whole_run():
     assert gain.split()[5:] == ["4", "(100.0", "%)"] * 5 + ["mos_tt"]
     assert "partial" not in text
     assert "Every stored run printed its figures." in text
+    assert "reads IIP3 at two tones of -30 dBm each in available power" in text
 
 
 def test_page_of_a_partial_run_with_a_refused_sample():

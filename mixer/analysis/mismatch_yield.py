@@ -16,6 +16,8 @@ TIMES = {
 }
 
 NOTES = {
+    "twotone": "The twotone testbench reads IIP3 at two tones of -30 dBm each in available power, "
+               "the lower of its two levels.",
     "compression": "The compression testbench adds up to four levels 2 dB above its fixed ones, "
                    "to -2 dBm of available power, while the gain has fallen less than 1.25 dB, so "
                    "a sample that compresses late still gets a figure, and one that has not "
