@@ -774,9 +774,9 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third, re
         f"post-processing as signoff's. The extracted figures are those of {extracted_run}. "
         f"``make model-check`` runs the conversion testbench in CI and fails when any corner "
         f"differs by more than {TRACKING_DB:g} dB from the extracted conversion gain of the same "
-        f"run. IIP3 and P1dB carry no limit here and are given for reference. IIP3 comes from the "
-        f"twotone testbench's two runs, with tones of -30 and -25 dBm available power each, and "
-        f"is referred to the RF pin as its row is.",
+        f"run. IIP3 and P1dB carry no limit here and are given for reference. IIP3 is read at -30 dBm "
+        f"tones, the lower of the twotone testbench's two runs with tones of -30 and -25 dBm "
+        f"available power each, and is referred to the RF pin as its row is.",
         "",
         *list_table(["Figure", *corners], compare_rows),
         "",
