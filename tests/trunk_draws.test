@@ -5,7 +5,7 @@ if {[file tail $::argv0] eq [file tail [info script]]} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases layout trunk_draws]
+set draws_file [file join $root tests cases layout trunk_draws.tcl]
 set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
 set magicrc [file join $kit_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set scratch [file join $root build trunk_draws-[pid]]
@@ -13,20 +13,50 @@ set scratch [file join $root build trunk_draws-[pid]]
 # the tiler reads its sources from the repository root
 cd $root
 
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set draws [contents $draws_file]
+
+# the committed dict of a draw's cell with its trunks line replaced, written
+# into FOLDER under the cell's name
+proc draw_dict {name folder} {
+    if {![dict exists $::draws $name]} {
+        error "no draw $name in $::draws_file"
+    }
+    set cell [dict get $::draws $name cell]
+    set committed [file join $::root cells $cell.tcl]
+    if {![file isfile $committed]} {
+        error "draw $name: no dict $committed"
+    }
+    set text [contents $committed]
+    set spans [regexp -all -line -inline -indices {^trunks .*$} $text]
+    if {[llength $spans] != 1} {
+        error "draw $name: $committed holds [llength $spans] trunks lines, not one"
+    }
+    set text [string replace $text {*}[lindex $spans 0] [list trunks [dict get $::draws $name trunks]]]
+    set path [file join $folder $cell.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # a draw keeps its cell's name, so the tiler and the check see the committed
 # cell with other trunks; status and output of the check
 proc draw {name} {
     if {![file exists $::magicrc]} {
         error "no kit magicrc at $::magicrc: set PDK_ROOT"
     }
-    if {![regexp {^(.+)_[0-9]+$} $name -> cell]} {
-        error "draw $name is not named CELL_N"
-    }
-    set dict [file join $::cases $name.tcl]
     set work [file join $::scratch $name]
     file delete -force $work
     file mkdir [file join $work cells]
-    file copy $dict [file join $work cells $cell.tcl]
+    set dict [draw_dict $name [file join $work cells]]
+    set cell [file rootname [file tail $dict]]
     exec env -u LEAF_FOLDER CELL=$cell CELL_FILE=$dict BUILD_FOLDER=[file join $work build] \
         magic -dnull -noconsole -rcfile $::magicrc tile/build.tcl > [file join $work tile.log] 2>@1
 
