@@ -8,16 +8,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root check layout.tcl]
 set cases [file join $root tests cases layout]
 
-# status and output of the check, run from inside the case folder
-proc run {case args} {
-    set folder [file join $::cases $case]
-    if {![file isdirectory $folder]} {
-        error "no case folder $folder"
-    }
+# status and output of the check, run from inside FOLDER
+proc check_in {folder args} {
     set here [pwd]
     cd $folder
     set status [catch {
-        exec [info nameofexecutable] $::script -cells cells -mag mag -leaf ../leaf {*}$args 2>@1
+        exec [info nameofexecutable] $::script {*}$args 2>@1
     } output options]
     cd $here
     if {$status} {
@@ -29,6 +25,48 @@ proc run {case args} {
         regsub {\n?child process exited abnormally$} $output "" output
     }
     return [list $status $output]
+}
+
+proc run {case args} {
+    set folder [file join $::cases $case]
+    if {![file isdirectory $folder]} {
+        error "no case folder $folder"
+    }
+    check_in $folder -cells cells -mag mag -leaf ../leaf {*}$args
+}
+
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the committed dict of a case with each OLD NEW substitution made, written as
+# FOLDER/NAME.tcl in a scratch folder; the check runs from that folder, so it
+# names the dict FOLDER/NAME.tcl as it would inside a case folder
+proc run_derived {case folder substitutions args} {
+    set text [contents [file join $::cases $case cells $case.tcl]]
+    foreach {old new} $substitutions {
+        set spans [regexp -all -inline -indices ***=$old $text]
+        if {[llength $spans] != 1} {
+            error "$case.tcl holds '$old' [llength $spans] times, not once"
+        }
+        set text [string replace $text {*}[lindex $spans 0] $new]
+    }
+    if {![regexp -line {^name (\S+)$} $text -> name]} {
+        error "the dict derived from $case.tcl has no name line"
+    }
+    set work [scratch]
+    file mkdir [file join $work $folder]
+    set channel [open [file join $work $folder $name.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+    try {
+        check_in $work -cells $folder -mag [file join $::cases $case mag] -leaf [file join $::cases leaf] {*}$args
+    } finally {
+        file delete -force $work
+    }
 }
 
 # status and the lines that name one rule, for cases built to test that rule alone
@@ -122,59 +160,72 @@ test layout-routes-6 {a net with no pin label fails its routes} -body {
 } -result [list 1 [lines pin_missing "route pin_missing_route_Bg: its net INN has no pin label in the top cell"]]
 
 # routes of a pair and of a mirror's matched letters
+# the pair layouts are drawn on the devices of the quad routes cases, so their
+# dict is that of routes_one_step with kind pair
+proc run_pair {mag} {
+    run_derived routes_one_step pair_routes {{name routes_one_step} {name pair_routes} {kind quad} {kind pair}} \
+        -mag [file join $::cases pair_routes $mag]
+}
+
 test layout-routes-pair-1 {pair routes 5 nm apart, at the limit, pass} -body {
-    run pair_routes_at_limit
+    run_pair mag_at_limit
 } -result {0 {check/layout: 1 cells pass}}
 
 test layout-routes-pair-2 {pair routes 6 nm apart fail, the longer on the first letter} -body {
-    run pair_routes_past_first
-} -result [list 1 [lines pair_routes_past_first \
+    run_pair mag_past_first
+} -result [list 1 [lines pair_routes \
     "routes of terminal d differ by 6 nm: A is 7406 nm, B is 7400 nm"]]
 
 test layout-routes-pair-3 {pair routes 6 nm apart fail, the longer on the second letter} -body {
-    run pair_routes_past_second
-} -result [list 1 [lines pair_routes_past_second \
+    run_pair mag_past_second
+} -result [list 1 [lines pair_routes \
     "routes of terminal d differ by 6 nm: B is 7406 nm, A is 7400 nm"]]
 
+# in mirror_groups only B and C are matched, as A has one finger and they two;
+# each variant rewrites one device of that dict
+proc run_mirror {folder old new} {
+    run_derived mirror_groups $folder [list $old $new]
+}
+
 test layout-routes-mirror-1 {a mirror letter of other fingers is unmatched, and its longer drain route passes} -body {
-    run mirror_groups -cells fingers
+    run mirror_groups
 } -result {0 {check/layout: 1 cells pass}}
 
 test layout-routes-mirror-2 {a mirror letter of other W is unmatched} -body {
-    run mirror_groups -cells width
+    run_mirror width {M1 fingers 1 W 1} {M1 fingers 2 W 2}
 } -result {0 {check/layout: 1 cells pass}}
 
 test layout-routes-mirror-3 {a mirror letter of other L is unmatched} -body {
-    run mirror_groups -cells length
+    run_mirror length {M1 fingers 1 W 1 L 0.13} {M1 fingers 2 W 1 L 0.25}
 } -result {0 {check/layout: 1 cells pass}}
 
 test layout-routes-mirror-4 {a mirror letter of another source net is unmatched} -body {
-    run mirror_groups -cells source
+    run_mirror source {M1 fingers 1 W 1 L 0.13 d BIAS g BIAS s VSS} {M1 fingers 2 W 1 L 0.13 d BIAS g BIAS s SRC}
 } -result {0 {check/layout: 1 cells pass}}
 
 test layout-routes-mirror-5 {a mirror letter equal in fingers, W (1.0 against 1), L and source net is matched, and its longer drain route fails} -body {
-    run mirror_groups -cells matched
+    run_mirror matched {M1 fingers 1 W 1} {M1 fingers 2 W 1.0}
 } -result [list 1 [lines mirror_groups "routes of terminal d differ by 10 nm: A is 8410 nm, B is 8400 nm"]]
 
 test layout-routes-mirror-6 {matched mirror routes 10 nm apart fail} -body {
-    run mirror_matched_differs
-} -result [list 1 [lines mirror_matched_differs "routes of terminal d differ by 10 nm: C is 8410 nm, B is 8400 nm"]]
+    run mirror_groups -mag mag_matched_differs
+} -result [list 1 [lines mirror_groups "routes of terminal d differ by 10 nm: C is 8410 nm, B is 8400 nm"]]
 
 test layout-routes-mirror-7 {a matched mirror letter with no gate route fails} -body {
-    run mirror_route_missing
-} -result [list 1 [lines mirror_route_missing \
-    "routes of terminal g: letter C has no route cell mirror_route_missing_route_Cg"]]
+    run mirror_groups -mag mag_route_missing
+} -result [list 1 [lines mirror_groups \
+    "routes of terminal g: letter C has no route cell mirror_groups_route_Cg"]]
 
 test layout-routes-mirror-8 {an unmatched mirror letter whose route misses its pin fails} -body {
-    run mirror_groups -cells off_pin
+    run_mirror off_pin {M1 fingers 1 W 1 L 0.13 d BIAS} {M1 fingers 1 W 1 L 0.13 d SRC}
 } -result [list 1 [lines mirror_groups "route mirror_groups_route_Ad: it does not reach the pin SRC"]]
 
 test layout-routes-mirror-9 {a mirror device with no L cannot be grouped and fails} -body {
-    run mirror_groups -cells no_length
+    run_mirror no_length {M2 fingers 2 W 1 L 0.13 d} {M2 fingers 2 W 1 d}
 } -result [list 1 [lines mirror_groups "cannot read no_length/mirror_groups.tcl: devices letter B has no L"]]
 
 test layout-routes-mirror-10 {a mirror device whose W is no number fails} -body {
-    run mirror_groups -cells bad_width
+    run_mirror bad_width {M2 fingers 2 W 1 L} {M2 fingers 2 W 1um L}
 } -result [list 1 [lines mirror_groups "cannot read bad_width/mirror_groups.tcl: devices letter B W '1um' is not a positive number"]]
 
 # rings

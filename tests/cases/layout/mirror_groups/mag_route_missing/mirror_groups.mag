@@ -40,42 +40,38 @@ use fin_dummy  dummy_2
 timestamp 1797711989
 transform 1 0 600 0 1 0
 box 0 0 80 200
-use mirror_matched_differs_route_Ad  route_Ad
+use mirror_groups_route_Ad  route_Ad
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 40 740 60
-use mirror_matched_differs_route_As  route_As
+use mirror_groups_route_As  route_As
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 120 740 140
-use mirror_matched_differs_route_Ag  route_Ag
+use mirror_groups_route_Ag  route_Ag
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 220 740 240
-use mirror_matched_differs_route_Bd  route_Bd
+use mirror_groups_route_Bd  route_Bd
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 40 740 60
-use mirror_matched_differs_route_Bs  route_Bs
+use mirror_groups_route_Bs  route_Bs
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 120 740 140
-use mirror_matched_differs_route_Bg  route_Bg
+use mirror_groups_route_Bg  route_Bg
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 220 740 240
-use mirror_matched_differs_route_Cd  route_Cd
+use mirror_groups_route_Cd  route_Cd
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 40 740 60
-use mirror_matched_differs_route_Cs  route_Cs
+use mirror_groups_route_Cs  route_Cs
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 120 740 140
-use mirror_matched_differs_route_Cg  route_Cg
-timestamp 1797711989
-transform 1 0 0 0 1 0
-box -60 220 740 240
 << labels >>
 rlabel psubdiff -100 -100 -60 -60 0 VSS
 port 1 nsew

@@ -36,27 +36,27 @@ use fin_dummy  dummy_2
 timestamp 1797711989
 transform 1 0 500 0 1 0
 box 0 0 80 200
-use pair_routes_past_first_route_Ad  route_Ad
+use pair_routes_route_Ad  route_Ad
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 40 640 60
-use pair_routes_past_first_route_As  route_As
+use pair_routes_route_As  route_As
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 120 640 140
-use pair_routes_past_first_route_Ag  route_Ag
+use pair_routes_route_Ag  route_Ag
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 220 640 240
-use pair_routes_past_first_route_Bd  route_Bd
+use pair_routes_route_Bd  route_Bd
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 40 640 60
-use pair_routes_past_first_route_Bs  route_Bs
+use pair_routes_route_Bs  route_Bs
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 120 640 140
-use pair_routes_past_first_route_Bg  route_Bg
+use pair_routes_route_Bg  route_Bg
 timestamp 1797711989
 transform 1 0 0 0 1 0
 box -60 220 640 240
