@@ -124,7 +124,7 @@ A missing file, an unknown record, an empty cell, a garbled line or a cell that 
 
 Routes are compared among matched letters. In a quad or a pair every letter is matched with every other. In a mirror, letters are matched when they have equal fingers, W and L and the same source net, so in dsm_load_mirror the output legs M3 (B) and M4 (C) are compared and the diode M5 (A), of 2 fingers, is not. A letter in no matched group, such as the one device of mixer_bias, is not compared, but its routes must reach their pins all the same. A mirror device without fingers, W, L or a source net fails.
 
-The trunk draws in tests/cases/layout/trunk_draws hold each modulator cell's dict with only its trunks changed, and tests/trunk_draws.test tiles every draw and runs the layout check on it. Eight draws put one net of a matched pair of nets one to three slots further out than the other and fail on the route lengths that the test gives for each. The ninth, dsm_load_mirror_3 (left {OUTN}, right {OUTP PBIAS}), leaves OUTN and OUTP each next to the ring and passes.
+The trunk draws in tests/cases/layout/trunk_draws.tcl name each draw's cell and trunks, and tests/trunk_draws.test writes the committed dict of that cell with those trunks, tiles it and runs the layout check on it. Eight draws put one net of a matched pair of nets one to three slots further out than the other and fail on the route lengths that the test gives for each. The ninth, dsm_load_mirror_3 (left {OUTN}, right {OUTP PBIAS}), leaves OUTN and OUTP each next to the ring and passes.
 
 `make check-antenna` runs check/antenna.py, which runs the kit's KLayout antenna deck (rules Ant.a to Ant.i) on the GDS of each cell in ANTENNA_CELLS, by default the mixer top cell, and keeps its reports in build/antenna/. signoff does not run these rules. The check fails on any item in a report, and also when klayout, the deck or the GDS is missing, the deck stops, or its report is missing or lacks any of the 31 rule categories. The deck counts any contacted source or drain diffusion on a gate's net as a protection diode, which raises the net's metal ratio from 200 to 20000. Each cell takes about 5 s, and `make test` runs it on the mixer. `make check-antenna ANTENNA_CELLS="mixer_core mixer_bias"` checks the parts of the mixer alone.
 
