@@ -8,7 +8,7 @@ Findings
 
 The figures in the failing cases of R1 to R10 come from short schematic-level ngspice runs and calculations made for the review, and those of P1 to P3 from the schematic probes; none of these comes from the project's own testbenches. The cases of Q1 to Q6 come from the project's tests, decks and yield runs, each named in its row.
 
-The first five steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, the switch sizing, and the cell mixer with its testbenches, faults and antenna check. Of the sixth step, the noise testbench of the mixer exists (doc/mixer_noise.rst), and ``make yield`` has run whole on the extracted and on the schematic netlist (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst). The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 3 fingers of 5 um in each slot and 6 per switch (30 um), which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. The mixer places mixer_core beside its replica bias mixer_bias and takes its LO DC-coupled on the gates, with the common mode on a BIAS pin. The sizes of the LO coupling array mixer_lo_caps, which the mixer no longer uses, and of the modulator's input pair, comparator input pair and load mirror are still provisional. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict, with each finger of a matched device as an instance of its own (Q3). CI runs ``make prelayout`` on the schematic and ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc"), lef and the mixer's testbenches, and with twelve faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb and ring_segment (the layout check), lo_caps_plates, bias_units and input_pair_gates (LVS), and the three entries of quad_half_width and two of if_contact_open. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
+The first five steps of the order of work exist so far. They contain the mixer analysis of Section III with its ideal-conductance testbench and tone fit, the leaf cells, the tiler with its switch quad, pairs, mirror and unit-capacitor array inside closed guard rings, the layout check, the switch sizing, and the cell mixer with its testbenches, faults and antenna check. Of the sixth step, the noise testbench of the mixer exists (doc/mixer_noise.rst), and ``make yield`` has run whole on the extracted and on the schematic netlist (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst). The switch core mixer_core is tiled in two rows, AB--CD over DC--BA, with 3 fingers of 5 um in each slot and 6 per switch (30 um), which places the centroid of each switch at the centre of the quad. Every row's dummies continue its diffusion, and the two dummies in the middle of each row give IFN the dummy junctions that the end dummies give IFP. A single row ABCDDCBA was drawn first and dropped, because the two D slots share one drain column there and M3 came out 2.5 ohm above the other switches after extraction. The mixer places mixer_core beside its replica bias mixer_bias and takes its LO DC-coupled on the gates, with the common mode on a BIAS pin. The sizes of the LO coupling array mixer_lo_caps, which the mixer no longer uses, and of the modulator's input pair, comparator input pair and load mirror are still provisional. The LVS reference of every cell is its own xschem schematic, drawn apart from the dict, with each finger of a matched device as an instance of its own (Q3). CI runs ``make prelayout`` on the schematic and ``signoff run`` on signoff/mixer.toml and signoff/dsm.toml with drc, lvs, pex (parasitics "rc"), lef and the mixer's testbenches, and with thirteen faults: ring_spacing (DRC), parasitics_c (the parasitics check), quad_aabb, ring_segment and input_pair_trunks (the layout check), lo_caps_plates, bias_units and input_pair_gates (LVS), and the three entries of quad_half_width and two of if_contact_open. Where a finding is covered by a part that is not built yet, the table names that part, and signoff/pending holds a row for it until then.
 
 .. list-table::
    :header-rows: 1
