@@ -224,3 +224,37 @@ The landed mixer was run again as CI on a clean clone on two cores, and its beha
      - The datasheet names the reference and the tone levels of both rows and gives, at every corner and on both netlists, the figures that the same runs printed against the available power, read from each run's post.log. The nf_ssb row names its record, read from the noise command's log.
      - tests/test_datasheet.py: the new rows and the per-corner table, least and greatest in both orders, missing and garbled figures and records, and a pin figure one printed digit off the run's value.
      - Covered. doc/mixer_datasheet.rst was generated again from the CI at 23a9783: IIP3 (-30 dBm tones) +1.48 dBm at the pins and -3.88 dBm available, P1dB -8.23 and -13.82 dBm, at mos_tt extracted.
+
+Review after the modulator cells' fault draws and a second linearity simulation
+-------------------------------------------------------------------------------
+
+Random dict faults were drawn on the three modulator cells, the mixer's linearity was simulated a second time with other sources and another tone fit, and the noise figures of ``signoff run`` and ``signoff sim`` were set side by side. Each finding below comes from those runs or from reading the code they used, and each was fixed with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - U1
+     - Ten dict faults a cell (seed 771220) on dsm_input_pair, dsm_comparator_pair and dsm_load_mirror were caught wherever they broke a centroid, a dummy, a ring or a net, but every draw that only moved trunks passed, although it leaves OUTP and OUTN, or INP and INN, at unequal distances from their devices. The route invariant was measured on the quad only.
+     - high
+     - The layout check compares the routes of each terminal among matched letters in pairs and mirrors as in the quad, from the devices to the pins, within the quad's tolerance of 5 nm. The letters of a pair are matched, and so are the letters of a mirror with equal fingers, W and L and the same source net (M3 and M4). The committed load mirror failed the extended check by 1525 nm on its drains and 600 nm on its gates, because its rails are stacked in dict order while its pins sat at one height. No trunk order could balance it, so the tiler gives each trunk of a matched pair of letters its pin midway between their rails.
+     - tests/trunk_draws.test, which writes each of the nine trunk draws of tests/cases/layout/trunk_draws.tcl into its cell's committed dict, tiles it and checks it, the route cases of pairs and mirrors in tests/layout.test and tests/tiler.test, and the planted fault input_pair_trunks of ``signoff run signoff/dsm.toml``, which applies the first draw to the committed cell.
+     - Covered. Eight draws are caught with differences of 2400 to 14400 nm. The ninth (dsm_load_mirror, left {OUTN}, right {OUTP PBIAS}) keeps M3 and M4 equal and is a legal variant. The three cells pass DRC, LVS, PEX and LEF in ``signoff run signoff/dsm.toml`` at 6e7f0a3.
+   * - U2
+     - mixer/analysis held the ngspice runner and reader, the tone fit, the yield runner and the netlisting script that the modulator's cells also use, report.py and square_law.py imported each other, and four pieces of code were written twice (the include resolution of the noise decks, the figure reader of noise_spread, the gain fit of ideal_noise and the page helpers revision and table).
+     - medium
+     - bench/ holds the code that every block's testbenches use (spice.py, tones.py, yields.py, repeated.py, pages.py and netlist.sh) and imports nothing of the mixer. The mixer's yield configuration stays in mixer/analysis/mismatch_yield.py. One reader of ``name = value`` lines serves the runner, the yield runner and the datasheet. A repeated run of one prints its figure and gives no spread.
+     - tests/test_bench.py: the include resolver against counts of one too few and one too many and a missing file, the figure reader against unreadable, garbled and infinite values, and the repeated-run driver with one run, two runs and a garbled, missing or twice-printed figure. tests/test_ideal.py holds the fit that ideal and ideal_noise share.
+     - Covered. The whole suite passes with the moved code (207 Tcl tests, 789 pytest tests and 11 listed misses at c789a32). The noise command's deck and the ideal noise deck are byte for byte as before the move, and the analysis tables and the datasheet made again from the same runs are unchanged but for their stamps. ``duplicates --change --base 54cf9ad`` finds no repeated code. It lists seven pairs of layout test dicts that share only the dict's form (name, kit, kind, leaf, devices, pattern, dummies, ring and ports).
+   * - U3
+     - A second simulation of the schematic mixer, with its own sources and its own least-squares tone fit, gave the project's figures within 0.03 dB, and showed that IIP3 falls as the tones rise, because the IM3 product rises faster than 3 dB/dB. The iip3 row held at -30 dBm tones only, and the docs gave IIP3 without its level.
+     - medium
+     - The twotone testbench takes a parameter shift that moves both of its levels, and ``make iip3-level`` runs it from -40 to -18 dBm tones at every corner on both netlists into "IIP3 against tone level", with a table and a plot against both references. Every IIP3 figure in the hand-written docs names its tone level.
+     - tests/test_iip3_level.py: a cubic multiplier of IIP3 0 dBm read at -40 dBm tones against its hand value, a run of another level and a printed figure one digit off refused, the first failing level just past the limit, and the worst corner in both orders.
+     - Covered. At -30 dBm tones the runs give the signed-off figures (1.48 dBm extracted at mos_tt). Extracted at mos_tt, IIP3 at the RF pins falls from 2.05 dBm at -40 dBm tones to 0.60 dBm at -20 dBm. At -19 dBm tones the IM3 slope leaves its window at every corner, so the row first fails there, with IIP3 still above 0 dBm at -20 dBm (least 0.59 dBm extracted, at mos_ff). ``make iip3-level``, 70 runs at cec4ec8 (IIP3 against tone level).
