@@ -191,3 +191,30 @@ Record in CI
 The thirty records of 0.5 us give sigma = 0.41 dB together, so 2 sigma of the short record is 0.82 dB, about a third of the margin of 2.5 dB that nf_ssb keeps to its limit. Every one of the thirty lies between 8.61 and 10.42 dB. At 1 us 2 sigma is 0.69 dB, for about twice the time. The times are those of one ``signoff sim`` with its extraction, on two cores while the machine's other cores ran other work. In the CI at 7bb4bd5 the long record ran for 18 min 6 s (1086 s) of ``signoff run``, and in the CI at 23a9783 on the same host the short record ran for 156 s, 0.14 of that time, sharing its two cores with the transfer testbench throughout as the long record did for its first 3 minutes, and read 9.37 dB (doc/mixer.rst, Run time).
 
 The means of the short records on the extracted netlist, 9.571 dB for the ten of 1 us and 9.592 dB for the thirty of 0.5 us, lie 0.12 and 0.14 dB above the figure of record of 9.450 dB. That is within two standard errors of each mean (0.11 and 0.075 dB), so these runs show no bias of the short record that stands out from its spread.
+
+signoff run against signoff sim
+-------------------------------
+
+``signoff run`` and ``signoff sim`` start the same noise command (``python3 -m mixer.analysis.noise_bench``) from the project's root, and the figure of record comes from ``signoff sim``. In the CI at 7bb4bd5, with the long record of 6 us, ``signoff run`` read nf_ssb = 9.519 dB and an IF noise of 2.622 nV/sqrt(Hz), at a gain of -3.2235 dB from the source EMF. The five extracted runs of the figure of record read the same gain, a mean of 9.450 dB and an IF density 1.5 % lower on average. The run folder of that CI was compared file by file with the folders of those five runs. The environment of the noise command was read from the running process in the runs below, because the run folders do not record it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - signoff run against signoff sim
+   * - cells.spice, the extracted mixer
+     - The same file, the "rc" extraction with 38 transistors, 18 rppd resistors, 465 wiring resistors and 244 capacitors of 175 fF in total.
+   * - header.spice
+     - The same kit libraries, ``.option seed=1``, ``.temp 27`` and ``.param vdd=1.08``. ``signoff sim`` adds ``.param tnoise=6e-06`` and names it in the title comment.
+   * - noise.sp of each of the two runs
+     - The same but for the paths of the project and of the run folder. Each ends with ``.param tnoise=3e-06``.
+   * - .spiceinit
+     - The same but for the project's path in ``sourcepath``.
+   * - command line
+     - The same.
+   * - environment
+     - The same SIGNOFF_ variables, with SIGNOFF_SEED empty, and OMP_NUM_THREADS=1. ``signoff sim`` adds SIGNOFF_TNOISE=6e-06.
+   * - noise_densities.txt, noise_gain.dat, ngspice.log
+     - Byte for byte the same.
+
+Neither difference changes the simulation. The noise command takes SIGNOFF_TNOISE as its record, which gives the 6 us that RECORD gave at 7bb4bd5, and the deck of each run sets its own tnoise after the header, so both commands ran two records of 3 us (record_ns = 5996). The two commands therefore simulate the same decks, and their figures can differ only by the noise that trnoise draws. ngspice does not repeat that draw under the fixed seed, because the two runs of one bench have the same deck and draw uncorrelated noise, which the noise command checks.
