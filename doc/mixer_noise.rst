@@ -213,8 +213,63 @@ signoff run against signoff sim
    * - command line
      - The same.
    * - environment
-     - The same SIGNOFF_ variables, with SIGNOFF_SEED empty, and OMP_NUM_THREADS=1. ``signoff sim`` adds SIGNOFF_TNOISE=6e-06.
+     - The same ``SIGNOFF_*`` variables, with SIGNOFF_SEED empty, and OMP_NUM_THREADS=1. ``signoff sim`` adds SIGNOFF_TNOISE=6e-06.
    * - noise_densities.txt, noise_gain.dat, ngspice.log
      - Byte for byte the same.
 
-Neither difference changes the simulation. The noise command takes SIGNOFF_TNOISE as its record, which gives the 6 us that RECORD gave at 7bb4bd5, and the deck of each run sets its own tnoise after the header, so both commands ran two records of 3 us (record_ns = 5996). The two commands therefore simulate the same decks, and their figures can differ only by the noise that trnoise draws. ngspice does not repeat that draw under the fixed seed, because the two runs of one bench have the same deck and draw uncorrelated noise, which the noise command checks.
+Neither difference changes the simulation. The noise command takes SIGNOFF_TNOISE as its record, which gives the 6 us that RECORD gave at 7bb4bd5, and the deck of each run sets its own tnoise after the header, so both commands ran two records of 3 us (record_ns = 5996). The two commands therefore simulate the same decks, and their figures can differ only by the noise that trnoise draws. ngspice does not repeat that draw under the fixed seed. The two runs of one bench have the same deck and still draw uncorrelated noise, which the noise command checks.
+
+Both commands were then run five times in turn on one host at 54cf9ad, with RECORD set to 6e-6 in a copy of the tree for these runs only. Each run ran alone on three cores with OMP_NUM_THREADS=1, and at most three ngspice processes ran at once. ``--only`` selects checks or groups and not single rows, so each ``signoff run`` ran every bench of the spec group with the noise testbench. The commands were:
+
+- ``signoff run signoff/mixer.toml --only spec -j 2 --out DIR``,
+- ``signoff sim signoff/mixer.toml noise --corner mos_tt --at tnoise=6e-6 -j 1 --out DIR``.
+
+Every run simulated the same extracted netlist as the CI at 7bb4bd5 and wrote the same ngspice.log, noise_densities.txt and noise_gain.dat. The time is that of the noise testbench alone, from its run folder, and varied with the load of the host's other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - signoff run, nf_ssb
+     - Time
+     - signoff sim, nf_ssb
+     - Time
+   * - 1
+     - 9.633 dB
+     - 1001 s
+     - 9.525 dB
+     - 981 s
+   * - 2
+     - 9.381 dB
+     - 1063 s
+     - 9.499 dB
+     - 1032 s
+   * - 3
+     - 9.577 dB
+     - 835 s
+     - 9.790 dB
+     - 696 s
+   * - 4
+     - 9.456 dB
+     - 630 s
+     - 9.633 dB
+     - 829 s
+   * - 5
+     - 9.409 dB
+     - 817 s
+     - 9.548 dB
+     - 775 s
+   * - mean
+     - 9.491 dB
+     - --
+     - 9.599 dB
+     - --
+   * - sigma
+     - 0.109 dB
+     - --
+     - 0.118 dB
+     - --
+
+On this host ``signoff sim`` read 0.11 dB above ``signoff run``, the opposite of the CI, with a standard error of 0.07 dB for the difference, and its IF density was 3 % higher at the same gain. With the CI at 7bb4bd5 and the five runs of the figure of record added, the six runs of ``signoff run`` average 9.496 dB and the ten of ``signoff sim`` 9.525 dB, a difference of -0.03 dB with a standard error of 0.06 dB. The figure of the CI at 7bb4bd5 lies 0.6 sigma above the mean of the figure of record. The gap therefore lies within the spread of trnoise, and no difference between the two commands was found.
+
+The two sets of five runs of ``signoff sim`` differ by 0.15 dB in their means (9.450 and 9.599 dB), which is 2 standard errors of that difference. The sixteen runs of 6 us together give a mean of 9.514 dB, sigma 0.119 dB and a standard error of 0.030 dB. That mean equals nf_trnoise, the figure that the transfer testbench expects the noise testbench to read (9.514 dB), while the figure of record lies 0.064 dB below it.
