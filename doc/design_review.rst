@@ -258,3 +258,9 @@ Random dict faults were drawn on the three modulator cells, the mixer's linearit
      - The twotone testbench takes a parameter shift that moves both of its levels, and ``make iip3-level`` runs it from -40 to -18 dBm tones at every corner on both netlists into "IIP3 against tone level", with a table and a plot against both references. Every IIP3 figure in the hand-written docs names its tone level.
      - tests/test_iip3_level.py: a cubic multiplier of IIP3 0 dBm read at -40 dBm tones against its hand value, a run of another level and a printed figure one digit off refused, the first failing level just past the limit, and the worst corner in both orders.
      - Covered. At -30 dBm tones the runs give the signed-off figures (1.48 dBm extracted at mos_tt). Extracted at mos_tt, IIP3 at the RF pins falls from 2.05 dBm at -40 dBm tones to 0.60 dBm at -20 dBm. At -19 dBm tones the IM3 slope leaves its window at every corner, so the row first fails there, with IIP3 still above 0 dBm at -20 dBm (least 0.59 dBm extracted, at mos_ff). ``make iip3-level``, 70 runs at cec4ec8 (IIP3 against tone level).
+   * - U4
+     - Every nf_ssb that ``signoff run`` printed in CI with the long record of 6 us (9.53 to 9.68 dB) lay above the five runs of ``signoff sim`` that give the figure of record (mean 9.450 dB), with an IF density 3 to 4 % higher at the same gain, so the two commands might have simulated different decks. The only CI run folder of 6 us on this host, at 7bb4bd5, read 9.519 dB.
+     - low
+     - The run folders of the CI at 7bb4bd5 and of the figure of record were compared file by file. The extracted netlist, the header, the decks of both runs, .spiceinit, the command line and the environment are the same but for paths and the record that ``signoff sim`` passes as SIGNOFF_TNOISE, which gives the same 6 us. Five runs of each command on one host then decide whether the gap is statistical.
+     - doc/mixer_noise.rst, section "signoff run against signoff sim": five ``signoff run signoff/mixer.toml --only spec`` with the record of 6 us and five ``signoff sim signoff/mixer.toml noise --at tnoise=6e-6``, interleaved on three cores of one host, at 54cf9ad.
+     - Covered. ``signoff run`` gave a mean of 9.491 dB (sigma 0.109 dB) and ``signoff sim`` 9.599 dB (sigma 0.118 dB). The difference, -0.107 dB with a standard error of 0.072 dB, has the other sign than in CI. With the CI at 7bb4bd5 and the figure of record added, the six runs of ``signoff run`` average 9.496 dB and the ten of ``signoff sim`` 9.525 dB. The gap is the spread of the noise that trnoise draws, and nothing else differs between the two commands.
