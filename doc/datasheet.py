@@ -44,6 +44,11 @@ TONES = {"twotone.iip3_dbm": "tone_dbm"}
 NOISE_BENCH = "noise"
 RECORD = "record_ns"
 
+# benches whose noise figure is a lower bound, with each switch's noise sized at g_on
+LOWER_BOUNDS = ("noise", "noise_transfer")
+LOWER_BOUND = (", a lower bound because the switch noise is taken at the on-state conductance, which "
+               "the sine LO reaches only at its peak")
+
 PIN_FUNCTIONS = {
     "RFP": "RF input, positive",
     "RFN": "RF input, negative",
@@ -1032,6 +1037,18 @@ def noise_text(config, records):
     return out
 
 
+def definition_rows(config, available):
+    definitions = []
+    for spec in config["specs"]:
+        bound = LOWER_BOUND if spec.figure.split(".")[0] in LOWER_BOUNDS else ""
+        definitions.append([spec.name, spec.about + bound])
+        if has_available(spec, available):
+            definitions.append([f"{spec.name} (available power)",
+                                f"{spec.name} of the same runs, referred to the available power of "
+                                f"the source"])
+    return definitions
+
+
 CHARACTERISTICS_HEADER = ["row", "limit", "unit", "sch. min", "sch. typ", "sch. max", "sch. margin",
                           "sch. status", "ext. min", "ext. typ", "ext. max", "ext. margin",
                           "ext. status"]
@@ -1146,14 +1163,7 @@ def write_page(path, context):
                 f"measured at {TYPICAL} alone. core_area is a layout figure.", ""]
     out += linearity_text(config, available, context["sweeps"])
     out += noise_text(config, records)
-    definitions = []
-    for spec in config["specs"]:
-        definitions.append([spec.name, spec.about])
-        if has_available(spec, available):
-            definitions.append([f"{spec.name} (available power)",
-                                f"{spec.name} of the same runs, referred to the available power of "
-                                f"the source"])
-    out += rst_table(["row", "definition"], definitions) + [""]
+    out += rst_table(["row", "definition"], definition_rows(config, available)) + [""]
 
     yields = context["yields"]
     yield_rows = []

@@ -264,3 +264,9 @@ Random dict faults were drawn on the three modulator cells, the mixer's linearit
      - The run folders of the CI at 7bb4bd5 and of the figure of record were compared file by file. The extracted netlist, the header, the decks of both runs, .spiceinit, the command line and the environment are the same but for paths and the record that ``signoff sim`` passes as SIGNOFF_TNOISE, which gives the same 6 us. Five runs of each command on one host then decide whether the gap is statistical.
      - doc/mixer_noise.rst, section "signoff run against signoff sim": five ``signoff run signoff/mixer.toml --only spec`` with the record of 6 us and five ``signoff sim signoff/mixer.toml noise --at tnoise=6e-6``, interleaved on three cores of one host, at 54cf9ad.
      - Covered. ``signoff run`` gave a mean of 9.491 dB (sigma 0.109 dB) and ``signoff sim`` 9.599 dB (sigma 0.118 dB). The difference, -0.107 dB with a standard error of 0.072 dB, has the other sign than in CI. With the CI at 7bb4bd5 and the figure of record added, the six runs of ``signoff run`` average 9.496 dB and the ten of ``signoff sim`` 9.525 dB. The gap is the spread of the noise that trnoise draws, and nothing else differs between the two commands.
+   * - U5
+     - nf_ssb and nf_transfer take switch noise at g_on, the LO peak, but the switches conduct below g_on for most of each conduction.
+     - medium
+     - The documents call both figures lower bounds.
+     - tests/test_datasheet.py
+     - Covered. The full switch noise is not simulated.

@@ -49,7 +49,7 @@
      - -72.57 / -75.47
      - -72.61 / -75.36
      - 32.32 / 35.24
-   * - nf_ssb, stretch, one short record of 0.5 us, CI at 23a9783 (dB)
+   * - nf_ssb, stretch, lower bound (switch noise taken at the on-state conductance), one short record of 0.5 us, CI at 23a9783 (dB)
      - at most 12
      - -- / 9.37
      - --
@@ -57,7 +57,7 @@
      - --
      - --
      - -- / 2.63
-   * - nf_ssb, stretch, figure of record, mean of five records of 6 us at 23a9783 (dB)
+   * - nf_ssb, stretch, lower bound (switch noise taken at the on-state conductance), figure of record, mean of five records of 6 us at 23a9783 (dB)
      - at most 12
      - 9.50 / 9.45
      - --
@@ -65,7 +65,7 @@
      - --
      - --
      - 2.50 / 2.55
-   * - nf_transfer, stretch, CI at 23a9783 (dB)
+   * - nf_transfer, stretch, lower bound (switch noise taken at the on-state conductance), CI at 23a9783 (dB)
      - at most 12
      - -- / 9.50
      - --

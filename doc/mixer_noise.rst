@@ -21,16 +21,18 @@ Noise sources
 
 The testbench runs ``.noise`` first, at the RF frequency, with the gate voltage taken from the cell's own BIAS pin, and writes both densities to noise_densities.txt. It then measures the conversion gain from the source EMF with a -30 dBm tone and the noise sources off (24 ns), and last records the IF with the tone off and the noise on.
 
-Each RF pin connects to two switches, of which only one conducts at a time, apart from the short transitions. A source in series with the pin is therefore in series with whichever switch conducts, for exactly the time that it conducts, and it is never in series with a switch that is off. One source at each pin stands for the channel noise of the two switches that it feeds, with the weight that each has in its own on state. It also adds in the same loop as the source half, so it is converted exactly as the source's own noise is. The placement is exact for a square drive, which the second method below uses.
+Each RF pin connects to two switches, of which only one conducts at a time. A source in series with the pin is therefore in series with whichever switch conducts, for exactly the time that it conducts, and it is never in series with a switch that is off. One source at each pin stands for the channel noise of the two switches that it feeds, with the weight that each has in its own on state. It also adds in the same loop as the source half, so it is converted exactly as the source's own noise is. The placement is exact for a square drive, which the second method below uses.
 
 The placement leaves out:
 
-- the transitions, where the conductance falls below g_on and its noise voltage rises above 4kT / g_on,
+- the conduction below g_on, which the LO holds for most of each conduction (below),
 - the channel noise of the switches in their off state, and of the dummies, whose gates are at VSS,
 - the noise of the bias network (the rppd chain and the replica), which reaches the gates as common-mode noise on BIAS,
 - the thermal noise of the extracted wiring resistance, because resistors are noiseless in a transient.
 
-The switch sources use the lowest noise resistance of the on state, so the figure understates the switch noise of the transitions. After extraction the wiring adds about 9 ohm to each switch (doc/mixer_core.rst), against a noise resistance of 172 ohm. At V_DS = 0 the channel's thermal noise is 4kT g_ds0, so the noise resistance should be 1 / g_on. The conductance sweep of one mixer_core switch (mixer/conductance.sp) gives 1 / g_on = 165.6 ohm at the same gate voltage, 0.5719 V at mos_tt, against 172.1 ohm from ``.noise``, and tests/test_noise.py holds the two within 10 %.
+At V_DS = 0 the channel's thermal noise is 4kT g_ds0, so a switch of conductance g has a channel noise current of 4kT g, while a source of 4kT / g_on in series with it gives it 4kT g^2 / g_on, which is smaller wherever g < g_on. B_LO lies just below the switches' threshold (doc/mixer_bias.rst) and g_on is their conductance at the LO peak, so with this LO the switches conduct below g_on for most of each conduction. nf_ssb and nf_transfer therefore understate the switches' noise and are lower bounds on the mixer's SSB noise figure.
+
+In the on state the noise resistance should be 1 / g_on. The conductance sweep of one mixer_core switch (mixer/conductance.sp) gives 1 / g_on = 165.6 ohm at the same gate voltage, 0.5719 V at mos_tt, against 172.1 ohm from ``.noise``, and tests/test_noise.py holds the two within 10 %. After extraction the wiring adds about 9 ohm to each switch (doc/mixer_core.rst), against the noise resistance of 172 ohm.
 
 Noise figure
 ------------

@@ -465,6 +465,20 @@ def test_noise_record_is_printed_beside_its_row(references):
     assert re.findall(r"\d+(?:\.\d+)?", text) == ["1", "996"]
 
 
+def test_noise_rows_are_defined_as_lower_bounds(references):
+    config, _, available = reference_tables(references)
+    transfer = datasheet.Spec("nf_transfer", "noise_transfer.nf_transfer_db", "dB", "SSB noise figure",
+                              None, 12, True, ["mos_tt"], 0, "", "noise_transfer")
+    config["specs"].append(transfer)
+    definitions = dict(datasheet.definition_rows(config, available))
+    assert definitions["nf_ssb"] == "SSB noise figure" + datasheet.LOWER_BOUND
+    assert definitions["nf_transfer"] == "SSB noise figure" + datasheet.LOWER_BOUND
+    assert "lower bound" in datasheet.LOWER_BOUND
+    assert definitions["iip3"] == "input third-order intercept in 100 ohm"
+    assert definitions["iip3 (available power)"].startswith("iip3 of the same runs")
+    assert definitions["p1db"] == "input 1 dB compression point in 100 ohm"
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("record_ns = 996.0000\n", "", "0 lines 'record_ns"),
     ("record_ns = 996.0000", "record_ns = 996.0000\nrecord_ns = 5996.0000", "2 lines 'record_ns"),

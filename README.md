@@ -2,7 +2,7 @@
 
 wentile tiles analog and RF layout for the IHP SG13G2 PDK. A few leaf cells are drawn by Tcl in Magic, and each generated cell is described by a Tcl dict that gives its devices, finger pattern, dummies and guard ring. Magic 8.3 runs the tiler in batch mode and writes the tiled layout, its netlist, GDS and LEF. The library is proved on the double-balanced passive CMOS mixer of "A 12-mW Wide Dynamic Range CMOS Front-End for a Portable GPS Receiver" (Section III) and, in a later part, on the integrator and capacitor arrays of a second-order switched-capacitor delta-sigma modulator.
 
-This release holds the mixer itself: the cell mixer, with its switch core mixer_core (four switches of 30 um) and its LO bias replica mixer_bias, laid out whole, with its conversion, two-tone, compression and LO-only testbenches at the five corners before and after R+C extraction (doc/mixer.rst), its noise figure at the typical corner from transient noise and from the transfer of each folded band (doc/mixer_noise.rst), its mismatch yield at 200 samples a corner on the extracted and the schematic netlist (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst), the switch sizing that chose its width, gate bias and DC-coupled LO (doc/mixer_sizing.rst), its datasheet (doc/mixer_datasheet.rst), and a Verilog-A model whose conversion gain tracks the extracted figure at every corner (doc/mixer_model.rst). It also holds the mixer analysis of Section III with an ideal-conductance testbench and the tone fit, the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, the antenna check, the pre-layout gate, and, as cells of the sign-off configurations, the LO coupling array mixer_lo_caps and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
+This release holds the mixer itself: the cell mixer, with its switch core mixer_core (four switches of 30 um) and its LO bias replica mixer_bias, laid out whole, with its conversion, two-tone, compression and LO-only testbenches at the five corners before and after R+C extraction (doc/mixer.rst), a lower bound on its noise figure at the typical corner, from transient noise and from the transfer of each folded band (doc/mixer_noise.rst), its mismatch yield at 200 samples a corner on the extracted and the schematic netlist (doc/mixer_yield.rst and doc/mixer_yield_schematic.rst), the switch sizing that chose its width, gate bias and DC-coupled LO (doc/mixer_sizing.rst), its datasheet (doc/mixer_datasheet.rst), and a Verilog-A model whose conversion gain tracks the extracted figure at every corner (doc/mixer_model.rst). It also holds the mixer analysis of Section III with an ideal-conductance testbench and the tone fit, the leaf cells, the tiler with its four primitives (switch quad, pair, mirror and unit-capacitor array, each inside a guard ring), the layout check, the antenna check, the pre-layout gate, and, as cells of the sign-off configurations, the LO coupling array mixer_lo_caps and the OTA input pair, load mirror and comparator input pair of the modulator. Everything else in the requirements is listed in signoff/pending, with its reason.
 
 ## Set-up
 
