@@ -196,6 +196,16 @@ def test_bench_deck_puts_the_model_in_place_of_the_mixer():
     assert ".param vdd=1.08" in lines
 
 
+def test_lo_amplitudes_are_labelled_differential():
+    # the conversion deck's own alo is the specification's LO of 300 mV differential amplitude
+    deck = (spice.ROOT / "mixer" / "conversion.sp").read_text()
+    alo = float(next(word for word in deck.split() if word.startswith("alo=")).split("=")[1])
+    assert model.lo_label(alo) == "LO amplitude 0.3 V differential"
+    labels = [label for label, settings, _ in model.VALIDITY if "alo" in settings]
+    assert labels == [f"LO amplitude {amplitude} V differential"
+                      for amplitude in ("0.1", "0.2", "0.4", "0.6", "0.8")]
+
+
 def test_a_missing_corner_of_the_limits_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "mos_tt"\nvdd = 1.08\ntemp = 27\n')

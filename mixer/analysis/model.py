@@ -61,10 +61,15 @@ BENCHES = {"conversion": post.conversion, "twotone": post.twotone, "compression"
 FIGURES = {"conversion": "gain_db", "twotone": "iip3_dbm", "compression": "p1db_dbm"}
 
 
+def lo_label(alo):
+    # alo is the amplitude on each LO pin, and the pages give the differential amplitude
+    return f"LO amplitude {2 * alo:g} V differential"
+
+
 # conversion gain at mos_tt away from the testbench conditions: label, .param settings,
 # and vdd with temperature where they differ
 VALIDITY = (
-    *[(f"LO amplitude {alo:g} V", {"alo": alo}, None) for alo in (0.05, 0.1, 0.2, 0.3, 0.4)],
+    *[(lo_label(alo), {"alo": alo}, None) for alo in (0.05, 0.1, 0.2, 0.3, 0.4)],
     *[(f"IF load {cload * 1e12:g} pF", {"cload": cload}, None) for cload in (30e-15, 100e-15, 1e-12, 3e-12)],
     *[(f"VDD {vdd:g} V", {}, (vdd, 27.0)) for vdd in (0.0, 0.97, 1.19)],
     *[(f"temperature {temp:g} C", {}, (1.08, temp)) for temp in (-40.0, 85.0)],
@@ -812,10 +817,10 @@ def page_text(fit, figures, extracted, model_run, extracted_run, away, third, re
                     [[label, f"{ours:.2f}", f"{theirs:.2f}", f"{ours - theirs:+.2f}"]
                      for (label, _, _), (ours, theirs) in zip(VALIDITY, away)]),
         "",
-        "At an LO amplitude of 0.45 V the testbench's tone fit refuses the record of either "
-        "netlist (a residual of 2.4 % on the model and 2.3 % extracted, against its limit of 2 %), "
+        "At a differential LO amplitude of 0.9 V the testbench's tone fit refuses the record of "
+        "either netlist (a residual of 2.4 % on the model and 2.3 % extracted, against its limit of 2 %), "
         "because the record holds products that its tone list does not model, so the "
-        "comparison stops at 0.4 V. The model follows VDD through its "
+        "comparison stops at 0.8 V. The model follows VDD through its "
         f"replica, and at 0.97 and 1.19 V its gain lies within {max(map(abs, supply_gap)):.2f} dB "
         "of the extracted figure. It ignores temperature, so its gain drifts from the extracted "
         f"figure as the temperature moves, by {hot[0] - hot[1]:+.2f} dB at 85 C. Note also the "
