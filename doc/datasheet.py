@@ -45,7 +45,7 @@ NOISE_BENCH = "noise"
 RECORD = "record_ns"
 
 # benches whose noise figure is a lower bound, with each switch's noise sized at g_on
-LOWER_BOUNDS = ("noise", "noise_transfer")
+LOWER_BOUNDS = (NOISE_BENCH, "noise_transfer")
 LOWER_BOUND = (", a lower bound because the switch noise is taken at the on-state conductance, which "
                "the sine LO reaches only at its peak")
 
